@@ -1,0 +1,38 @@
+# DLS row cells: views, extraction, tests and sign-off.
+
+SHELL := /bin/bash
+CARGO ?= cargo
+BUILD := build
+CELLGEN := target/release/cellgen
+CONFIG := signoff/dls.toml
+SCHEMATICS := $(wildcard cells/*.spice)
+
+.PHONY: all views extract test rust-test lint signoff clean
+
+# runs a command and prints how long it took
+timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start)) s"; exit $$status
+
+all: views extract
+
+$(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
+	$(CARGO) build --release --locked -p cellgen
+
+views: $(CELLGEN) tech/sky130hd.toml
+	@$(call timed,$(CELLGEN) --tech tech/sky130hd.toml --out $(BUILD),cell views)
+
+extract: views
+	@$(call timed,signoff extract $(CONFIG),extraction)
+
+rust-test:
+	@$(call timed,$(CARGO) test --release --locked --workspace,rust tests)
+
+lint: $(CELLGEN)
+	$(CELLGEN) lint $(SCHEMATICS)
+
+signoff: all
+	@$(call timed,signoff run $(CONFIG),signoff run)
+
+test: rust-test lint signoff
+
+clean:
+	rm -rf $(BUILD)

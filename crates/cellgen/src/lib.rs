@@ -1,0 +1,29 @@
+//! Row template and generators of the DLS cells.
+
+pub mod dls_inv;
+pub mod lint;
+pub mod tech;
+pub mod template;
+pub mod views;
+
+use geom::lef::{Direction, Macro};
+use geom::Cell;
+
+use tech::Tech;
+
+/// One generated cell with its abstract.
+pub struct Generated {
+    pub cell: Cell,
+    pub abstract_: Macro,
+}
+
+/// Every cell of the library, as drawn now.
+pub fn library(tech: &Tech) -> Result<Vec<Generated>, Box<dyn std::error::Error>> {
+    let mut out = Vec::new();
+    let signals: &[(&str, Direction)] = &[("A", Direction::Input), ("Y", Direction::Output)];
+    let mut cell = dls_inv::generate(tech, "dls_inv_1", &dls_inv::InvSizes::default())?;
+    views::mark_pins(&mut cell, signals);
+    let abstract_ = views::abstract_of(&cell, tech, signals);
+    out.push(Generated { cell, abstract_ });
+    Ok(out)
+}

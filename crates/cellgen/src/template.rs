@@ -1,0 +1,112 @@
+use geom::{Cell, Coord, Layer, Rect, Region};
+
+use crate::tech::Tech;
+
+/// A logic cell on the unithd row, with the kit's edge profile, while it is drawn.
+///
+/// Implants, hvtp and the li1 rails are kept as regions until `finish`, so that a
+/// generator can cut a notch or trim a rail before they are written.
+pub struct RowCell {
+    pub cell: Cell,
+    pub width: Coord,
+    pub height: Coord,
+    pub nsdm: Region,
+    pub psdm: Region,
+    pub hvtp: Region,
+    pub li_rail_vgnd: Region,
+    pub li_rail_vpwr: Region,
+}
+
+pub fn layer(name: &str) -> Layer {
+    Layer::parse(name).unwrap_or_else(|e| panic!("{e}"))
+}
+
+impl RowCell {
+    pub fn new(tech: &Tech, name: &str, sites: Coord) -> RowCell {
+        let width = sites * tech.site_width;
+        let height = tech.row_height;
+        let profile = tech.logic;
+        let mut cell = Cell::new(name);
+
+        // outline
+        let outline = Rect::new(0, 0, width, height);
+        cell.add_rect(layer("areaid.sc"), outline);
+        cell.add_rect(layer("prBoundary"), outline);
+
+        // wells
+        let (nwell_y0, nwell_y1) = profile.nwell_y;
+        let overhang = profile.nwell_overhang;
+        cell.add_rect(layer("nwell"), Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1));
+
+        // met1 rails
+        let half = tech.met1_rail_half;
+        cell.add_rect(layer("met1"), Rect::new(0, -half, width, half));
+        cell.add_rect(layer("met1"), Rect::new(0, height - half, width, height + half));
+
+        let li_half = tech.li1_rail_half;
+        RowCell {
+            cell,
+            width,
+            height,
+            nsdm: Region::from_rect(Rect::new(0, profile.nsdm_y.0, width, profile.nsdm_y.1)),
+            psdm: Region::from_rect(Rect::new(0, profile.psdm_y.0, width, profile.psdm_y.1)),
+            hvtp: Region::from_rect(Rect::new(0, profile.hvtp_y.0, width, profile.hvtp_y.1)),
+            li_rail_vgnd: Region::from_rect(Rect::new(0, -li_half, width, li_half)),
+            li_rail_vpwr: Region::from_rect(Rect::new(0, height - li_half, width, height + li_half)),
+        }
+    }
+
+    pub fn add(&mut self, name: &str, rect: Rect) {
+        self.cell.add_rect(layer(name), rect);
+    }
+
+    /// A square licon centred on (x, y).
+    pub fn licon(&mut self, tech: &Tech, x: Coord, y: Coord) -> Rect {
+        let size = tech.rule("licon.1");
+        let rect = Rect::centred(x, y, size, size);
+        self.add("licon1", rect);
+        rect
+    }
+
+    /// Writes the regions, rail contacts and supply pins, and returns the cell.
+    pub fn finish(mut self, tech: &Tech) -> Cell {
+        let layers = [
+            ("nsdm", &self.nsdm),
+            ("psdm", &self.psdm),
+            ("hvtp", &self.hvtp),
+            ("li1", &self.li_rail_vgnd),
+            ("li1", &self.li_rail_vpwr),
+        ];
+        for (name, region) in layers {
+            self.cell.add_region(layer(name), region);
+        }
+
+        // rail contacts on the li1 site grid, where the li1 rail is kept
+        let size = tech.rule("ct.1");
+        let pitch = tech.tracks("li1").x_pitch;
+        let offset = tech.tracks("li1").x_offset;
+        for (rail, y) in [(&self.li_rail_vgnd, 0), (&self.li_rail_vpwr, self.height)] {
+            let mut x = offset;
+            while x < self.width {
+                let contact = Rect::centred(x, y, size, size);
+                if rail.contains_rect(&contact) {
+                    self.cell.add_rect(layer("mcon"), contact);
+                }
+                x += pitch;
+            }
+        }
+
+        // supply pins, placed as the kit places them on its first site
+        let marker = Rect::centred(offset, 0, size, size);
+        let top = marker.translated(0, self.height);
+        self.cell.add_rect(layer("met1.pin"), marker);
+        self.cell.add_label(layer("met1.label"), "VGND", offset, 0);
+        self.cell.add_rect(layer("met1.pin"), top);
+        self.cell.add_label(layer("met1.label"), "VPWR", offset, self.height);
+        self.cell.add_rect(layer("nwell.pin"), top);
+        self.cell.add_label(layer("nwell.label"), "VPB", offset, self.height);
+        self.cell.add_rect(layer("pwell.pin"), marker);
+        self.cell.add_label(layer("pwell.label"), "VNB", offset, 0);
+        self.cell
+    }
+}

@@ -1,0 +1,304 @@
+use std::fmt::Write as _;
+use std::panic::{self, AssertUnwindSafe};
+use std::path::{Path, PathBuf};
+
+use lef21::{
+    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
+    LefPinDirection, LefPinShape, LefPinUse, LefShape,
+};
+
+use crate::{Coord, Error, Layer, Point, Polygon, Rect, Region, Result};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum PinUse {
+    Signal,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub use_: PinUse,
+    pub shape_abutment: bool,
+    pub shapes: Vec<(Layer, Rect)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Macro {
+    pub name: String,
+    pub class: String,
+    pub size: (Coord, Coord),
+    pub site: String,
+    pub symmetry: String,
+    pub pins: Vec<Pin>,
+    pub obs: Vec<(Layer, Rect)>,
+}
+
+impl Direction {
+    fn keyword(self) -> &'static str {
+        match self {
+            Direction::Input => "INPUT",
+            Direction::Output => "OUTPUT",
+            Direction::Inout => "INOUT",
+        }
+    }
+}
+
+impl PinUse {
+    fn keyword(self) -> &'static str {
+        match self {
+            PinUse::Signal => "SIGNAL",
+            PinUse::Power => "POWER",
+            PinUse::Ground => "GROUND",
+        }
+    }
+}
+
+// Writing
+
+/// Writes the macros in the layout of the kit's cell library LEF.
+pub fn write(path: &Path, macros: &[Macro]) -> Result<()> {
+    let mut text = String::new();
+    text.push_str("VERSION 5.7 ;\n");
+    text.push_str("  DIVIDERCHAR \"/\" ;\n");
+    text.push_str("  BUSBITCHARS \"[]\" ;\n");
+    text.push_str("UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n");
+    for item in macros {
+        write_macro(&mut text, item);
+    }
+    text.push_str("END LIBRARY\n");
+
+    if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(parent)
+            .map_err(|source| Error::Io { path: parent.into(), source })?;
+    }
+    std::fs::write(path, text).map_err(|source| Error::Io { path: path.into(), source })
+}
+
+fn write_macro(text: &mut String, item: &Macro) {
+    let name = &item.name;
+    let _ = writeln!(text, "MACRO {name}");
+    if !item.class.is_empty() {
+        let _ = writeln!(text, "  CLASS {} ;", item.class);
+    }
+    let _ = writeln!(text, "  FOREIGN {name} 0.000 0.000 ;");
+    let _ = writeln!(text, "  ORIGIN 0.000 0.000 ;");
+    let _ = writeln!(text, "  SIZE {} BY {} ;", microns(item.size.0), microns(item.size.1));
+    if !item.symmetry.is_empty() {
+        let _ = writeln!(text, "  SYMMETRY {} ;", item.symmetry);
+    }
+    if !item.site.is_empty() {
+        let _ = writeln!(text, "  SITE {} ;", item.site);
+    }
+
+    for pin in &item.pins {
+        let _ = writeln!(text, "  PIN {}", pin.name);
+        let _ = writeln!(text, "    DIRECTION {} ;", pin.direction.keyword());
+        let _ = writeln!(text, "    USE {} ;", pin.use_.keyword());
+        if pin.shape_abutment {
+            text.push_str("    SHAPE ABUTMENT ;\n");
+        }
+        if !pin.shapes.is_empty() {
+            text.push_str("    PORT\n");
+            write_shapes(text, &pin.shapes);
+            text.push_str("    END\n");
+        }
+        let _ = writeln!(text, "  END {}", pin.name);
+    }
+
+    if !item.obs.is_empty() {
+        text.push_str("  OBS\n");
+        write_shapes(text, &item.obs);
+        text.push_str("  END\n");
+    }
+    let _ = writeln!(text, "END {name}");
+}
+
+/// One LAYER statement per run of shapes on the same layer, so the order survives a read.
+fn write_shapes(text: &mut String, shapes: &[(Layer, Rect)]) {
+    let mut current: Option<&str> = None;
+    for (layer, rect) in shapes {
+        if current != Some(layer.name) {
+            let _ = writeln!(text, "      LAYER {} ;", layer.name);
+            current = Some(layer.name);
+        }
+        let _ = writeln!(
+            text,
+            "        RECT {} {} {} {} ;",
+            microns(rect.x0),
+            microns(rect.y0),
+            microns(rect.x1),
+            microns(rect.y1)
+        );
+    }
+}
+
+fn microns(value: Coord) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    let magnitude = value.unsigned_abs();
+    format!("{sign}{}.{:03}", magnitude / 1000, magnitude % 1000)
+}
+
+// Reading
+
+pub fn read(path: &Path) -> Result<Vec<Macro>> {
+    std::fs::metadata(path).map_err(|source| Error::Io { path: path.into(), source })?;
+    let parsed = panic::catch_unwind(AssertUnwindSafe(|| LefLibrary::open(path)));
+    let library = match parsed {
+        Ok(Ok(library)) => library,
+        Ok(Err(error)) => return Err(lef_error(path, describe(&error))),
+        Err(payload) => {
+            let text = payload
+                .downcast_ref::<&str>()
+                .map(|s| s.to_string())
+                .or_else(|| payload.downcast_ref::<String>().cloned())
+                .unwrap_or_default();
+            return Err(lef_error(path, format!("lef21 panicked: {text}")));
+        }
+    };
+    library.macros.iter().map(|item| decode_macro(item).map_err(|e| lef_error(path, e))).collect()
+}
+
+fn lef_error(path: &Path, message: String) -> Error {
+    Error::Lef { path: PathBuf::from(path), message }
+}
+
+fn describe(error: &LefError) -> String {
+    match error {
+        LefError::Lex { next_char, line, .. } => {
+            format!("line {line}: unexpected character {next_char:?}")
+        }
+        LefError::Parse { tp, token, line_num, .. } => {
+            format!("line {line_num}: {tp:?} at '{token}'")
+        }
+        LefError::Boxed(inner) => inner.to_string(),
+        LefError::Str(text) => text.clone(),
+    }
+}
+
+fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
+    let context = |message: String| format!("macro {}: {message}", item.name);
+    let class = match &item.class {
+        None => String::new(),
+        Some(LefMacroClass::Core { tp: None }) => "CORE".into(),
+        Some(LefMacroClass::Core { tp: Some(kind) }) => format!("CORE {kind}"),
+        Some(LefMacroClass::Block { tp: None }) => "BLOCK".into(),
+        Some(LefMacroClass::Block { tp: Some(kind) }) => format!("BLOCK {kind}"),
+        Some(LefMacroClass::Pad { tp: None }) => "PAD".into(),
+        Some(LefMacroClass::Pad { tp: Some(kind) }) => format!("PAD {kind}"),
+        Some(LefMacroClass::EndCap { tp }) => format!("ENDCAP {tp}"),
+        Some(LefMacroClass::Ring) => "RING".into(),
+        Some(LefMacroClass::Cover { bump: false }) => "COVER".into(),
+        Some(LefMacroClass::Cover { bump: true }) => "COVER BUMP".into(),
+    };
+    let size = match &item.size {
+        Some((width, height)) => {
+            (nanometres(width).map_err(context)?, nanometres(height).map_err(context)?)
+        }
+        None => (0, 0),
+    };
+    let symmetry =
+        item.symmetry.iter().flatten().map(|s| s.to_string()).collect::<Vec<_>>().join(" ");
+
+    let mut pins = Vec::with_capacity(item.pins.len());
+    for pin in &item.pins {
+        let direction = match pin.direction {
+            Some(LefPinDirection::Input) => Direction::Input,
+            Some(LefPinDirection::Output { .. }) => Direction::Output,
+            Some(LefPinDirection::Inout) | Some(LefPinDirection::FeedThru) | None => {
+                Direction::Inout
+            }
+        };
+        let use_ = match pin.use_ {
+            Some(LefPinUse::Power) => PinUse::Power,
+            Some(LefPinUse::Ground) => PinUse::Ground,
+            _ => PinUse::Signal,
+        };
+        let mut shapes = Vec::new();
+        for port in &pin.ports {
+            for layer in &port.layers {
+                decode_layer(layer, &mut shapes)
+                    .map_err(|e| context(format!("pin {}: {e}", pin.name)))?;
+            }
+        }
+        pins.push(Pin {
+            name: pin.name.clone(),
+            direction,
+            use_,
+            shape_abutment: pin.shape == Some(LefPinShape::Abutment),
+            shapes,
+        });
+    }
+
+    let mut obs = Vec::new();
+    for layer in &item.obs {
+        decode_layer(layer, &mut obs).map_err(|e| context(format!("OBS: {e}")))?;
+    }
+
+    Ok(Macro {
+        name: item.name.clone(),
+        class,
+        size,
+        site: item.site.clone().unwrap_or_default(),
+        symmetry,
+        pins,
+        obs,
+    })
+}
+
+/// Rectangles of one LAYER statement. Polygons are split into rectangles;
+/// paths and vias are not expected in a cell abstract.
+fn decode_layer(
+    geometries: &LefLayerGeometries,
+    shapes: &mut Vec<(Layer, Rect)>,
+) -> std::result::Result<(), String> {
+    let layer = Layer::drawing(&geometries.layer_name).map_err(|e| e.to_string())?;
+    if let Some(via) = geometries.vias.first() {
+        return Err(format!("via {} on {} is not supported", via.via_name, layer));
+    }
+    for geometry in &geometries.geometries {
+        match geometry {
+            LefGeometry::Shape(LefShape::Rect(a, b)) => {
+                let rect = Rect::new(
+                    nanometres(&a.x)?,
+                    nanometres(&a.y)?,
+                    nanometres(&b.x)?,
+                    nanometres(&b.y)?,
+                );
+                shapes.push((layer, rect));
+            }
+            LefGeometry::Shape(LefShape::Polygon(points)) => {
+                let points = points
+                    .iter()
+                    .map(|p| Ok(Point::new(nanometres(&p.x)?, nanometres(&p.y)?)))
+                    .collect::<std::result::Result<Vec<_>, String>>()?;
+                let region = Region::from_polygons(&[Polygon::new(points)]);
+                shapes.extend(region.rects().iter().map(|&rect| (layer, rect)));
+            }
+            LefGeometry::Shape(LefShape::Path(_)) => {
+                return Err(format!("PATH on {layer} is not supported"));
+            }
+            LefGeometry::Iterate { .. } => {
+                return Err(format!("ITERATE on {layer} is not supported"));
+            }
+        }
+    }
+    Ok(())
+}
+
+fn nanometres(value: &LefDecimal) -> std::result::Result<Coord, String> {
+    let scaled = value
+        .checked_mul(LefDecimal::from(1000))
+        .ok_or_else(|| format!("number {value} is out of range"))?
+        .round();
+    i64::try_from(scaled).map_err(|_| format!("number {value} is out of range"))
+}

@@ -1,0 +1,59 @@
+# wurowaudit: DLS row cells for sky130_fd_sc_hd
+
+We design Dynamic Leakage Suppression (DLS) standard cells for the 2.72 um `unithd` rows of
+sky130_fd_sc_hd, and `rowqa`, a checker that tells a library designer before routing whether a row
+cell will abut, reach the routing grid and survive a dense block. Both stand on our own Rust geometry
+core, `geom`, which writes GDS, Magic .mag and LEF.
+
+A DLS gate keeps the usual pull-up and pull-down networks and puts an NMOS header between VPWR and the
+pull-up and a PMOS footer between the pull-down and VGND, both driven by the cell's own output. The
+off path is then held in super-cutoff, which gives femtoamp leakage and an input hysteresis
+(A pW-Power Hz-Range Oscillator Operating With a 0.3-1.8-V Unregulated Supply, Section II-A).
+Currents are femtoamps near 0.4 V, so delays are seconds and every bench works in that time scale.
+
+## Cells
+
+| cell | function | sites | state |
+| --- | --- | --- | --- |
+| dls_inv_1 | Y = !A | 6 | drawn, drc, abutment, lvs, pex, lef, original, rebuilt and logic pass at both corners |
+
+Every other cell of the plan is a row in `signoff/pending`.
+
+## Building
+
+Two commands on a fresh machine, from the project's root:
+
+    make          # every view: build/gds, build/mag, build/lef, and build/extracted from signoff extract
+    make test     # the Rust tests, the schematic lint, and the whole sign-off run
+
+`bash .ci/run` installs what is missing, runs `make test`, prints each stage's time and
+`signoff/pending`, and fails when the sign-off fails.
+
+## Tools the project needs
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, rebuilt, spec and the rest. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
+| Rust (cargo) | `geom`, `cellgen` and their tests |
+| Magic, Netgen, KLayout, ngspice | called by signoff, and Magic by our .mag test |
+| sky130A in `$PDK_ROOT` | layer map, models, the kit's cells |
+
+Crates from crates.io: `gds21` and `lef21` for GDS and LEF. lef21 0.2 writes `MACRO name ;`, which
+is not valid LEF, so `geom` writes LEF text itself in the kit's layout and reads it back with lef21's
+parser.
+
+## Layout
+
+| path | holds |
+| --- | --- |
+| crates/geom | layers, rectangles, polygons, regions; GDS, LEF and .mag |
+| crates/cellgen | the row template, the cell generators, the schematic lint |
+| tech/sky130hd.toml | site, tracks, edge profile and rule values, under the kit's rule names |
+| cells/ | schematics and Verilog models, written apart from the layout |
+| lef/ | generated LEF, held equal to a rebuild by signoff |
+| benches/ | ngspice decks for the specification rows |
+| signoff/ | dls.toml, the locked dls.limits.toml, pending |
+| reports/ | short reports, each naming the run that made it |
+| doc/ | design_review.rst |
+
+Nothing under build/ is committed.
