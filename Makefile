@@ -15,7 +15,7 @@ timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start))
 all: views extract
 
 $(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
-	$(CARGO) build --release --locked -p cellgen
+	$(CARGO) build --release --locked -p cellgen -p geom
 
 views: $(CELLGEN) tech/sky130hd.toml
 	@$(call timed,$(CELLGEN) --tech tech/sky130hd.toml --out $(BUILD),cell views)

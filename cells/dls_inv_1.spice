@@ -1,9 +1,11 @@
 * dls_inv_1: DLS inverter, Y = !A
+* ad, as, pd and ps follow the generator's diffusion: 0.285 um beyond the gate at
+* an island's outer end, 0.265 um at an inner contact and both ends of the header.
 .subckt dls_inv_1 A VGND VNB VPB VPWR Y
 * header and pull-up
-XMN VPWR Y n_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPU Y A n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN VPWR Y n_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XMPU Y A n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 * pull-down and footer
-XMPD Y A p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD Y A p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.1197 pd=1.37 ps=1.41
+XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends

@@ -28,8 +28,16 @@ pub struct InvSizes {
 
 impl Default for InvSizes {
     fn default() -> Self {
-        let device = Device { width: 420, length: 150 };
-        InvSizes { header: device, pull_up: device, pull_down: device, footer: device }
+        let device = Device {
+            width: 420,
+            length: 150,
+        };
+        InvSizes {
+            header: device,
+            pull_up: device,
+            pull_down: device,
+            footer: device,
+        }
     }
 }
 
@@ -74,19 +82,29 @@ fn check(sizes: &InvSizes, tech: &Tech) -> Result<(), SizeError> {
         ("footer", sizes.footer),
     ] {
         if device.width < min_width || device.length < min_length {
-            return Err(SizeError(format!("{name} {}/{} nm is below the minimum", device.width, device.length)));
+            return Err(SizeError(format!(
+                "{name} {}/{} nm is below the minimum",
+                device.width, device.length
+            )));
         }
         if device.width % (2 * tech.grid) != 0 || device.length % tech.grid != 0 {
-            return Err(SizeError(format!("{name} {}/{} nm is off the grid", device.width, device.length)));
+            return Err(SizeError(format!(
+                "{name} {}/{} nm is off the grid",
+                device.width, device.length
+            )));
         }
     }
     for (name, device) in [("pull-up", sizes.pull_up), ("footer", sizes.footer)] {
         if device.width > 500 {
-            return Err(SizeError(format!("{name} wider than 0.5 um leaves no room for the Y poly contact")));
+            return Err(SizeError(format!(
+                "{name} wider than 0.5 um leaves no room for the Y poly contact"
+            )));
         }
     }
     if sizes.pull_down.width > 550 {
-        return Err(SizeError("pull-down wider than 0.55 um reaches the A poly contact".into()));
+        return Err(SizeError(
+            "pull-down wider than 0.55 um reaches the A poly contact".into(),
+        ));
     }
     if sizes.header.width > 435 || sizes.header.length != 150 {
         return Err(SizeError("this layout holds a header of at most 0.435/0.15 um".into()));
@@ -132,17 +150,26 @@ pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeE
     let pull_up_cy = top_y0 + sizes.pull_up.width / 2;
     for (x, cy) in [(t0, footer_cy), (t1, footer_cy), (t2, pull_up_cy), (t3, pull_up_cy)] {
         row.licon(tech, x, cy);
-        row.add("li1", Rect::new(x - half, cy - half - li_cover, x + half, cy + half + li_cover));
+        row.add(
+            "li1",
+            Rect::new(x - half, cy - half - li_cover, x + half, cy + half + li_cover),
+        );
     }
 
     // pull-down island
     let down_y1 = PULL_DOWN_Y + sizes.pull_down.width;
     let down_cy = PULL_DOWN_Y + sizes.pull_down.width / 2;
     let inner_cover = half + tech.rule("licon.5a");
-    row.add("diff", Rect::new(b0 - end_cover, PULL_DOWN_Y, b1 + inner_cover, down_y1));
+    row.add(
+        "diff",
+        Rect::new(b0 - end_cover, PULL_DOWN_Y, b1 + inner_cover, down_y1),
+    );
     for x in [b0, b1] {
         row.licon(tech, x, down_cy);
-        row.add("li1", Rect::new(x - half, down_cy - half - li_cover, x + half, down_cy + half + li_cover));
+        row.add(
+            "li1",
+            Rect::new(x - half, down_cy - half - li_cover, x + half, down_cy + half + li_cover),
+        );
     }
 
     // header, drawn with its gate horizontal so that lvtn stays clear of both rails
@@ -155,18 +182,30 @@ pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeE
     let source_y1 = source_y0 + 2 * half;
     let header_x0 = centre - header_half;
     let header_x1 = centre + header_half;
-    let header_diff = Rect::new(header_x0, drain_y0 - tech.rule("licon.5a"), header_x1, source_y1 + tech.rule("licon.5a"));
+    let header_diff = Rect::new(
+        header_x0,
+        drain_y0 - tech.rule("licon.5a"),
+        header_x1,
+        source_y1 + tech.rule("licon.5a"),
+    );
     row.add("diff", header_diff);
     let header_gate = Rect::new(header_x0, gate_y0, header_x1, gate_y1);
     row.add("lvtn", header_gate.sized(lvtn_cover, lvtn_cover));
-    row.nsdm = row.nsdm.union(&Region::from_rect(header_diff.sized(tech.rule("nsd.5a"), tech.rule("nsd.5a"))));
+    row.nsdm = row.nsdm.union(&Region::from_rect(
+        header_diff.sized(tech.rule("nsd.5a"), tech.rule("nsd.5a")),
+    ));
     row.licon(tech, centre, (drain_y0 + drain_y1) / 2);
     row.licon(tech, centre, (source_y0 + source_y1) / 2);
 
     // footer gate, hvtp notch open towards the middle of the row
     let footer_gate_x0 = t0 + to_gate;
     let footer_gate_x1 = footer_gate_x0 + sizes.footer.length;
-    let notch = Rect::new(footer_gate_x0 - hvtp_space, tech.logic.hvtp_y.0, footer_gate_x1 + hvtp_space, footer_y1 + hvtp_space);
+    let notch = Rect::new(
+        footer_gate_x0 - hvtp_space,
+        tech.logic.hvtp_y.0,
+        footer_gate_x1 + hvtp_space,
+        footer_y1 + hvtp_space,
+    );
     row.hvtp = row.hvtp.difference(&Region::from_rect(notch));
 
     // Y poly contact above the upper islands, clear of the pull-up endcap
@@ -180,37 +219,84 @@ pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeE
     let top_pad_x1 = pull_up_gate_x0 - diagonal_clearance(tech.rule("poly.2"), rise, tech.grid);
     let top_contact_x = top_pad_x1 - pad_side - half;
     let top_contact = row.licon(tech, top_contact_x, (top_contact_y0 + top_contact_y1) / 2);
-    let top_pad = Rect::new(top_contact.x0 - pad_side, top_contact.y0 - pad_end, top_contact.x1 + pad_side, top_contact.y1 + pad_end);
-    row.add("poly", Rect::new(footer_gate_x0, top_y0 - endcap, footer_gate_x1, top_pad.y1));
+    let top_pad = Rect::new(
+        top_contact.x0 - pad_side,
+        top_contact.y0 - pad_end,
+        top_contact.x1 + pad_side,
+        top_contact.y1 + pad_end,
+    );
+    row.add(
+        "poly",
+        Rect::new(footer_gate_x0, top_y0 - endcap, footer_gate_x1, top_pad.y1),
+    );
     row.add("poly", Rect::new(footer_gate_x0, top_pad.y0, top_pad.x1, top_pad.y1));
     row.add("npc", top_contact.sized(tech.rule("licon.15"), tech.rule("licon.15")));
-    row.add("li1", Rect::new(top_contact.x0 - li_cover, top_contact.y0, top_contact.x1 + li_cover, top_contact.y1));
+    row.add(
+        "li1",
+        Rect::new(
+            top_contact.x0 - li_cover,
+            top_contact.y0,
+            top_contact.x1 + li_cover,
+            top_contact.y1,
+        ),
+    );
     row.add("li1", Rect::new(t2 - half, pull_up_cy, t2 + half, top_contact.y1));
 
     // Y poly contact left of the header
     let mid_contact_x = b1 + inner_cover + tech.rule("licon.14") + half;
     let mid_contact = row.licon(tech, mid_contact_x, (gate_y0 + gate_y1) / 2);
-    row.add("poly", Rect::new(mid_contact.x0 - pad_end, mid_contact.y0 - pad_side, mid_contact.x1 + pad_end, mid_contact.y1 + pad_side));
-    row.add("poly", Rect::new(mid_contact.x0 - pad_end, gate_y0, header_x1 + endcap, gate_y1));
+    row.add(
+        "poly",
+        Rect::new(
+            mid_contact.x0 - pad_end,
+            mid_contact.y0 - pad_side,
+            mid_contact.x1 + pad_end,
+            mid_contact.y1 + pad_side,
+        ),
+    );
+    row.add(
+        "poly",
+        Rect::new(mid_contact.x0 - pad_end, gate_y0, header_x1 + endcap, gate_y1),
+    );
     let mid_npc = mid_contact.sized(tech.rule("licon.15"), tech.rule("licon.15"));
     row.add("npc", mid_npc);
-    row.add("li1", Rect::new(b1 - half, mid_contact.y0, mid_contact.x1 + li_cover, mid_contact.y1));
+    row.add(
+        "li1",
+        Rect::new(b1 - half, mid_contact.y0, mid_contact.x1 + li_cover, mid_contact.y1),
+    );
 
     // A: poly bar joining both A gates, with its contact between the Y and n_hdr lines
     let a_li_x0 = b1 + half + li_space;
     let a_contact_x = a_li_x0 + li_cover + half;
     let a_contact_y = mid_npc.y1 + tech.rule("npc.2") + tech.rule("licon.15") + half;
     let a_contact = row.licon(tech, a_contact_x, a_contact_y);
-    let a_li = Rect::new(a_li_x0, A_TRACK_Y - half, a_contact.x1 + li_cover, a_contact.y1.max(A_TRACK_Y + half));
+    let a_li = Rect::new(
+        a_li_x0,
+        A_TRACK_Y - half,
+        a_contact.x1 + li_cover,
+        a_contact.y1.max(A_TRACK_Y + half),
+    );
     row.add("li1", a_li);
-    row.cell.add_label(crate::template::layer("li1.label"), "A", a_contact_x, A_TRACK_Y);
+    row.cell
+        .add_label(crate::template::layer("li1.label"), "A", a_contact_x, A_TRACK_Y);
     row.add("npc", a_contact.sized(tech.rule("licon.15"), tech.rule("licon.15")));
     let pull_down_gate_x0 = b0 + to_gate;
     let pull_down_gate_x1 = pull_down_gate_x0 + sizes.pull_down.length;
-    let bar = Rect::new(pull_down_gate_x0, a_contact.y0 - pad_end, a_li.x1, a_contact.y1 + pad_end);
+    let bar = Rect::new(
+        pull_down_gate_x0,
+        a_contact.y0 - pad_end,
+        a_li.x1,
+        a_contact.y1 + pad_end,
+    );
     row.add("poly", bar);
-    row.add("poly", Rect::new(pull_down_gate_x0, PULL_DOWN_Y - endcap, pull_down_gate_x1, bar.y1));
-    row.add("poly", Rect::new(pull_up_gate_x0, bar.y0, pull_up_gate_x1, pull_up_y1 + endcap));
+    row.add(
+        "poly",
+        Rect::new(pull_down_gate_x0, PULL_DOWN_Y - endcap, pull_down_gate_x1, bar.y1),
+    );
+    row.add(
+        "poly",
+        Rect::new(pull_up_gate_x0, bar.y0, pull_up_gate_x1, pull_up_y1 + endcap),
+    );
 
     // li1 lines between the halves
     let jog_y0 = a_li.y1 + li_space;
@@ -222,17 +308,31 @@ pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeE
     row.add("li1", Rect::new(t2 - half, jog_y0, t2 + half, pull_up_cy));
     row.add("li1", Rect::new(t3 - half, jog_y0, t3 + half, pull_up_cy));
     row.add("li1", Rect::new(t3 - half, jog_y0, centre + half, jog_y1));
-    row.add("li1", Rect::new(centre - half, source_y0 - li_cover, centre + half, jog_y1));
-    row.cell.add_label(crate::template::layer("li1.label"), "Y", b1, A_TRACK_Y);
+    row.add(
+        "li1",
+        Rect::new(centre - half, source_y0 - li_cover, centre + half, jog_y1),
+    );
+    row.cell
+        .add_label(crate::template::layer("li1.label"), "Y", b1, A_TRACK_Y);
 
     // VPWR from the header drain up the right edge, clear of the neighbours' rails
     let vpwr_x1 = width - tech.li1_rail_half;
     row.add("li1", Rect::new(centre - half - li_cover, drain_y0, vpwr_x1, drain_y1));
-    row.add("li1", Rect::new(vpwr_x1 - tech.rule("li.1"), drain_y0, vpwr_x1, height - tech.li1_rail_half));
+    row.add(
+        "li1",
+        Rect::new(
+            vpwr_x1 - tech.rule("li.1"),
+            drain_y0,
+            vpwr_x1,
+            height - tech.li1_rail_half,
+        ),
+    );
 
     // the VGND li1 rail stops short of the header drain
     let vgnd_end = centre - half - li_cover - li_space;
-    row.li_rail_vgnd = row.li_rail_vgnd.intersection(&Region::from_rect(Rect::new(0, -height, vgnd_end, height)));
+    row.li_rail_vgnd = row
+        .li_rail_vgnd
+        .intersection(&Region::from_rect(Rect::new(0, -height, vgnd_end, height)));
 
     Ok(row.finish(tech))
 }

@@ -60,11 +60,18 @@ pub fn check_text(text: &str) -> Result<usize, Vec<String>> {
             continue;
         }
         if first.starts_with('m') && !is_transistor_model(model) {
-            problems.push(format!("line {number}: {} uses {model}, not a sky130_fd_pr transistor", words[0]));
+            problems.push(format!(
+                "line {number}: {} uses {model}, not a sky130_fd_pr transistor",
+                words[0]
+            ));
             continue;
         }
         if positional.len() != 5 {
-            problems.push(format!("line {number}: {} has {} terminals, not 4", words[0], positional.len() - 1));
+            problems.push(format!(
+                "line {number}: {} has {} terminals, not 4",
+                words[0],
+                positional.len() - 1
+            ));
             continue;
         }
         devices += 1;
@@ -73,7 +80,11 @@ pub fn check_text(text: &str) -> Result<usize, Vec<String>> {
             .filter_map(|w| w.split_once('='))
             .map(|(key, _)| key.to_ascii_lowercase())
             .collect();
-        let missing: Vec<&str> = GEOMETRY.iter().copied().filter(|key| !given.iter().any(|g| g == key)).collect();
+        let missing: Vec<&str> = GEOMETRY
+            .iter()
+            .copied()
+            .filter(|key| !given.iter().any(|g| g == key))
+            .collect();
         if !missing.is_empty() {
             problems.push(format!("line {number}: {} lacks {}", words[0], missing.join(", ")));
         }
@@ -93,7 +104,12 @@ pub fn check_text(text: &str) -> Result<usize, Vec<String>> {
 
 pub fn check_file(path: &Path) -> Result<usize, Vec<String>> {
     let text = std::fs::read_to_string(path).map_err(|e| vec![format!("{}: {e}", path.display())])?;
-    check_text(&text).map_err(|problems| problems.into_iter().map(|p| format!("{}: {p}", path.display())).collect())
+    check_text(&text).map_err(|problems| {
+        problems
+            .into_iter()
+            .map(|p| format!("{}: {p}", path.display()))
+            .collect()
+    })
 }
 
 #[cfg(test)]
@@ -147,6 +163,6 @@ mod tests {
 
     #[test]
     fn refuses_a_missing_file() {
-        assert!(check_file(Path::new("tests/cases/nofile.spice")).is_err());
+        assert!(check_file(&std::env::temp_dir().join("cellgen_no_such_schematic.spice")).is_err());
     }
 }

@@ -92,16 +92,18 @@ impl std::error::Error for TechError {}
 
 impl Tech {
     pub fn load(path: &Path) -> Result<Tech, TechError> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| TechError(format!("{}: {e}", path.display())))?;
+        let text = std::fs::read_to_string(path).map_err(|e| TechError(format!("{}: {e}", path.display())))?;
         Tech::parse(&text).map_err(|e| TechError(format!("{}: {}", path.display(), e.0)))
     }
 
     pub fn parse(text: &str) -> Result<Tech, TechError> {
         let file: File = toml::from_str(text).map_err(|e| TechError(e.to_string()))?;
         let grid = nm(file.site.grid);
-        let rules: BTreeMap<String, Coord> =
-            file.rules.iter().map(|(name, value)| (name.clone(), nm(*value))).collect();
+        let rules: BTreeMap<String, Coord> = file
+            .rules
+            .iter()
+            .map(|(name, value)| (name.clone(), nm(*value)))
+            .collect();
         for (name, value) in &rules {
             if value % grid != 0 {
                 return Err(TechError(format!("rule {name} is off the {grid} nm grid")));

@@ -36,7 +36,10 @@ impl RowCell {
         // wells
         let (nwell_y0, nwell_y1) = profile.nwell_y;
         let overhang = profile.nwell_overhang;
-        cell.add_rect(layer("nwell"), Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1));
+        cell.add_rect(
+            layer("nwell"),
+            Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1),
+        );
 
         // met1 rails
         let half = tech.met1_rail_half;

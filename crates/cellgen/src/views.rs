@@ -18,7 +18,12 @@ fn signal_pieces(cell: &Cell, signals: Signals) -> Vec<(String, Direction, Regio
             .iter()
             .find(|l| l.text == *name && l.layer == layer("li1.label"))
             .unwrap_or_else(|| panic!("{}: no li1 label {name}", cell.name));
-        let spot = Region::from_rect(Rect::new(label.at.x - 1, label.at.y - 1, label.at.x + 1, label.at.y + 1));
+        let spot = Region::from_rect(Rect::new(
+            label.at.x - 1,
+            label.at.y - 1,
+            label.at.x + 1,
+            label.at.y + 1,
+        ));
         let piece = pieces
             .iter()
             .find(|p| p.interacts(&spot))
@@ -65,8 +70,18 @@ pub fn abstract_of(cell: &Cell, tech: &Tech, signals: Signals) -> Macro {
         shapes,
     };
     pins.push(supply("VGND", PinUse::Ground, true, vec![(layer("met1"), vgnd)]));
-    pins.push(supply("VNB", PinUse::Ground, false, pwell_pin.rects().iter().map(|r| (layer("pwell"), *r)).collect()));
-    pins.push(supply("VPB", PinUse::Power, false, nwell.rects().iter().map(|r| (layer("nwell"), *r)).collect()));
+    pins.push(supply(
+        "VNB",
+        PinUse::Ground,
+        false,
+        pwell_pin.rects().iter().map(|r| (layer("pwell"), *r)).collect(),
+    ));
+    pins.push(supply(
+        "VPB",
+        PinUse::Power,
+        false,
+        nwell.rects().iter().map(|r| (layer("nwell"), *r)).collect(),
+    ));
     pins.push(supply("VPWR", PinUse::Power, true, vec![(layer("met1"), vpwr)]));
     pins.sort_by(|a, b| a.name.cmp(&b.name));
 

@@ -60,7 +60,10 @@ fn hvtp_keeps_the_profile_and_the_rail_edge_whole() {
     let strip = tech.rule("hvtp.1");
     for x in [frame.x0, frame.x1 - strip] {
         let edge = Region::from_rect(Rect::new(x, frame.y0 - 1000, x + strip, frame.y1 + 1000));
-        assert_eq!(hvtp.intersection(&edge), Region::from_rect(Rect::new(x, y0, x + strip, y1)));
+        assert_eq!(
+            hvtp.intersection(&edge),
+            Region::from_rect(Rect::new(x, y0, x + strip, y1))
+        );
     }
     assert!(hvtp.contains_rect(&Rect::new(frame.x0, y1 - strip, frame.x1, y1)));
 
@@ -74,7 +77,10 @@ fn hvtp_keeps_the_profile_and_the_rail_edge_whole() {
     let outside: Vec<_> = pieces.iter().filter(|g| !g.interacts(&hvtp)).collect();
     assert_eq!((inside.len(), outside.len()), (1, 1));
     assert!(hvtp.contains_rect(&inside[0].bbox().unwrap().sized(cover, cover)));
-    assert!(outside[0].sized(space - tech.grid, space - tech.grid).intersection(&hvtp).is_empty());
+    assert!(outside[0]
+        .sized(space - tech.grid, space - tech.grid)
+        .intersection(&hvtp)
+        .is_empty());
 }
 
 #[test]
@@ -83,7 +89,10 @@ fn every_vertex_is_on_the_grid() {
     for (layer, polygons) in &cell.shapes {
         for polygon in polygons {
             for point in &polygon.points {
-                assert!(point.x % tech.grid == 0 && point.y % tech.grid == 0, "{layer} {point:?}");
+                assert!(
+                    point.x % tech.grid == 0 && point.y % tech.grid == 0,
+                    "{layer} {point:?}"
+                );
             }
         }
     }

@@ -20,7 +20,10 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str) -> Self {
-        Cell { name: name.to_string(), ..Default::default() }
+        Cell {
+            name: name.to_string(),
+            ..Default::default()
+        }
     }
 
     pub fn add_rect(&mut self, layer: Layer, rect: Rect) {
@@ -40,7 +43,11 @@ impl Cell {
     }
 
     pub fn add_label(&mut self, layer: Layer, text: &str, x: Coord, y: Coord) {
-        self.labels.push(Label { layer, text: text.to_string(), at: Point::new(x, y) });
+        self.labels.push(Label {
+            layer,
+            text: text.to_string(),
+            at: Point::new(x, y),
+        });
     }
 
     /// All shapes of one layer merged into a region.
@@ -53,8 +60,10 @@ impl Cell {
     }
 
     pub fn bbox(&self) -> Option<Rect> {
-        self.shapes.values().flatten().map(|p| p.bbox()).reduce(|a, b| {
-            Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1))
-        })
+        self.shapes
+            .values()
+            .flatten()
+            .map(|p| p.bbox())
+            .reduce(|a, b| Rect::new(a.x0.min(b.x0), a.y0.min(b.y0), a.x1.max(b.x1), a.y1.max(b.y1)))
     }
 }

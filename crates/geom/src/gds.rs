@@ -3,9 +3,7 @@ use std::panic::{self, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 use std::rc::Rc;
 
-use gds21::{
-    GdsBoundary, GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsTextElem,
-};
+use gds21::{GdsBoundary, GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsTextElem};
 
 use crate::{Cell, Coord, Error, Label, Layer, Point, Polygon, Rect, Region, Result};
 
@@ -38,23 +36,29 @@ pub fn write(path: &Path, library: &str, cells: &[Cell]) -> Result<()> {
     }
 
     let mut bytes = Vec::new();
-    gds.write(&mut bytes).map_err(|error| {
-        Error::Geometry(format!("{}: cannot write GDS: {}", path.display(), describe(&error)))
-    })?;
+    gds.write(&mut bytes)
+        .map_err(|error| Error::Geometry(format!("{}: cannot write GDS: {}", path.display(), describe(&error))))?;
 
     // gds21 stamps the current time; fixed dates keep reruns byte-identical
     stamp_dates(&mut bytes);
 
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent)
-            .map_err(|source| Error::Io { path: parent.into(), source })?;
+        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
+            path: parent.into(),
+            source,
+        })?;
     }
-    std::fs::write(path, bytes).map_err(|source| Error::Io { path: path.into(), source })
+    std::fs::write(path, bytes).map_err(|source| Error::Io {
+        path: path.into(),
+        source,
+    })
 }
 
 pub fn read(path: &Path) -> Result<Library> {
-    let mut bytes =
-        std::fs::read(path).map_err(|source| Error::Io { path: path.into(), source })?;
+    let mut bytes = std::fs::read(path).map_err(|source| Error::Io {
+        path: path.into(),
+        source,
+    })?;
 
     // gds21 panics on impossible dates (some writers leave them all zero) and we
     // drop the dates anyway, so overwrite them before parsing.
@@ -77,12 +81,20 @@ pub fn read(path: &Path) -> Result<Library> {
 }
 
 fn gds_error(path: &Path, message: String) -> Error {
-    Error::Gds { path: PathBuf::from(path), message }
+    Error::Gds {
+        path: PathBuf::from(path),
+        message,
+    }
 }
 
 fn describe(error: &GdsError) -> String {
     match error {
-        GdsError::Parse { msg, recordnum, bytepos, .. } => {
+        GdsError::Parse {
+            msg,
+            recordnum,
+            bytepos,
+            ..
+        } => {
             format!("{msg} (record {recordnum}, byte {bytepos})")
         }
         GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
@@ -152,7 +164,10 @@ fn encode_cell(cell: &Cell) -> Result<GdsStruct> {
     for label in &cell.labels {
         check_layer(&label.layer)?;
         if label.text.is_empty() {
-            return Err(Error::Geometry(format!("{}: empty label on {}", cell.name, label.layer)));
+            return Err(Error::Geometry(format!(
+                "{}: empty label on {}",
+                cell.name, label.layer
+            )));
         }
         let text = GdsTextElem {
             string: label.text.clone(),
@@ -222,7 +237,11 @@ fn decode_library(gds: &GdsLibrary) -> std::result::Result<Library, String> {
     }
     let rounded = scale.round();
     let exact = ((scale - rounded).abs() < 1e-6 && rounded >= 1.0).then_some(rounded as Coord);
-    let mut decoder = Decoder { scale, exact, skipped: BTreeMap::new() };
+    let mut decoder = Decoder {
+        scale,
+        exact,
+        skipped: BTreeMap::new(),
+    };
 
     let mut own = Vec::with_capacity(gds.structs.len());
     let mut placements = Vec::with_capacity(gds.structs.len());
@@ -256,10 +275,18 @@ fn decode_library(gds: &GdsLibrary) -> std::result::Result<Library, String> {
         .map(|(structure, flat)| {
             let flat = flat.map(|rc| Rc::try_unwrap(rc).unwrap_or_else(|rc| (*rc).clone()));
             let Flat { shapes, labels } = flat.unwrap_or_default();
-            Cell { name: structure.name.clone(), shapes, labels }
+            Cell {
+                name: structure.name.clone(),
+                shapes,
+                labels,
+            }
         })
         .collect();
-    Ok(Library { name: gds.name.clone(), cells, skipped: decoder.skipped })
+    Ok(Library {
+        name: gds.name.clone(),
+        cells,
+        skipped: decoder.skipped,
+    })
 }
 
 impl Decoder {
@@ -282,18 +309,14 @@ impl Decoder {
         found
     }
 
-    fn decode_struct(
-        &mut self,
-        structure: &GdsStruct,
-    ) -> std::result::Result<(Flat, Vec<Placement>), String> {
+    fn decode_struct(&mut self, structure: &GdsStruct) -> std::result::Result<(Flat, Vec<Placement>), String> {
         let mut flat = Flat::default();
         let mut refs = Vec::new();
         for element in &structure.elems {
             match element {
                 GdsElement::GdsBoundary(shape) => {
                     if let Some(layer) = self.layer(shape.layer, shape.datatype) {
-                        let mut points: Vec<Point> =
-                            shape.xy.iter().map(|p| self.point(p)).collect();
+                        let mut points: Vec<Point> = shape.xy.iter().map(|p| self.point(p)).collect();
                         if points.len() > 1 && points.first() == points.last() {
                             points.pop();
                         }
@@ -332,7 +355,11 @@ impl Decoder {
                 GdsElement::GdsTextElem(text) => {
                     if let Some(layer) = self.layer(text.layer, text.texttype) {
                         let at = self.point(&text.xy);
-                        flat.labels.push(Label { layer, text: text.string.clone(), at });
+                        flat.labels.push(Label {
+                            layer,
+                            text: text.string.clone(),
+                            at,
+                        });
                     }
                 }
                 GdsElement::GdsStructRef(reference) => {
@@ -359,16 +386,17 @@ impl Decoder {
                     let mut transforms = Vec::with_capacity((cols * rows) as usize);
                     for row in 0..rows {
                         for col in 0..cols {
-                            let x = origin.x
-                                + (column_end.x - origin.x) * col / cols
-                                + (row_end.x - origin.x) * row / rows;
-                            let y = origin.y
-                                + (column_end.y - origin.y) * col / cols
-                                + (row_end.y - origin.y) * row / rows;
+                            let x =
+                                origin.x + (column_end.x - origin.x) * col / cols + (row_end.x - origin.x) * row / rows;
+                            let y =
+                                origin.y + (column_end.y - origin.y) * col / cols + (row_end.y - origin.y) * row / rows;
                             transforms.push(base.moved(x, y));
                         }
                     }
-                    refs.push(Placement { child: array.name.clone(), transforms });
+                    refs.push(Placement {
+                        child: array.name.clone(),
+                        transforms,
+                    });
                 }
                 GdsElement::GdsNode(_) => {}
             }
@@ -466,13 +494,14 @@ impl Transform {
     }
 }
 
-fn transform(
-    parent: &str,
-    child: &str,
-    strans: &Option<GdsStrans>,
-) -> std::result::Result<Transform, String> {
+fn transform(parent: &str, child: &str, strans: &Option<GdsStrans>) -> std::result::Result<Transform, String> {
     let Some(strans) = strans else {
-        return Ok(Transform { reflected: false, quarter_turns: 0, dx: 0, dy: 0 });
+        return Ok(Transform {
+            reflected: false,
+            quarter_turns: 0,
+            dx: 0,
+            dy: 0,
+        });
     };
     let magnification = strans.mag.unwrap_or(1.0);
     if (magnification - 1.0).abs() > 1e-9 {
@@ -511,13 +540,7 @@ fn counter_clockwise(mut points: Vec<Point>) -> Polygon {
 
 /// Outline of a GDS path as one polygon per segment. Inner joints extend each
 /// segment up to the miter point, which for right angles is half the width.
-fn path_polygons(
-    points: &[Point],
-    width: Coord,
-    begin: Coord,
-    end: Coord,
-    round: bool,
-) -> Vec<Polygon> {
+fn path_polygons(points: &[Point], width: Coord, begin: Coord, end: Coord, round: bool) -> Vec<Polygon> {
     let mut points = points.to_vec();
     points.dedup();
     if width <= 0 || points.len() < 2 {
@@ -551,12 +574,18 @@ fn path_polygons(
         let stop = if i == last { end } else { joint(i + 1) };
 
         if a.y == b.y {
-            let (x0, x1) =
-                if a.x < b.x { (a.x - start, b.x + stop) } else { (b.x - stop, a.x + start) };
+            let (x0, x1) = if a.x < b.x {
+                (a.x - start, b.x + stop)
+            } else {
+                (b.x - stop, a.x + start)
+            };
             polygons.push(Rect::new(x0, a.y - low, x1, a.y + high).to_polygon());
         } else if a.x == b.x {
-            let (y0, y1) =
-                if a.y < b.y { (a.y - start, b.y + stop) } else { (b.y - stop, a.y + start) };
+            let (y0, y1) = if a.y < b.y {
+                (a.y - start, b.y + stop)
+            } else {
+                (b.y - stop, a.y + start)
+            };
             polygons.push(Rect::new(a.x - high, y0, a.x + low, y1).to_polygon());
         } else {
             let (dx, dy) = direction(i);

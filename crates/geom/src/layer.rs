@@ -67,7 +67,12 @@ impl Layer {
         TABLE
             .iter()
             .find(|(n, p, _, _)| *n == name && *p == purpose)
-            .map(|&(n, p, l, d)| Layer { name: n, purpose: p, gds_layer: l, gds_datatype: d })
+            .map(|&(n, p, l, d)| Layer {
+                name: n,
+                purpose: p,
+                gds_layer: l,
+                gds_datatype: d,
+            })
             .ok_or_else(|| {
                 let suffix = match purpose {
                     Purpose::Drawing => "",
@@ -104,13 +109,21 @@ impl Layer {
         TABLE
             .iter()
             .find(|(_, _, l, d)| *l == layer && *d == datatype)
-            .map(|&(n, p, l, d)| Layer { name: n, purpose: p, gds_layer: l, gds_datatype: d })
+            .map(|&(n, p, l, d)| Layer {
+                name: n,
+                purpose: p,
+                gds_layer: l,
+                gds_datatype: d,
+            })
     }
 
     pub fn all() -> impl Iterator<Item = Layer> {
-        TABLE
-            .iter()
-            .map(|&(n, p, l, d)| Layer { name: n, purpose: p, gds_layer: l, gds_datatype: d })
+        TABLE.iter().map(|&(n, p, l, d)| Layer {
+            name: n,
+            purpose: p,
+            gds_layer: l,
+            gds_datatype: d,
+        })
     }
 }
 

@@ -3,8 +3,8 @@ use std::panic::{self, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 
 use lef21::{
-    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
-    LefPinDirection, LefPinShape, LefPinUse, LefShape,
+    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPinDirection,
+    LefPinShape, LefPinUse, LefShape,
 };
 
 use crate::{Coord, Error, Layer, Point, Polygon, Rect, Region, Result};
@@ -78,10 +78,15 @@ pub fn write(path: &Path, macros: &[Macro]) -> Result<()> {
     text.push_str("END LIBRARY\n");
 
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent)
-            .map_err(|source| Error::Io { path: parent.into(), source })?;
+        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
+            path: parent.into(),
+            source,
+        })?;
     }
-    std::fs::write(path, text).map_err(|source| Error::Io { path: path.into(), source })
+    std::fs::write(path, text).map_err(|source| Error::Io {
+        path: path.into(),
+        source,
+    })
 }
 
 fn write_macro(text: &mut String, item: &Macro) {
@@ -151,7 +156,10 @@ fn microns(value: Coord) -> String {
 // Reading
 
 pub fn read(path: &Path) -> Result<Vec<Macro>> {
-    std::fs::metadata(path).map_err(|source| Error::Io { path: path.into(), source })?;
+    std::fs::metadata(path).map_err(|source| Error::Io {
+        path: path.into(),
+        source,
+    })?;
     let parsed = panic::catch_unwind(AssertUnwindSafe(|| LefLibrary::open(path)));
     let library = match parsed {
         Ok(Ok(library)) => library,
@@ -165,11 +173,18 @@ pub fn read(path: &Path) -> Result<Vec<Macro>> {
             return Err(lef_error(path, format!("lef21 panicked: {text}")));
         }
     };
-    library.macros.iter().map(|item| decode_macro(item).map_err(|e| lef_error(path, e))).collect()
+    library
+        .macros
+        .iter()
+        .map(|item| decode_macro(item).map_err(|e| lef_error(path, e)))
+        .collect()
 }
 
 fn lef_error(path: &Path, message: String) -> Error {
-    Error::Lef { path: PathBuf::from(path), message }
+    Error::Lef {
+        path: PathBuf::from(path),
+        message,
+    }
 }
 
 fn describe(error: &LefError) -> String {
@@ -177,7 +192,9 @@ fn describe(error: &LefError) -> String {
         LefError::Lex { next_char, line, .. } => {
             format!("line {line}: unexpected character {next_char:?}")
         }
-        LefError::Parse { tp, token, line_num, .. } => {
+        LefError::Parse {
+            tp, token, line_num, ..
+        } => {
             format!("line {line_num}: {tp:?} at '{token}'")
         }
         LefError::Boxed(inner) => inner.to_string(),
@@ -201,22 +218,26 @@ fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
         Some(LefMacroClass::Cover { bump: true }) => "COVER BUMP".into(),
     };
     let size = match &item.size {
-        Some((width, height)) => {
-            (nanometres(width).map_err(context)?, nanometres(height).map_err(context)?)
-        }
+        Some((width, height)) => (
+            nanometres(width).map_err(context)?,
+            nanometres(height).map_err(context)?,
+        ),
         None => (0, 0),
     };
-    let symmetry =
-        item.symmetry.iter().flatten().map(|s| s.to_string()).collect::<Vec<_>>().join(" ");
+    let symmetry = item
+        .symmetry
+        .iter()
+        .flatten()
+        .map(|s| s.to_string())
+        .collect::<Vec<_>>()
+        .join(" ");
 
     let mut pins = Vec::with_capacity(item.pins.len());
     for pin in &item.pins {
         let direction = match pin.direction {
             Some(LefPinDirection::Input) => Direction::Input,
             Some(LefPinDirection::Output { .. }) => Direction::Output,
-            Some(LefPinDirection::Inout) | Some(LefPinDirection::FeedThru) | None => {
-                Direction::Inout
-            }
+            Some(LefPinDirection::Inout) | Some(LefPinDirection::FeedThru) | None => Direction::Inout,
         };
         let use_ = match pin.use_ {
             Some(LefPinUse::Power) => PinUse::Power,
@@ -226,8 +247,7 @@ fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
         let mut shapes = Vec::new();
         for port in &pin.ports {
             for layer in &port.layers {
-                decode_layer(layer, &mut shapes)
-                    .map_err(|e| context(format!("pin {}: {e}", pin.name)))?;
+                decode_layer(layer, &mut shapes).map_err(|e| context(format!("pin {}: {e}", pin.name)))?;
             }
         }
         pins.push(Pin {
@@ -257,10 +277,7 @@ fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
 
 /// Rectangles of one LAYER statement. Polygons are split into rectangles;
 /// paths and vias are not expected in a cell abstract.
-fn decode_layer(
-    geometries: &LefLayerGeometries,
-    shapes: &mut Vec<(Layer, Rect)>,
-) -> std::result::Result<(), String> {
+fn decode_layer(geometries: &LefLayerGeometries, shapes: &mut Vec<(Layer, Rect)>) -> std::result::Result<(), String> {
     let layer = Layer::drawing(&geometries.layer_name).map_err(|e| e.to_string())?;
     if let Some(via) = geometries.vias.first() {
         return Err(format!("via {} on {} is not supported", via.via_name, layer));

@@ -6,6 +6,7 @@ pub mod gds;
 pub mod layer;
 pub mod lef;
 pub mod mag;
+pub mod magic;
 pub mod region;
 pub mod shape;
 

@@ -53,7 +53,10 @@ const GROUND: &[&str] = &["VGND", "VNB"];
 /// Writes one cell as a flat sky130A .mag file.
 pub fn write(path: &Path, cell: &Cell) -> Result<()> {
     let text = render(cell)?;
-    std::fs::write(path, text).map_err(|source| Error::Io { path: path.to_path_buf(), source })
+    std::fs::write(path, text).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
+        source,
+    })
 }
 
 /// The .mag text of one cell.
@@ -132,7 +135,10 @@ impl<'a> Drawn<'a> {
                 Purpose::Label => false,
             };
             if !known && !polygons.is_empty() {
-                return Err(Error::Geometry(format!("{}: shapes on {layer} have no Magic counterpart", cell.name)));
+                return Err(Error::Geometry(format!(
+                    "{}: shapes on {layer} have no Magic counterpart",
+                    cell.name
+                )));
             }
         }
 
@@ -187,19 +193,37 @@ impl<'a> Drawn<'a> {
         let active = self.diff.union(&self.tap);
 
         // shapes without a Magic type
-        self.fault(&active.difference(&self.nsdm.union(&self.psdm)), "diff or tap outside nsdm and psdm")?;
-        self.fault(&active.intersection(&self.nsdm).intersection(&self.psdm), "diff or tap under both nsdm and psdm")?;
+        self.fault(
+            &active.difference(&self.nsdm.union(&self.psdm)),
+            "diff or tap outside nsdm and psdm",
+        )?;
+        self.fault(
+            &active.intersection(&self.nsdm).intersection(&self.psdm),
+            "diff or tap under both nsdm and psdm",
+        )?;
         self.fault(&self.diff.intersection(&self.tap), "diff overlapping tap")?;
         self.fault(&self.poly.intersection(&self.tap), "poly over tap")?;
-        self.fault(&self.licon.difference(&active.union(&self.poly)), "licon1 off diff, tap and poly")?;
-        self.fault(&self.licon.intersection(&self.diff).intersection(&self.poly), "licon1 on a gate")?;
-        self.fault(&self.licon.union(&self.mcon).difference(&self.li), "licon1 or mcon outside li1")?;
+        self.fault(
+            &self.licon.difference(&active.union(&self.poly)),
+            "licon1 off diff, tap and poly",
+        )?;
+        self.fault(
+            &self.licon.intersection(&self.diff).intersection(&self.poly),
+            "licon1 on a gate",
+        )?;
+        self.fault(
+            &self.licon.union(&self.mcon).difference(&self.li),
+            "licon1 or mcon outside li1",
+        )?;
 
         // gates by implant and threshold layer
         let gate = self.diff.intersection(&self.poly);
         let ngate = gate.intersection(&self.nsdm);
         let pgate = gate.intersection(&self.psdm);
-        self.fault(&pgate.intersection(&self.lvtn).intersection(&self.hvtp), "pfet gate under both lvtn and hvtp")?;
+        self.fault(
+            &pgate.intersection(&self.lvtn).intersection(&self.hvtp),
+            "pfet gate under both lvtn and hvtp",
+        )?;
         let nfet = ngate.difference(&self.lvtn);
         let pfet = pgate.difference(&self.lvtn).difference(&self.hvtp);
         let pfet_hvt = pgate.intersection(&self.hvtp);
@@ -216,7 +240,10 @@ impl<'a> Drawn<'a> {
         // border and a 0.17 um cut, so each contact area gives back exactly the drawn cut.
         let cut = |under: &Region, implant: &Region| self.licon.intersection(under).intersection(implant);
         let bare = |under: &Region, implant: &Region| {
-            under.intersection(implant).difference(&self.poly).difference(&self.licon)
+            under
+                .intersection(implant)
+                .difference(&self.poly)
+                .difference(&self.licon)
         };
 
         // Magic needs pwell paint under a VNB label, as the kit's own .mag files have
@@ -276,7 +303,11 @@ impl<'a> Drawn<'a> {
         for &(name, kind) in LABELLED {
             let labels: Vec<&Label> = self.cell.labels.iter().filter(|l| l.layer.name == name).collect();
             let texts_in = |area: &Region| -> BTreeSet<&str> {
-                labels.iter().filter(|l| holds(area, l.at)).map(|l| l.text.as_str()).collect()
+                labels
+                    .iter()
+                    .filter(|l| holds(area, l.at))
+                    .map(|l| l.text.as_str())
+                    .collect()
             };
             let pins = self.cell.region(Layer::pin(name)?);
             let drawn = self.cell.region(Layer::drawing(name)?);
@@ -310,8 +341,13 @@ impl<'a> Drawn<'a> {
             let known = directions.entry(label.text.as_str()).or_insert(direction);
             *known = (*known).max(direction);
         }
-        let power: BTreeSet<&str> =
-            self.cell.labels.iter().filter(|l| self.is_power(l)).map(|l| l.text.as_str()).collect();
+        let power: BTreeSet<&str> = self
+            .cell
+            .labels
+            .iter()
+            .filter(|l| self.is_power(l))
+            .map(|l| l.text.as_str())
+            .collect();
         let mut order: Vec<(Direction, &str)> = directions.iter().map(|(text, d)| (*d, *text)).collect();
         order.sort();
         let index = |text: &str| order.iter().position(|(_, t)| *t == text).unwrap_or(0) + 1;
@@ -329,7 +365,11 @@ impl<'a> Drawn<'a> {
                 Direction::Supply if power.contains(text) => "power bidirectional",
                 Direction::Supply => "ground bidirectional",
             };
-            let shape = if direction == Direction::Supply && kind == "metal1" { " abutment" } else { "" };
+            let shape = if direction == Direction::Supply && kind == "metal1" {
+                " abutment"
+            } else {
+                ""
+            };
             lines.push(format!("port {} nsew {role}{shape}", index(text)));
         }
         Ok(lines)
@@ -404,5 +444,11 @@ fn pieces_over(region: &Region, other: &Region) -> Region {
 }
 
 fn show(rect: &Rect) -> String {
-    format!("({}, {}) to ({}, {}) um", um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1))
+    format!(
+        "({}, {}) to ({}, {}) um",
+        um(rect.x0),
+        um(rect.y0),
+        um(rect.x1),
+        um(rect.y1)
+    )
 }

@@ -94,7 +94,12 @@ impl Region {
         let last = self.rects.last()?;
         let x0 = self.rects.iter().map(|r| r.x0).min()?;
         let x1 = self.rects.iter().map(|r| r.x1).max()?;
-        Some(Rect { x0, y0: first.y0, x1, y1: last.y1 })
+        Some(Rect {
+            x0,
+            y0: first.y0,
+            x1,
+            y1: last.y1,
+        })
     }
 
     pub fn union(&self, other: &Region) -> Region {
@@ -142,7 +147,9 @@ impl Region {
     }
 
     pub fn translated(&self, dx: Coord, dy: Coord) -> Region {
-        Region { rects: self.rects.iter().map(|r| r.translated(dx, dy)).collect() }
+        Region {
+            rects: self.rects.iter().map(|r| r.translated(dx, dy)).collect(),
+        }
     }
 
     /// Outline edges, merged where collinear, sorted by start point.
@@ -166,21 +173,25 @@ impl Region {
             spans.clear();
             combine_spans(band, below, |a, b| a && !b, &mut spans);
             for &(x0, x1) in &spans {
-                edges.push(Edge { from: Point::new(x0, y0), to: Point::new(x1, y0) });
+                edges.push(Edge {
+                    from: Point::new(x0, y0),
+                    to: Point::new(x1, y0),
+                });
             }
 
             spans.clear();
             combine_spans(band, above, |a, b| a && !b, &mut spans);
             for &(x0, x1) in &spans {
-                edges.push(Edge { from: Point::new(x1, y1), to: Point::new(x0, y1) });
+                edges.push(Edge {
+                    from: Point::new(x1, y1),
+                    to: Point::new(x0, y1),
+                });
             }
         }
 
         // vertical edges
-        let mut lefts: Vec<(Coord, Coord, Coord)> =
-            self.rects.iter().map(|r| (r.x0, r.y0, r.y1)).collect();
-        let mut rights: Vec<(Coord, Coord, Coord)> =
-            self.rects.iter().map(|r| (r.x1, r.y0, r.y1)).collect();
+        let mut lefts: Vec<(Coord, Coord, Coord)> = self.rects.iter().map(|r| (r.x0, r.y0, r.y1)).collect();
+        let mut rights: Vec<(Coord, Coord, Coord)> = self.rects.iter().map(|r| (r.x1, r.y0, r.y1)).collect();
         for (sides, downward) in [(&mut lefts, true), (&mut rights, false)] {
             sides.sort_unstable();
             let mut merged: Vec<(Coord, Coord, Coord)> = Vec::new();
@@ -192,7 +203,10 @@ impl Region {
             }
             for (x, y0, y1) in merged {
                 let (from, to) = if downward { (y1, y0) } else { (y0, y1) };
-                edges.push(Edge { from: Point::new(x, from), to: Point::new(x, to) });
+                edges.push(Edge {
+                    from: Point::new(x, from),
+                    to: Point::new(x, to),
+                });
             }
         }
 
@@ -280,7 +294,9 @@ impl Region {
 
     /// True when the regions overlap or touch, at an edge or a corner.
     pub fn interacts(&self, other: &Region) -> bool {
-        self.any_pair(other, |a, b| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1)
+        self.any_pair(other, |a, b| {
+            a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+        })
     }
 
     /// True when the regions share some area.
@@ -431,12 +447,7 @@ fn band_at<'a>(bands: &[&'a [Rect]], index: &mut usize, y: Coord) -> &'a [Rect] 
     }
 }
 
-fn combine_spans(
-    a: &[Rect],
-    b: &[Rect],
-    keep: impl Fn(bool, bool) -> bool,
-    spans: &mut Vec<(Coord, Coord)>,
-) {
+fn combine_spans(a: &[Rect], b: &[Rect], keep: impl Fn(bool, bool) -> bool, spans: &mut Vec<(Coord, Coord)>) {
     let mut xs: Vec<Coord> = a.iter().chain(b).flat_map(|r| [r.x0, r.x1]).collect();
     xs.sort_unstable();
     xs.dedup();
@@ -472,8 +483,18 @@ fn push_rect_sides(sides: &mut Vec<Side>, rect: &Rect) {
     if rect.is_empty() {
         return;
     }
-    sides.push(Side { x: rect.x0, y0: rect.y0, y1: rect.y1, weight: 1 });
-    sides.push(Side { x: rect.x1, y0: rect.y0, y1: rect.y1, weight: -1 });
+    sides.push(Side {
+        x: rect.x0,
+        y0: rect.y0,
+        y1: rect.y1,
+        weight: 1,
+    });
+    sides.push(Side {
+        x: rect.x1,
+        y0: rect.y0,
+        y1: rect.y1,
+        weight: -1,
+    });
 }
 
 /// Vertical sides of a Manhattan outline. Downward sides of a counter-clockwise
@@ -484,7 +505,12 @@ fn polygon_sides(points: &[Point]) -> Vec<Side> {
         let b = points[(index + 1) % points.len()];
         if a.x == b.x && a.y != b.y {
             let weight = if b.y < a.y { 1 } else { -1 };
-            sides.push(Side { x: a.x, y0: a.y.min(b.y), y1: a.y.max(b.y), weight });
+            sides.push(Side {
+                x: a.x,
+                y0: a.y.min(b.y),
+                y1: a.y.max(b.y),
+                weight,
+            });
         }
     }
     sides
@@ -563,7 +589,11 @@ fn staircase(points: &[Point]) -> Vec<Point> {
             } else {
                 (y + GRID - 1).div_euclid(GRID) * GRID - GRID
             };
-            let y_next = if step > 0 { grid_line.min(b.y) } else { grid_line.max(b.y) };
+            let y_next = if step > 0 {
+                grid_line.min(b.y)
+            } else {
+                grid_line.max(b.y)
+            };
             let middle = (y + y_next) as f64 / 2.0;
             let x = a.x as f64 + slope * (middle - a.y as f64);
             let x = (x / GRID as f64).round() as Coord * GRID;

@@ -34,7 +34,12 @@ impl Rect {
 
     /// Rectangle of the given size centred on (cx, cy).
     pub fn centred(cx: Coord, cy: Coord, width: Coord, height: Coord) -> Self {
-        Rect::new(cx - width / 2, cy - height / 2, cx + width - width / 2, cy + height - height / 2)
+        Rect::new(
+            cx - width / 2,
+            cy - height / 2,
+            cx + width - width / 2,
+            cy + height - height / 2,
+        )
     }
 
     pub fn width(&self) -> Coord {
@@ -55,11 +60,21 @@ impl Rect {
 
     /// Grown by dx on the left and right and dy at the bottom and top (negative shrinks).
     pub fn sized(&self, dx: Coord, dy: Coord) -> Rect {
-        Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
+        Rect {
+            x0: self.x0 - dx,
+            y0: self.y0 - dy,
+            x1: self.x1 + dx,
+            y1: self.y1 + dy,
+        }
     }
 
     pub fn translated(&self, dx: Coord, dy: Coord) -> Rect {
-        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
+        Rect {
+            x0: self.x0 + dx,
+            y0: self.y0 + dy,
+            x1: self.x1 + dx,
+            y1: self.y1 + dy,
+        }
     }
 
     pub fn intersection(&self, other: &Rect) -> Option<Rect> {

@@ -1,20 +1,19 @@
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use gds21::{
-    GdsArrayRef, GdsBoundary, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-};
+use gds21::{GdsArrayRef, GdsBoundary, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef};
 use geom::{gds, Cell, Error, Layer, Point, Polygon, Rect, Region};
 
 fn scratch(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("geom-{}", std::process::id())).join(test);
+    let folder = std::env::temp_dir()
+        .join(format!("geom-{}", std::process::id()))
+        .join(test);
     let _ = std::fs::remove_dir_all(&folder);
     folder
 }
 
 fn kit_gds() -> PathBuf {
-    let root = std::env::var("PDK_ROOT")
-        .expect("PDK_ROOT must name the PDK install (for example /opt/pdk)");
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK install (for example /opt/pdk)");
     let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds");
     assert!(path.is_file(), "{} is missing", path.display());
     path
@@ -46,7 +45,10 @@ fn sample_cell() -> Cell {
             (1050, 255),
         ]),
     );
-    cell.add_polygon(layer("poly"), polygon(&[(600, 105), (750, 105), (750, 2615), (600, 2615)]));
+    cell.add_polygon(
+        layer("poly"),
+        polygon(&[(600, 105), (750, 105), (750, 2615), (600, 2615)]),
+    );
     cell.add_rect(layer("nwell"), Rect::new(-190, 1305, 1570, 2910));
     cell.add_rect(layer("li1.pin"), Rect::new(360, 1105, 530, 1275));
     cell.add_label(layer("li1.label"), "A", 445, 1190);
@@ -94,8 +96,13 @@ fn references_and_paths_are_flattened() {
     let mut child = GdsStruct::new("child");
     let ell = [(0, 0), (100, 0), (100, 20), (20, 20), (20, 50), (0, 50), (0, 0)];
     child.elems.push(
-        GdsBoundary { layer: 68, datatype: 20, xy: GdsPoint::vec(&ell), ..Default::default() }
-            .into(),
+        GdsBoundary {
+            layer: 68,
+            datatype: 20,
+            xy: GdsPoint::vec(&ell),
+            ..Default::default()
+        }
+        .into(),
     );
     child.elems.push(
         GdsPath {
@@ -120,7 +127,11 @@ fn references_and_paths_are_flattened() {
 
     // parent: the child reflected and turned a quarter, then a 2 x 2 array
     let mut parent = GdsStruct::new("parent");
-    let strans = GdsStrans { reflected: true, angle: Some(90.0), ..Default::default() };
+    let strans = GdsStrans {
+        reflected: true,
+        angle: Some(90.0),
+        ..Default::default()
+    };
     parent.elems.push(
         GdsStructRef {
             name: "child".into(),
@@ -133,7 +144,11 @@ fn references_and_paths_are_flattened() {
     parent.elems.push(
         GdsArrayRef {
             name: "child".into(),
-            xy: [GdsPoint::new(0, 1000), GdsPoint::new(1000, 1000), GdsPoint::new(0, 3000)],
+            xy: [
+                GdsPoint::new(0, 1000),
+                GdsPoint::new(1000, 1000),
+                GdsPoint::new(0, 3000),
+            ],
             cols: 2,
             rows: 2,
             ..Default::default()
@@ -147,7 +162,10 @@ fn references_and_paths_are_flattened() {
     library.save(&path).unwrap();
 
     let read = gds::read(&path).unwrap();
-    assert_eq!(read.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), ["parent", "child"]);
+    assert_eq!(
+        read.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(),
+        ["parent", "child"]
+    );
     assert_eq!(read.skipped.get(&(1, 0)), Some(&1));
 
     let child = read.cell("child").unwrap();
@@ -156,8 +174,7 @@ fn references_and_paths_are_flattened() {
 
     // reflect about x then turn: (x, y) -> (y, x), moved to (1000, 0)
     let parent = read.cell("parent").unwrap();
-    let mirrored =
-        Region::from_rects(&[Rect::new(1000, 0, 1020, 100), Rect::new(1020, 0, 1050, 20)]);
+    let mirrored = Region::from_rects(&[Rect::new(1000, 0, 1020, 100), Rect::new(1020, 0, 1050, 20)]);
     let mut met1 = mirrored;
     for (dx, dy) in [(0, 1000), (500, 1000), (0, 2000), (500, 2000)] {
         met1 = met1.union(&child.region(layer("met1")).translated(dx, dy));
@@ -173,28 +190,39 @@ fn kit_library_reads() {
     let start = Instant::now();
     let library = gds::read(&path).unwrap();
     let elapsed = start.elapsed();
-    println!("read {} cells of {} in {:?}", library.cells.len(), path.display(), elapsed);
+    println!(
+        "read {} cells of {} in {:?}",
+        library.cells.len(),
+        path.display(),
+        elapsed
+    );
     if !cfg!(debug_assertions) {
         assert!(elapsed.as_secs_f64() < 2.0, "reading the kit GDS took {elapsed:?}");
     }
 
     let inv = library.cell("sky130_fd_sc_hd__inv_1").expect("inv_1 in the kit GDS");
-    let rails =
-        Region::from_rects(&[Rect::new(0, -240, 1380, 240), Rect::new(0, 2480, 1380, 2960)]);
+    let rails = Region::from_rects(&[Rect::new(0, -240, 1380, 240), Rect::new(0, 2480, 1380, 2960)]);
     assert_eq!(inv.region(layer("met1")), rails);
-    assert!(inv.labels.iter().any(|l| l.text == "Y" && l.layer == layer("li1.label")));
+    assert!(inv
+        .labels
+        .iter()
+        .any(|l| l.text == "Y" && l.layer == layer("li1.label")));
     assert!(library.skipped.values().sum::<usize>() > 0);
 
     // the spare cell places a mirrored nand2_2 at x = 5980
     let spare = library.cell("sky130_fd_sc_hd__macro_sparecell").expect("spare cell");
-    let nand = library.cell("sky130_fd_sc_hd__nand2_2").expect("nand2_2 stays a cell of its own");
+    let nand = library
+        .cell("sky130_fd_sc_hd__nand2_2")
+        .expect("nand2_2 stays a cell of its own");
     let mirrored: Vec<Rect> = nand
         .region(layer("li1"))
         .rects()
         .iter()
         .map(|r| Rect::new(5980 - r.x1, r.y0, 5980 - r.x0, r.y1))
         .collect();
-    assert!(Region::from_rects(&mirrored).difference(&spare.region(layer("li1"))).is_empty());
+    assert!(Region::from_rects(&mirrored)
+        .difference(&spare.region(layer("li1")))
+        .is_empty());
 
     // merging every layer of every cell stays quick
     let start = Instant::now();
@@ -204,7 +232,10 @@ fn kit_library_reads() {
             rectangles += cell.region(*layer).rects().len();
         }
     }
-    println!("merged all layers into {rectangles} rectangles in {:?}", start.elapsed());
+    println!(
+        "merged all layers into {rectangles} rectangles in {:?}",
+        start.elapsed()
+    );
 }
 
 #[test]
@@ -214,7 +245,10 @@ fn unknown_layer_is_reported() {
     assert!(error.to_string().contains("unknown layer 'nokit_layer'"), "{error}");
 
     let mut cell = Cell::new("odd");
-    let made_up = Layer { name: "nokit_layer", ..layer("met1") };
+    let made_up = Layer {
+        name: "nokit_layer",
+        ..layer("met1")
+    };
     cell.add_rect(made_up, Rect::new(0, 0, 10, 10));
     let error = gds::write(&scratch("unknown_layer").join("odd.gds"), "odd", &[cell]).unwrap_err();
     assert!(matches!(error, Error::UnknownLayer(_)), "{error}");

@@ -5,14 +5,15 @@ use geom::lef::{self, Direction, Macro, Pin, PinUse};
 use geom::{Error, Layer, Rect};
 
 fn scratch(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("geom-{}", std::process::id())).join(test);
+    let folder = std::env::temp_dir()
+        .join(format!("geom-{}", std::process::id()))
+        .join(test);
     let _ = std::fs::remove_dir_all(&folder);
     folder
 }
 
 fn kit_lef() -> PathBuf {
-    let root = std::env::var("PDK_ROOT")
-        .expect("PDK_ROOT must name the PDK install (for example /opt/pdk)");
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the PDK install (for example /opt/pdk)");
     let path = Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
     assert!(path.is_file(), "{} is missing", path.display());
     path
@@ -34,11 +35,19 @@ fn pin(name: &str, direction: Direction, use_: PinUse, shapes: &[(&str, Rect)]) 
 
 /// The kit's inv_1 abstract, which also serves as the written sample.
 fn inverter(name: &str) -> Macro {
-    let mut ground =
-        pin("VGND", Direction::Inout, PinUse::Ground, &[("met1", Rect::new(0, -240, 1380, 240))]);
+    let mut ground = pin(
+        "VGND",
+        Direction::Inout,
+        PinUse::Ground,
+        &[("met1", Rect::new(0, -240, 1380, 240))],
+    );
     ground.shape_abutment = true;
-    let mut power =
-        pin("VPWR", Direction::Inout, PinUse::Power, &[("met1", Rect::new(0, 2480, 1380, 2960))]);
+    let mut power = pin(
+        "VPWR",
+        Direction::Inout,
+        PinUse::Power,
+        &[("met1", Rect::new(0, 2480, 1380, 2960))],
+    );
     power.shape_abutment = true;
     Macro {
         name: name.into(),
@@ -47,7 +56,12 @@ fn inverter(name: &str) -> Macro {
         site: "unithd".into(),
         symmetry: "X Y R90".into(),
         pins: vec![
-            pin("A", Direction::Input, PinUse::Signal, &[("li1", Rect::new(320, 1075, 650, 1315))]),
+            pin(
+                "A",
+                Direction::Input,
+                PinUse::Signal,
+                &[("li1", Rect::new(320, 1075, 650, 1315))],
+            ),
             ground,
             pin(
                 "VNB",
@@ -122,11 +136,18 @@ fn kit_library_reads() {
     let path = kit_lef();
     let start = Instant::now();
     let macros = lef::read(&path).unwrap();
-    println!("read {} macros of {} in {:?}", macros.len(), path.display(), start.elapsed());
+    println!(
+        "read {} macros of {} in {:?}",
+        macros.len(),
+        path.display(),
+        start.elapsed()
+    );
 
     assert!(macros.len() > 400);
-    let inv =
-        macros.iter().find(|m| m.name == "sky130_fd_sc_hd__inv_1").expect("inv_1 in the kit LEF");
+    let inv = macros
+        .iter()
+        .find(|m| m.name == "sky130_fd_sc_hd__inv_1")
+        .expect("inv_1 in the kit LEF");
     assert_eq!(*inv, inverter("sky130_fd_sc_hd__inv_1"));
 }
 

@@ -1,10 +1,7 @@
-use std::collections::BTreeSet;
-use std::io::Write;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::path::PathBuf;
 use std::time::Instant;
 
-use geom::{gds, mag, um, Cell, Coord, Layer, Point, Polygon, Rect, Region};
+use geom::{gds, magic, um, Cell, Coord, Layer, Point, Polygon, Rect};
 
 const NAME: &str = "mag_roundtrip_inv";
 const WIDTH: Coord = 2300;
@@ -31,7 +28,11 @@ fn devices() -> Vec<Device> {
     let column_a = |y0, y1| Rect::new(410, y0, 560, y1);
     let column_y = |y0, y1| Rect::new(1390, y0, 1570, y1);
     vec![
-        Device { model: "sky130_fd_pr__nfet_01v8", diff: Rect::new(150, 235, 820, 655), gate: column_a(235, 655) },
+        Device {
+            model: "sky130_fd_pr__nfet_01v8",
+            diff: Rect::new(150, 235, 820, 655),
+            gate: column_a(235, 655),
+        },
         Device {
             model: "sky130_fd_pr__nfet_01v8_lvt",
             diff: Rect::new(1130, 235, 1830, 685),
@@ -167,169 +168,36 @@ fn inverter() -> Cell {
 }
 
 fn scratch_folder(tag: &str) -> PathBuf {
-    let nanos = std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH).unwrap().as_nanos();
-    let folder = std::env::temp_dir().join(format!("geom_mag_{tag}_{}_{nanos}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    let nanos = std::time::SystemTime::now()
+        .duration_since(std::time::UNIX_EPOCH)
+        .unwrap()
+        .as_nanos();
+    std::env::temp_dir().join(format!("geom_mag_{tag}_{}_{nanos}", std::process::id()))
 }
 
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
 }
 
-/// Runs Magic in batch on one Tcl script and returns its log.
-fn magic(folder: &Path, script: &str) -> String {
-    let rcfile = pdk_root().join("sky130A/libs.tech/magic/sky130A.magicrc");
-    assert!(rcfile.is_file(), "{} is missing; set PDK_ROOT to the sky130 PDK", rcfile.display());
-    let mut child = Command::new("magic")
-        .args(["-dnull", "-noconsole", "-rcfile"])
-        .arg(&rcfile)
-        .env("PDK_ROOT", pdk_root())
-        .current_dir(folder)
-        .stdin(Stdio::piped())
-        .stdout(Stdio::piped())
-        .stderr(Stdio::piped())
-        .spawn()
-        .unwrap_or_else(|e| panic!("cannot start magic (Magic 8.3 must be on PATH): {e}"));
-    child.stdin.take().unwrap().write_all(script.as_bytes()).unwrap();
-    let output = child.wait_with_output().unwrap();
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    assert!(output.status.success(), "magic failed:\n{log}");
-    log
-}
-
-fn region(cell: &Cell, spec: &str) -> Region {
-    cell.region(layer(spec))
-}
-
-/// Implant, threshold and npc layers over the shapes they act on.
-fn generated(cell: &Cell) -> Vec<(&'static str, Region)> {
-    let diff = region(cell, "diff");
-    let active = diff.union(&region(cell, "tap"));
-    let gate = diff.intersection(&region(cell, "poly"));
-    let poly_cuts = region(cell, "licon1").intersection(&region(cell, "poly"));
-    vec![
-        ("diff and tap in nsdm", active.intersection(&region(cell, "nsdm"))),
-        ("diff and tap in psdm", active.intersection(&region(cell, "psdm"))),
-        ("gates in lvtn", gate.intersection(&region(cell, "lvtn"))),
-        ("gates in hvtp", gate.intersection(&region(cell, "hvtp"))),
-        ("poly contacts in npc", poly_cuts.intersection(&region(cell, "npc"))),
-    ]
-}
-
-/// Mismatch line for two regions, or None when equal.
-fn compare(what: &str, ours: &Region, theirs: &Region) -> Option<String> {
-    if ours == theirs {
-        return None;
-    }
-    let rect = ours.xor(theirs).bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-    Some(format!("{what}: differs within ({}, {}) to ({}, {}) um", um(rect.x0), um(rect.y0), um(rect.x1), um(rect.y1)))
-}
-
-/// Layer by layer differences between our cell and Magic's GDS of it.
-fn differences(ours: &Cell, theirs: &Cell, extra: &[&str]) -> Vec<String> {
-    let mut found = Vec::new();
-
-    // drawn layers as they are
-    let drawn = [
-        "diff",
-        "tap",
-        "poly",
-        "licon1",
-        "li1",
-        "mcon",
-        "met1",
-        "via",
-        "met2",
-        "nwell",
-        "li1.pin",
-        "met1.pin",
-        "nwell.pin",
-        "pwell.pin",
-    ];
-    for spec in drawn.iter().chain(extra) {
-        found.extend(compare(spec, &region(ours, spec), &region(theirs, spec)));
-    }
-
-    // generated layers where they act
-    for ((what, mine), (_, magics)) in generated(ours).iter().zip(&generated(theirs)) {
-        found.extend(compare(what, mine, magics));
-    }
-    found
-}
-
-/// Device lines of an ext2spice deck as model, W and L in um.
-fn spice_devices(deck: &str) -> Vec<(String, f64, f64)> {
-    let mut found = Vec::new();
-    for line in deck.lines().filter(|l| l.starts_with('X') || l.starts_with('M')) {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(first) = words.iter().position(|w| w.contains('=')) else { continue };
-        let value = |key: &str| {
-            words[first..]
-                .iter()
-                .find_map(|w| w.strip_prefix(key))
-                .and_then(|v| v.parse::<f64>().ok())
-                .unwrap_or(f64::NAN)
-        };
-        found.push((words[first - 1].to_string(), value("w="), value("l=")));
-    }
-    found
-}
-
 #[test]
 fn magic_gives_back_our_layout() {
     let started = Instant::now();
     let folder = scratch_folder("inverter");
-    let cell = inverter();
-
-    gds::write(&folder.join("ours.gds"), "mag_roundtrip", std::slice::from_ref(&cell)).unwrap();
-    mag::write(&folder.join(format!("{NAME}.mag")), &cell).unwrap();
-
-    let script = format!("load {NAME}\ngds write magic.gds\nextract all\next2spice lvs\next2spice\nquit -noprompt\n");
-    let log = magic(&folder, &script);
-    assert!(folder.join("magic.gds").is_file(), "magic wrote no GDS:\n{log}");
-
-    let ours = gds::read(&folder.join("ours.gds")).unwrap();
-    let ours = ours.cell(NAME).unwrap();
-    let theirs = gds::read(&folder.join("magic.gds")).unwrap();
-    let theirs = theirs.cell(NAME).unwrap_or_else(|| panic!("{NAME} is missing from Magic's GDS"));
-
-    let mut mismatches = differences(ours, theirs, &["prBoundary", "areaid.sc"]);
-
-    // label texts per layer
-    let texts = |c: &Cell| -> BTreeSet<(String, String)> {
-        c.labels.iter().map(|l| (l.layer.to_string(), l.text.clone())).collect()
-    };
-    if texts(ours) != texts(theirs) {
-        mismatches.push(format!("labels: ours {:?}, Magic's {:?}", texts(ours), texts(theirs)));
-    }
+    let trip = magic::round_trip(&inverter(), &folder).unwrap();
+    let mut mismatches: Vec<String> = trip.mismatches().iter().map(|m| m.to_string()).collect();
 
     // ports in kit order
-    let mag_text = std::fs::read_to_string(folder.join(format!("{NAME}.mag"))).unwrap();
-    let mut ports: Vec<(u32, String)> = Vec::new();
-    let lines: Vec<&str> = mag_text.lines().collect();
-    for pair in lines.windows(2) {
-        if let (Some(label), Some(port)) = (pair[0].strip_prefix("rlabel "), pair[1].strip_prefix("port ")) {
-            let text = label.split_whitespace().last().unwrap().to_string();
-            let index = port.split_whitespace().next().unwrap().parse().unwrap();
-            if !ports.contains(&(index, text.clone())) {
-                ports.push((index, text));
-            }
-        }
-    }
-    ports.sort();
-    let order: Vec<&str> = ports.iter().map(|(_, t)| t.as_str()).collect();
-    if order != ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X", "Y"] {
-        mismatches.push(format!("port order {order:?}"));
+    if trip.ports() != ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X", "Y"] {
+        mismatches.push(format!("port order {:?}", trip.ports()));
     }
 
     // extracted devices
-    let deck = std::fs::read_to_string(folder.join(format!("{NAME}.spice")))
-        .unwrap_or_else(|e| panic!("no extracted netlist ({e}):\n{log}"));
-    let mut extracted = spice_devices(&deck);
+    let mut extracted: Vec<(String, f64, f64)> = trip.devices().iter().map(|d| (d.model.clone(), d.w, d.l)).collect();
     extracted.sort_by(|a, b| a.0.cmp(&b.0));
-    let mut expected: Vec<(String, f64, f64)> =
-        devices().iter().map(|d| (d.model.to_string(), um(d.width()), um(d.length()))).collect();
+    let mut expected: Vec<(String, f64, f64)> = devices()
+        .iter()
+        .map(|d| (d.model.to_string(), um(d.width()), um(d.length())))
+        .collect();
     expected.sort_by(|a, b| a.0.cmp(&b.0));
     let same = extracted.len() == expected.len()
         && extracted
@@ -340,7 +208,12 @@ fn magic_gives_back_our_layout() {
         mismatches.push(format!("devices: drawn {expected:?}, extracted {extracted:?}"));
     }
 
-    println!("round trip through Magic took {:.2} s in {}", started.elapsed().as_secs_f64(), folder.display());
+    println!(
+        "round trip through Magic took {:.2} s in {}",
+        started.elapsed().as_secs_f64(),
+        folder.display()
+    );
+    let deck = std::fs::read_to_string(folder.join(format!("{NAME}.spice"))).unwrap_or_default();
     assert!(
         mismatches.is_empty(),
         "Magic's view differs from ours:\n{}\n\nextracted deck:\n{deck}",
@@ -352,26 +225,26 @@ fn magic_gives_back_our_layout() {
 // The kit's GDS has no prBoundary, so Magic gets no FIXED_BBOX and areaid.sc is not compared.
 #[test]
 fn kit_cells_come_back_unchanged() {
-    let names = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__dfxtp_1"];
+    let names = [
+        "sky130_fd_sc_hd__inv_1",
+        "sky130_fd_sc_hd__nand2_1",
+        "sky130_fd_sc_hd__dfxtp_1",
+    ];
     let folder = scratch_folder("kit");
     let kit = gds::read(&pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")).unwrap();
 
-    let mut script = String::new();
-    for name in names {
-        let cell = kit.cell(name).unwrap_or_else(|| panic!("{name} is missing from the kit's GDS"));
-        mag::write(&folder.join(format!("{name}.mag")), cell).unwrap();
-        script += &format!("load {name}\ngds write {name}_magic.gds\n");
-    }
-    script += "quit -noprompt\n";
-    let log = magic(&folder, &script);
-
     let mut mismatches = Vec::new();
     for name in names {
-        let theirs = gds::read(&folder.join(format!("{name}_magic.gds"))).unwrap_or_else(|e| panic!("{e}\n{log}"));
-        let theirs = theirs.cell(name).unwrap();
-        let found = differences(kit.cell(name).unwrap(), theirs, &[]);
-        mismatches.extend(found.into_iter().map(|line| format!("{name} {line}")));
+        let cell = kit
+            .cell(name)
+            .unwrap_or_else(|| panic!("{name} is missing from the kit's GDS"));
+        let trip = magic::round_trip(cell, &folder).unwrap();
+        mismatches.extend(trip.mismatches().iter().map(|m| format!("{name} {m}")));
     }
-    assert!(mismatches.is_empty(), "Magic's view of kit cells differs:\n{}", mismatches.join("\n"));
+    assert!(
+        mismatches.is_empty(),
+        "Magic's view of kit cells differs:\n{}",
+        mismatches.join("\n")
+    );
     std::fs::remove_dir_all(&folder).ok();
 }

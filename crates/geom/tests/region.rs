@@ -15,7 +15,10 @@ fn polygon(points: &[(i64, i64)]) -> Polygon {
 }
 
 fn edge(from: (i64, i64), to: (i64, i64)) -> Edge {
-    Edge { from: Point::new(from.0, from.1), to: Point::new(to.0, to.1) }
+    Edge {
+        from: Point::new(from.0, from.1),
+        to: Point::new(to.0, to.1),
+    }
 }
 
 // Two overlapping squares
@@ -41,7 +44,12 @@ fn intersection_and_xor_are_symmetric() {
     assert_eq!(b.intersection(&a).rects(), [rect(5, 5, 10, 10)]);
     assert_eq!(&a & &b, a.intersection(&b));
 
-    let expected = [rect(0, 0, 10, 5), rect(0, 5, 5, 10), rect(10, 5, 15, 10), rect(5, 10, 15, 15)];
+    let expected = [
+        rect(0, 0, 10, 5),
+        rect(0, 5, 5, 10),
+        rect(10, 5, 15, 10),
+        rect(5, 10, 15, 15),
+    ];
     assert_eq!(a.xor(&b).rects(), expected);
     assert_eq!(b.xor(&a).rects(), expected);
     assert_eq!(&a ^ &b, a.xor(&b));
@@ -67,7 +75,10 @@ fn canonical_form_ignores_how_input_is_split() {
     assert_eq!(by_rows.rects(), [rect(0, 0, 10, 5), rect(0, 5, 5, 10)]);
 
     // abutting pieces merge into one rectangle
-    assert_eq!(region(&[(0, 0, 5, 5), (5, 0, 10, 5), (0, 5, 10, 8)]).rects(), [rect(0, 0, 10, 8)]);
+    assert_eq!(
+        region(&[(0, 0, 5, 5), (5, 0, 10, 5), (0, 5, 10, 8)]).rects(),
+        [rect(0, 0, 10, 8)]
+    );
 }
 
 #[test]
@@ -75,7 +86,10 @@ fn polygons_become_the_same_region() {
     let counter_clockwise = polygon(&[(0, 0), (10, 0), (10, 5), (5, 5), (5, 10), (0, 10)]);
     let clockwise = polygon(&[(0, 0), (0, 10), (5, 10), (5, 5), (10, 5), (10, 0)]);
     let expected = region(&[(0, 0, 10, 5), (0, 5, 5, 10)]);
-    assert_eq!(Region::from_polygons(std::slice::from_ref(&counter_clockwise)), expected);
+    assert_eq!(
+        Region::from_polygons(std::slice::from_ref(&counter_clockwise)),
+        expected
+    );
     assert_eq!(Region::from_polygons(std::slice::from_ref(&clockwise)), expected);
 
     // overlapping polygons of opposite orientation are unioned, not cancelled
@@ -157,7 +171,10 @@ fn hole_gives_rectangles() {
 #[test]
 fn pieces_connect_along_edges_only() {
     let corner = region(&[(0, 0, 10, 10), (10, 10, 20, 20)]);
-    assert_eq!(corner.pieces(), vec![region(&[(0, 0, 10, 10)]), region(&[(10, 10, 20, 20)])]);
+    assert_eq!(
+        corner.pieces(),
+        vec![region(&[(0, 0, 10, 10)]), region(&[(10, 10, 20, 20)])]
+    );
     assert_eq!(corner.polygons().len(), 2);
 
     let side = region(&[(0, 0, 10, 10), (10, 5, 20, 20)]);

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and its cases are kept here with the test or
+run that covers each. A case whose part is not built yet names the milestone that brings it, and
+its miss stands in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A deck without ad, as, pd and ps gives every junction a fixed 1e-14 A, more than the
+       whole cell draws, and the sizing sweep judged on such decks was wrong.
+     - medium
+     - Every transistor line of a schematic carries its diffusion geometry, and sizes are judged
+       on the netlists that ``signoff extract`` writes.
+     - ``cellgen lint`` in ``make test`` and its unit tests; ``reports/sizing_inv_1.md``
+   * - R2
+     - A 20 fF node swings 7 fC, under the default chgtol, and a fall delay at ss came out 14.8%
+       short.
+     - medium
+     - ``[spice] options`` set gmin and abstol to 1e-18, chgtol 1e-18, trtol 1 and method=gear.
+     - ``signoff/dls.toml``; the characteriser's step test comes with M4
+   * - R3
+     - Output slews reach seconds, beyond a 100 ms input axis, so every DLS-to-DLS arc would be
+       extrapolated.
+     - medium
+     - Axes are taken from a first pass of the cell's own output slew.
+     - M4, the characteriser's axis test
+   * - R4
+     - Internal energy per edge is below the leakage difference over the window, and signoff's own
+       figure read negative at ss.
+     - high
+     - Energy over a bounded window less the run's leakage, checked against C V VDD by hand; a
+       'tool:' row where signoff's figure is below its resolution.
+     - M4
+   * - R5
+     - lvtn must enclose the header gate by 0.18 um and keep 0.38 um from hvtp, and a closed hvtp
+       hole leaves no room for a 0.42 um footer.
+     - low
+     - dls_inv_1 draws its header with the gate horizontal, so its 0.42 um width lies along the
+       row and lvtn ends 0.44 um below hvtp without fingers. The footer sits in an hvtp notch
+       that opens towards the middle of the row.
+     - cellgen tests ``header_sits_in_lvtn_clear_of_both_rails`` and
+       ``hvtp_keeps_the_profile_and_the_rail_edge_whole``; signoff drc and abutment
+   * - R6
+     - ioff read VPWR alone and was 1.6 to 3.9 times low.
+     - low
+     - ``dc_inv_1`` feeds VPWR and VPB from one source.
+     - ``dc_inv_1``; the comparison with signoff's leakage comes with M2
+   * - R7
+     - The flow removed DLS buffers, buffered DLS nets with kit cells and crashed in repair.
+     - high
+     - Timing-driven placement, port buffering and repair are switched off, and every DLS
+       instance and net is dont_touch.
+     - M5, signoff routed
+   * - R8
+     - Access counted only where li1 and met1 tracks cross gave the kit's inv_1 no access on A and
+       Y, and one implant profile flagged either the tap or inv_1.
+     - medium
+     - Any on-grid mcon whose centre is on a met1 track counts; the profile is read per kind of
+       cell.
+     - M3, rowqa tests
+   * - R9
+     - Ramping SET_B with RESET_B high never shows the high threshold, and starting from .op
+       printed a threshold above VDD.
+     - medium
+     - Each latch input is ramped with the other low, from an explicit set or reset.
+     - M6, ``dc_srlatch_1``
+   * - R10
+     - At ss the NAND latch has a third stable state with both outputs near 52 mV.
+     - high
+     - The latch is sized to resolve from power-up, and a locked row requires it.
+     - M6, ``srlatch_1_powerup``
+   * - R11
+     - Above about 1.4 V at tt a DLS inverter's low output is 0.55 V and the next gate cannot
+       switch, while a threshold row still read met.
+     - high
+     - VOH, VOL and both noise margins are printed and locked at both corners; the supply range
+       is a chain bench with stretch rows.
+     - ``dc_inv_1`` nm rows in the signoff run; ``chain_inv_1`` comes with M2
+   * - R12
+     - Run on the kit, rowqa always exits 1, so ``make`` either stops or hides unreadable input.
+     - medium
+     - ``rowqa report`` exits 0 with findings and 2 on unreadable input.
+     - M3, rowqa CLI tests
+   * - R13
+     - An inverter sized to an old target met VOH but failed the window row, and an upsized NAND
+       pulled the active load below its row.
+     - medium
+     - A size is accepted only when every locked row holds at both corners.
+     - the dls_inv_1 spec rows in the signoff run; ``reports/sizing_inv_1.md``
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Each cell's noise margins are taken against its own output levels, so two cells that each
+       pass can fail to switch each other, for example a NAND2 whose VOL stays above a NOR2's
+       low threshold. The static inputs of a bench also sit at ideal rails.
+     - medium
+     - A gating bench drives every input of every cell, the static ones too, from the library's
+       worst settled VOL and VOH at both corners and requires the output to switch both ways.
+       It needs a second cell, so it comes with M2.
+     - not built yet; ``library:drive_levels`` in ``signoff/pending``
+   * - S2
+     - With the header low in the row, lvtn of two cells facing across a rail can be 0.12 um
+       apart, and hvtp notches open at the rail leave narrow necks between facing rows.
+     - medium
+     - dls_inv_1 keeps lvtn 0.30 um from the VGND edge and 1.9 um from the VPWR edge, and its
+       footer notch opens towards the middle of the row, so hvtp meets the VPWR edge over the
+       whole width.
+     - cellgen generator tests; signoff abutment, which places the cell above and below itself.
+       The check over every pair and site offset is ``rowqa:facing_rows`` in ``signoff/pending``
+   * - S3
+     - Access is judged pin by pin, so two pins whose only landings are on the same two tracks
+       pass although no pair of landings keeps met1 spacing, and landings 5 nm apart count as
+       separate points.
+     - medium
+     - rowqa judges one landing per signal pin for all pins together and counts only landings
+       that are real alternatives.
+     - not built yet; ``rowqa:access_together`` in ``signoff/pending``

@@ -1,0 +1,7 @@
+* dls_inv_1 with the pull-up's diffusion geometry left out, which cellgen lint must refuse
+.subckt dls_inv_1 A VGND VNB VPB VPWR Y
+XMN VPWR Y n_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+XMPU Y A n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPD Y A p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.1197 pd=1.37 ps=1.41
+XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+.ends

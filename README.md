@@ -26,6 +26,10 @@ Two commands on a fresh machine, from the project's root:
     make          # every view: build/gds, build/mag, build/lef, and build/extracted from signoff extract
     make test     # the Rust tests, the schematic lint, and the whole sign-off run
 
+`target/release/geom gds FILE`, `geom lef FILE` and `geom layer NAME` print what our core reads
+from a view, and refuse a missing, truncated or garbled file, or a layer name the kit lacks, with
+exit status 2.
+
 `bash .ci/run` installs what is missing, runs `make test`, prints each stage's time and
 `signoff/pending`, and fails when the sign-off fails.
 
@@ -46,13 +50,14 @@ parser.
 
 | path | holds |
 | --- | --- |
-| crates/geom | layers, rectangles, polygons, regions; GDS, LEF and .mag |
+| crates/geom | layers, rectangles, polygons, regions; GDS, LEF and .mag; the Magic round trip |
 | crates/cellgen | the row template, the cell generators, the schematic lint |
 | tech/sky130hd.toml | site, tracks, edge profile and rule values, under the kit's rule names |
 | cells/ | schematics and Verilog models, written apart from the layout |
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows |
 | signoff/ | dls.toml, the locked dls.limits.toml, pending |
+| tests/cases | inputs that our tests write or read, such as a schematic that the lint must refuse |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | design_review.rst |
 

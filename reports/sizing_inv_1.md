@@ -1,0 +1,80 @@
+# Sizing of dls_inv_1
+
+All four devices of dls_inv_1 are at the smallest size that the models and the row allow,
+0.42/0.15 um, with a single header finger. Every locked dls_inv_1 row of the specification holds
+at tt_025C_0v40 and at ss_025C_0v36 on the netlist that `signoff extract` writes from the
+generated layout, so no device was enlarged (design review R13).
+
+| device | kind | W/L (um) |
+| --- | --- | --- |
+| MN header | nfet_01v8_lvt | 0.42/0.15 |
+| MPU pull-up | pfet_01v8_hvt | 0.42/0.15 |
+| MPD pull-down | nfet_01v8 | 0.42/0.15 |
+| MP footer | pfet_01v8 | 0.42/0.15 |
+
+## Figures on the extracted netlist
+
+Both columns were made by `make all` followed by
+`signoff sim signoff/dls.toml dc_inv_1 --corner tt_025C_0v40` and
+`signoff sim signoff/dls.toml dc_inv_1 --corner ss_025C_0v36`, with the bench
+benches/dc_inv_1.sp (1600 s ramp each way, 400 s hold before each sweep). The whole signoff run
+of the same tree gives the same values for the spec rows.
+
+| figure | tt_025C_0v40 | ss_025C_0v36 | locked limit |
+| --- | --- | --- | --- |
+| vdls_h_mv | 270.23 | 210.25 | |
+| vdls_l_mv | 31.615 | 61.957 | at least 20 |
+| window_mv | 238.62 | 148.29 | at least 50 |
+| vdls_h_margin_mv | 129.77 | 149.75 | at least 20 |
+| voh_pct | 99.462 | 95.349 | |
+| vol_pct | 0.050 | 0.547 | |
+| nm_low_mv | 31.415 | 59.987 | at least 15 |
+| nm_high_mv | 127.62 | 133.00 | at least 50 |
+| ion_fa (pull-up, the weaker edge) | 31.458 | 1.7359 | at least 10 (tt), 1 (ss) |
+| pull-down current into Y at VDD/2 (fA) | 214.45 | 10.452 | |
+| ioff_fa | 2.4089 | 2.3115 | at most 50 |
+
+The tightest rows are ion at ss, 0.74 fA over its bound, and vdls_l at tt, 11.6 mV over its bound.
+The A-low state draws the larger OFF current at both corners. The wiring adds 3.08 fF
+(`signoff run`, pex item).
+
+Halving the ramp rate (`--at ramp=3200` on the same commands) moves vdls_h by 0.09 mV at tt and
+0.46 mV at ss, and vdls_l by 0.18 mV at tt and 0.60 mV at ss, inside the 2 mV that the bench
+allows.
+
+## How the size was chosen
+
+Candidates were simulated on the schematic first, with ad, as, pd and ps set to 0.29 um of
+diffusion beyond each gate. Each row below was made by setting the sizes in
+cells/dls_inv_1.spice and running `signoff sim signoff/dls.toml dc_inv_1 --schematic --corner C`
+at both corners. The committed schematic now carries the generator's own diffusion (0.285 and
+0.265 um), which moves no threshold by more than 0.02 mV.
+
+| candidate (W/L in um) | vdls_l_mv tt / ss | ion_fa tt / ss | all rows |
+| --- | --- | --- | --- |
+| all 0.42/0.15 (chosen) | 31.5 / 57.9 | 31.4 / 1.69 | hold |
+| MPU 0.50/0.15 | 38.2 / 71.7 | 35.7 / 2.21 | hold |
+| MPU 0.55/0.15 | 40.4 / 76.9 | 36.9 / 2.38 | hold |
+| MPD 0.84/0.15 | no switching | | fail |
+| MPD 0.42/0.25 | no switching | | fail |
+| MPD 0.42/0.18 | 64.7 / 56.7 | 32.1 / 1.69 | hold |
+| MPD 0.42/0.20 | 18 / not run | not run | fail at tt |
+| MN 0.42/0.18 | 17.2 / 50.1 | 14.8 / 1.24 | fail at tt |
+| MN 0.42/0.35 | 21.2 / 61.9 | 23.5 / 2.69 | hold |
+| MN two fingers of 0.42/0.15 | 39.4 / 49.7 | 52.2 / 2.39 | hold |
+| MP 0.84/0.15 | 32.0 / 56.2 | 31.5 / 1.69 | hold |
+| MP 0.42/0.18 | 50.0 / 70.9 | 32.1 / 1.70 | hold |
+
+The low threshold is set by the pull-down's leakage against the pull-up, and it falls steeply as
+the pull-down grows: 0.42, 0.44, 0.46 and 0.48 um give 57.9, 39.3, 23.4 and 9.8 mV at ss, and
+0.50 um no longer switches there. The pull-down's length behaves unevenly across the model's
+length bins (0.16 to 0.20 um give 43, 54, 65, 39 and 18 mV at tt), so it stays at 0.15 um. A wider
+pull-up raises both vdls_l and the ss ON current smoothly and is the first step if a later
+layout loses margin; MPU 0.50/0.15 fits the present generator.
+
+## Not covered here
+
+The thresholds have not yet been measured a second way (a DC sweep from each side), and ioff_fa
+has not yet been compared with signoff's own leakage figure. Both come with the DC benches of the
+next milestone. The 0 C stretch point converges more slowly: halving the ramp there moves the ss
+thresholds by 2.1 and 2.7 mV on the schematic, so the 0 C stretch values are good to about 3 mV.
