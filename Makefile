@@ -30,7 +30,7 @@ lint: $(CELLGEN)
 	$(CELLGEN) lint $(SCHEMATICS)
 
 signoff: all
-	@$(call timed,signoff run $(CONFIG),signoff run)
+	@$(call timed,signoff run $(CONFIG) -v,signoff run)
 
 test: rust-test lint signoff
 
