@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and its cases are kept here with the test or
-run that covers each. A case whose part is not built yet names the milestone that brings it, and
-its miss stands in ``signoff/pending`` until then.
+This table keeps the cases found against the plan, each with the test or run that covers it. A
+case whose part is not built yet names the milestone that brings it, and its miss stands in
+``signoff/pending`` until then.
 
 First review
 ------------

@@ -19,9 +19,6 @@ fn generate(args: &[String]) -> Result<(), String> {
     }
     let tech = Tech::load(&tech_path).map_err(|e| e.to_string())?;
     let cells = cellgen::library(&tech).map_err(|e| e.to_string())?;
-    for folder in ["gds", "mag", "lef"] {
-        std::fs::create_dir_all(out.join(folder)).map_err(|e| format!("{}: {e}", out.join(folder).display()))?;
-    }
     for generated in &cells {
         let name = &generated.cell.name;
         let gds = out.join("gds").join(format!("{name}.gds"));

@@ -42,16 +42,7 @@ pub fn write(path: &Path, library: &str, cells: &[Cell]) -> Result<()> {
     // gds21 stamps the current time; fixed dates keep reruns byte-identical
     stamp_dates(&mut bytes);
 
-    if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
-            path: parent.into(),
-            source,
-        })?;
-    }
-    std::fs::write(path, bytes).map_err(|source| Error::Io {
-        path: path.into(),
-        source,
-    })
+    crate::write_file(path, bytes)
 }
 
 pub fn read(path: &Path) -> Result<Library> {

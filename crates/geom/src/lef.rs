@@ -77,16 +77,7 @@ pub fn write(path: &Path, macros: &[Macro]) -> Result<()> {
     }
     text.push_str("END LIBRARY\n");
 
-    if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
-            path: parent.into(),
-            source,
-        })?;
-    }
-    std::fs::write(path, text).map_err(|source| Error::Io {
-        path: path.into(),
-        source,
-    })
+    crate::write_file(path, text)
 }
 
 fn write_macro(text: &mut String, item: &Macro) {

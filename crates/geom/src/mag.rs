@@ -53,10 +53,7 @@ const GROUND: &[&str] = &["VGND", "VNB"];
 /// Writes one cell as a flat sky130A .mag file.
 pub fn write(path: &Path, cell: &Cell) -> Result<()> {
     let text = render(cell)?;
-    std::fs::write(path, text).map_err(|source| Error::Io {
-        path: path.to_path_buf(),
-        source,
-    })
+    crate::write_file(path, text)
 }
 
 /// The .mag text of one cell.

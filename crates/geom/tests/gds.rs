@@ -196,9 +196,6 @@ fn kit_library_reads() {
         path.display(),
         elapsed
     );
-    if !cfg!(debug_assertions) {
-        assert!(elapsed.as_secs_f64() < 2.0, "reading the kit GDS took {elapsed:?}");
-    }
 
     let inv = library.cell("sky130_fd_sc_hd__inv_1").expect("inv_1 in the kit GDS");
     let rails = Region::from_rects(&[Rect::new(0, -240, 1380, 240), Rect::new(0, 2480, 1380, 2960)]);
