@@ -41,8 +41,6 @@ impl Default for InvSizes {
     }
 }
 
-const SITES: Coord = 6;
-
 // lower edge of both upper islands; keeps the A poly contact 0.235 um clear
 const TOP_DIFF_Y: Coord = 1560;
 // lower edge of the pull-down island
@@ -51,6 +49,12 @@ const PULL_DOWN_Y: Coord = 370;
 const TOP_GAP_PITCH: Coord = 600;
 // met1 track that the A pin is centred on
 const A_TRACK_Y: Coord = 1190;
+// narrowest device that the sky130 models bin, below the DRC minimum of a standard cell
+const MODEL_MIN_WIDTH: Coord = 420;
+// widest devices that this arrangement holds
+const MAX_UPPER_WIDTH: Coord = 500;
+const MAX_PULL_DOWN_WIDTH: Coord = 550;
+const MAX_HEADER_WIDTH: Coord = 430;
 
 #[derive(Debug)]
 pub struct SizeError(pub String);
@@ -73,7 +77,7 @@ fn diagonal_clearance(space: Coord, rise: Coord, grid: Coord) -> Coord {
 }
 
 fn check(sizes: &InvSizes, tech: &Tech) -> Result<(), SizeError> {
-    let min_width = tech.rule("difftap.2").max(420);
+    let min_width = tech.rule("difftap.2").max(MODEL_MIN_WIDTH);
     let min_length = tech.rule("poly.1a");
     for (name, device) in [
         ("header", sizes.header),
@@ -95,29 +99,25 @@ fn check(sizes: &InvSizes, tech: &Tech) -> Result<(), SizeError> {
         }
     }
     for (name, device) in [("pull-up", sizes.pull_up), ("footer", sizes.footer)] {
-        if device.width > 500 {
+        if device.width > MAX_UPPER_WIDTH {
             return Err(SizeError(format!(
                 "{name} wider than 0.5 um leaves no room for the Y poly contact"
             )));
         }
     }
-    if sizes.pull_down.width > 550 {
+    if sizes.pull_down.width > MAX_PULL_DOWN_WIDTH {
         return Err(SizeError(
             "pull-down wider than 0.55 um reaches the A poly contact".into(),
         ));
     }
-    if sizes.header.width > 435 || sizes.header.length != 150 {
-        return Err(SizeError("this layout holds a header of at most 0.435/0.15 um".into()));
+    if sizes.header.width > MAX_HEADER_WIDTH || sizes.header.length != tech.rule("poly.1a") {
+        return Err(SizeError("this layout holds a header of at most 0.43/0.15 um".into()));
     }
     Ok(())
 }
 
 pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeError> {
     check(sizes, tech)?;
-    let mut row = RowCell::new(tech, name, SITES);
-    let width = row.width;
-    let height = row.height;
-
     let half = tech.rule("licon.1") / 2;
     let to_gate = half + tech.rule("licon.11");
     let end_cover = half + tech.rule("licon.5c");
@@ -134,11 +134,22 @@ pub fn generate(tech: &Tech, name: &str, sizes: &InvSizes) -> Result<Cell, SizeE
     let t3 = t2 + pitch(sizes.pull_up);
     let b0 = t1;
     let b1 = b0 + pitch(sizes.pull_down);
+    let inner_cover = half + tech.rule("licon.5a");
 
-    // header centre, as far right as lvtn's half spacing to the side edge allows
+    // width: the header's lvtn keeps half its spacing from the right edge, with the Y
+    // poly contact between header and pull-down, and the VPWR line clears the pull-up
     let lvtn_cover = tech.rule("lvtn.4b");
     let header_half = sizes.header.width / 2;
-    let centre = width - tech.rule("lvtn.2") / 2 - lvtn_cover - header_half;
+    let header_right = tech.rule("lvtn.2") / 2 + lvtn_cover + header_half;
+    let contact_gap = tech.rule("licon.14") + 2 * half + tech.rule("licon.14");
+    let header_min = b1 + inner_cover + contact_gap + header_half;
+    let vpwr_line = tech.li1_rail_half + tech.rule("li.1");
+    let needed = (header_min + header_right).max(t3 + half + li_space + vpwr_line);
+    let sites = (needed + tech.site_width - 1) / tech.site_width;
+    let mut row = RowCell::new(tech, name, sites);
+    let width = row.width;
+    let height = row.height;
+    let centre = width - header_right;
 
     // upper islands
     let top_y0 = TOP_DIFF_Y;

@@ -137,3 +137,19 @@ fn output_is_the_same_on_every_run() {
     assert_eq!(std::fs::read(&one).unwrap(), std::fs::read(&two).unwrap());
     std::fs::remove_dir_all(&folder).ok();
 }
+
+#[test]
+fn longer_devices_widen_the_cell_by_whole_sites() {
+    let tech = tech();
+    let sites = |length: i64| {
+        let mut sizes = InvSizes::default();
+        sizes.pull_up.length = length;
+        sizes.pull_down.length = length;
+        sizes.footer.length = length;
+        let cell = dls_inv::generate(&tech, "dls_inv_1", &sizes).unwrap();
+        outline(&cell).width() / tech.site_width
+    };
+    assert_eq!(sites(150), 6);
+    assert_eq!(sites(180), 7);
+    assert_eq!(sites(500), 8);
+}

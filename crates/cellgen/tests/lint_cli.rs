@@ -6,7 +6,12 @@ fn root() -> &'static Path {
 }
 
 fn lint(files: &[&str]) -> std::process::Output {
-    Command::new(env!("CARGO_BIN_EXE_cellgen")).current_dir(root()).arg("lint").args(files).output().unwrap()
+    Command::new(env!("CARGO_BIN_EXE_cellgen"))
+        .current_dir(root())
+        .arg("lint")
+        .args(files)
+        .output()
+        .unwrap()
 }
 
 #[test]

@@ -35,7 +35,13 @@ pub fn um(nm: Coord) -> f64 {
 /// Writes a file, making its folder first.
 pub(crate) fn write_file(path: &std::path::Path, contents: impl AsRef<[u8]>) -> Result<()> {
     if let Some(parent) = path.parent().filter(|p| !p.as_os_str().is_empty()) {
-        std::fs::create_dir_all(parent).map_err(|source| Error::Io { path: parent.into(), source })?;
+        std::fs::create_dir_all(parent).map_err(|source| Error::Io {
+            path: parent.into(),
+            source,
+        })?;
     }
-    std::fs::write(path, contents).map_err(|source| Error::Io { path: path.into(), source })
+    std::fs::write(path, contents).map_err(|source| Error::Io {
+        path: path.into(),
+        source,
+    })
 }

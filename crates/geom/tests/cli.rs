@@ -34,7 +34,10 @@ fn reads_a_good_gds() {
 fn missing_file_is_refused() {
     let path = folder().join("absent.gds");
     refused(&run(&["gds", path.to_str().unwrap()]), "absent.gds");
-    refused(&run(&["lef", folder().join("absent.lef").to_str().unwrap()]), "absent.lef");
+    refused(
+        &run(&["lef", folder().join("absent.lef").to_str().unwrap()]),
+        "absent.lef",
+    );
 }
 
 #[test]

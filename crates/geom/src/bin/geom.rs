@@ -9,12 +9,22 @@ const USAGE: &str = "usage: geom gds FILE      cells, shapes per layer, and laye
 
 fn show_gds(path: &Path) -> geom::Result<()> {
     let library = gds::read(path)?;
-    println!("{}: library {}, {} cells", path.display(), library.name, library.cells.len());
+    println!(
+        "{}: library {}, {} cells",
+        path.display(),
+        library.name,
+        library.cells.len()
+    );
     for cell in &library.cells {
         let shapes: usize = cell.shapes.values().map(Vec::len).sum();
         println!("  {} {} shapes, {} labels", cell.name, shapes, cell.labels.len());
         for (layer, polygons) in &cell.shapes {
-            println!("    {layer} {}/{}: {}", layer.gds_layer, layer.gds_datatype, polygons.len());
+            println!(
+                "    {layer} {}/{}: {}",
+                layer.gds_layer,
+                layer.gds_datatype,
+                polygons.len()
+            );
         }
     }
     for ((layer, datatype), count) in &library.skipped {
@@ -28,7 +38,13 @@ fn show_lef(path: &Path) -> geom::Result<()> {
     println!("{}: {} macros", path.display(), macros.len());
     for item in &macros {
         let pins: Vec<&str> = item.pins.iter().map(|p| p.name.as_str()).collect();
-        println!("  {} {:.3} x {:.3}: {}", item.name, um(item.size.0), um(item.size.1), pins.join(" "));
+        println!(
+            "  {} {:.3} x {:.3}: {}",
+            item.name,
+            um(item.size.0),
+            um(item.size.1),
+            pins.join(" ")
+        );
     }
     Ok(())
 }
