@@ -7,7 +7,7 @@ CELLGEN := target/release/cellgen
 CONFIG := signoff/dls.toml
 SCHEMATICS := $(wildcard cells/*.spice)
 
-.PHONY: all views extract test rust-test lint signoff clean
+.PHONY: all views extract test rust-test bench-test lint signoff clean
 
 # runs a command and prints how long it took
 timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start)) s"; exit $$status
@@ -26,13 +26,16 @@ extract: views
 rust-test:
 	@$(call timed,$(CARGO) test --release --locked --workspace,rust tests)
 
+bench-test:
+	@$(call timed,python3 -m unittest discover -s tests/benches -v,bench tests)
+
 lint: $(CELLGEN)
 	$(CELLGEN) lint $(SCHEMATICS)
 
 signoff: all
 	@$(call timed,signoff run $(CONFIG) -v,signoff run)
 
-test: rust-test lint signoff
+test: rust-test bench-test lint signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,90 @@
+"""Runs benches/dc_inv_1.sp on a behavioural stand-in for the cell."""
+
+import os
+import re
+import subprocess
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "dc_inv_1.sp"
+
+# An inverter with one conductance for each edge and a fixed supply current in each state.
+STAND_IN = """
+.subckt dls_inv_1 A VGND VNB VPB VPWR Y
+bup VPWR Y I = v(A,VGND) < v(VPWR,VGND)/2 ? {gup}*v(VPWR,Y) : 0
+bdown Y VGND I = v(A,VGND) < v(VPWR,VGND)/2 ? 0 : {gdown}*v(Y,VGND)
+bleak VPWR VGND I = v(A,VGND) < v(VPWR,VGND)/2 ? {ilow} : {ihigh}
+cy Y VGND 1f
+.ends
+"""
+
+
+FIGURES = ("vdls_h_mv", "vdls_l_mv", "window_mv", "vdls_h_margin_mv", "voh_pct", "vol_pct", "nm_low_mv",
+           "nm_high_mv", "ion_fa", "ioff_fa")
+
+
+def options():
+    config = tomllib.loads((ROOT / "signoff" / "dls.toml").read_text())
+    return config["spice"]["options"]
+
+
+def run(gup, gdown, ilow, ihigh, vdd=0.4):
+    body = DECK.read_text().split("\n", 1)[1]
+    deck = "\n".join([
+        "dc_inv_1 on a stand-in",
+        f".param vdd={vdd}",
+        f".option {options()}",
+        STAND_IN.format(gup=gup, gdown=gdown, ilow=ilow, ihigh=ihigh),
+        body,
+    ])
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "run.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                                timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+class DcInv1(unittest.TestCase):
+    def test_ion_is_the_weaker_edge_in_either_order(self):
+        weak_up = run(gup=1e-14, gdown=5e-14, ilow=1e-15, ihigh=1e-15)
+        weak_down = run(gup=5e-14, gdown=1e-14, ilow=1e-15, ihigh=1e-15)
+        # 1e-14 S across VDD/2 = 0.2 V is 2 fA
+        self.assertAlmostEqual(weak_up["ion_fa"], 2.0, places=2)
+        self.assertAlmostEqual(weak_down["ion_fa"], 2.0, places=2)
+
+    def test_ioff_is_the_larger_state_in_either_order(self):
+        low_larger = run(gup=1e-14, gdown=1e-14, ilow=7e-15, ihigh=3e-15)
+        high_larger = run(gup=1e-14, gdown=1e-14, ilow=3e-15, ihigh=7e-15)
+        self.assertAlmostEqual(low_larger["ioff_fa"], 7.0, places=2)
+        self.assertAlmostEqual(high_larger["ioff_fa"], 7.0, places=2)
+
+    def test_thresholds_and_levels_of_an_ideal_inverter(self):
+        figures = run(gup=1e-14, gdown=1e-14, ilow=1e-15, ihigh=1e-15)
+        # switching at VDD/2 both ways, full swing
+        self.assertAlmostEqual(figures["vdls_h_mv"], 200.0, delta=2.0)
+        self.assertAlmostEqual(figures["vdls_l_mv"], 200.0, delta=2.0)
+        self.assertAlmostEqual(figures["window_mv"], 0.0, delta=4.0)
+        self.assertAlmostEqual(figures["vdls_h_margin_mv"], 200.0, delta=2.0)
+        self.assertAlmostEqual(figures["voh_pct"], 100.0, delta=0.5)
+        self.assertAlmostEqual(figures["vol_pct"], 0.0, delta=0.5)
+        self.assertAlmostEqual(figures["nm_low_mv"], 200.0, delta=3.0)
+        self.assertAlmostEqual(figures["nm_high_mv"], 200.0, delta=3.0)
+
+    def test_an_output_that_never_rises_prints_no_figure(self):
+        figures = run(gup=0, gdown=1e-14, ilow=1e-15, ihigh=1e-15)
+        self.assertIn("ion_down", figures, "the run itself went through")
+        for name in FIGURES:
+            self.assertNotIn(name, figures)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -15,7 +15,9 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| dls_inv_1 | Y = !A | 6 | drawn, drc, abutment, lvs, pex, lef, original, rebuilt and logic pass at both corners |
+| dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic and its spec rows pass at both corners |
+
+The sizes of dls_inv_1 and its figures on the extracted netlist are in reports/sizing_inv_1.md.
 
 Every other cell of the plan is a row in `signoff/pending`.
 
@@ -24,7 +26,7 @@ Every other cell of the plan is a row in `signoff/pending`.
 Two commands on a fresh machine, from the project's root:
 
     make          # every view: build/gds, build/mag, build/lef, and build/extracted from signoff extract
-    make test     # the Rust tests, the schematic lint, and the whole sign-off run
+    make test     # the Rust tests, the bench tests, the schematic lint, and the whole sign-off run
 
 `target/release/geom gds FILE`, `geom lef FILE` and `geom layer NAME` print what our core reads
 from a view, and refuse a missing, truncated or garbled file, or a layer name the kit lacks, with
@@ -57,7 +59,8 @@ parser.
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows |
 | signoff/ | dls.toml, the locked dls.limits.toml, pending |
-| tests/cases | inputs that our tests write or read, such as a schematic that the lint must refuse |
+| tests/cases | inputs that our tests read, such as a schematic that the lint must refuse |
+| tests/benches | runs of the benches on behavioural stand-ins, with known answers |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | design_review.rst |
 
