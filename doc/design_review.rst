@@ -130,8 +130,10 @@ These cases were found by reading the plan and the specification.
      - dls_inv_1 keeps lvtn 0.30 um from the VGND edge and 1.9 um from the VPWR edge, and its
        footer notch opens towards the middle of the row, so hvtp meets the VPWR edge over the
        whole width.
-     - cellgen generator tests; signoff abutment, which places the cell above and below itself.
-       The check over every pair and site offset is ``rowqa:facing_rows`` in ``signoff/pending``
+     - cellgen generator tests; signoff abutment, which places the cell above and below itself,
+       and the ``[[fault]]`` ``lvtn_at_rail``, which draws the header's lvtn down to 0.06 um and
+       fails abutment on lvtn.2. The check over every pair and site offset is
+       ``rowqa:facing_rows`` in ``signoff/pending``
    * - S3
      - Access is judged pin by pin, so two pins whose only landings are on the same two tracks
        pass although no pair of landings keeps met1 spacing, and landings 5 nm apart count as
