@@ -42,7 +42,6 @@ struct File {
     tracks: BTreeMap<String, Tracks>,
     rails: Rails,
     rules: BTreeMap<String, f64>,
-    areas: BTreeMap<String, f64>,
 }
 
 /// Track grid of one routing layer, in nanometres.
@@ -76,7 +75,6 @@ pub struct Tech {
     pub logic: Profile,
     tracks: BTreeMap<String, TrackGrid>,
     rules: BTreeMap<String, Coord>,
-    areas: BTreeMap<String, i128>,
 }
 
 #[derive(Debug)]
@@ -109,11 +107,6 @@ impl Tech {
                 return Err(TechError(format!("rule {name} is off the {grid} nm grid")));
             }
         }
-        let areas = file
-            .areas
-            .iter()
-            .map(|(name, value)| (name.clone(), (value * 1e6).round() as i128))
-            .collect();
         let tracks = file
             .tracks
             .iter()
@@ -151,7 +144,6 @@ impl Tech {
             logic,
             tracks,
             rules,
-            areas,
         })
     }
 
@@ -163,22 +155,39 @@ impl Tech {
         }
     }
 
-    /// An area rule by the kit's name, in square nanometres.
-    pub fn rule_area(&self, name: &str) -> i128 {
-        match self.areas.get(name) {
-            Some(value) => *value,
-            None => panic!("tech file has no area rule {name}"),
-        }
-    }
-
     pub fn tracks(&self, layer: &str) -> TrackGrid {
         match self.tracks.get(layer) {
             Some(grid) => *grid,
             None => panic!("tech file has no tracks for {layer}"),
         }
     }
+}
 
-    pub fn has_rule(&self, name: &str) -> bool {
-        self.rules.contains_key(name)
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TEXT: &str = include_str!("../../../tech/sky130hd.toml");
+
+    #[test]
+    fn reads_the_project_file() {
+        let tech = Tech::parse(TEXT).unwrap();
+        assert_eq!(tech.site_width, 460);
+        assert_eq!(tech.rule("licon.11"), 55);
+        assert_eq!(tech.logic.hvtp_y, (1250, 2720));
+    }
+
+    #[test]
+    fn refuses_an_off_grid_rule() {
+        let text = TEXT.replace("\"poly.2\" = 0.21", "\"poly.2\" = 0.212");
+        let error = Tech::parse(&text).unwrap_err();
+        assert!(error.0.contains("poly.2"), "{error}");
+    }
+
+    #[test]
+    fn refuses_missing_and_garbled_files() {
+        assert!(Tech::load(Path::new("tests/cases/no_such_tech.toml")).is_err());
+        assert!(Tech::parse("[site\nname = ").is_err());
+        assert!(Tech::parse(&TEXT.replace("[profile.logic]", "[profile.tap]")).is_err());
     }
 }

@@ -19,12 +19,18 @@ fn refused(output: &Output, words: &str) {
     assert!(message.contains(words), "{message}");
 }
 
+// A one-rectangle cell written to the test folder
+fn small_gds(name: &str, layer: &str) -> PathBuf {
+    let path = folder().join(name);
+    let mut cell = Cell::new("one");
+    cell.add_rect(Layer::drawing(layer).unwrap(), Rect::new(0, 0, 460, 170));
+    gds::write(&path, "lib", &[cell]).unwrap();
+    path
+}
+
 #[test]
 fn reads_a_good_gds() {
-    let path = folder().join("good.gds");
-    let mut cell = Cell::new("one");
-    cell.add_rect(Layer::drawing("met1").unwrap(), Rect::new(0, 0, 460, 170));
-    gds::write(&path, "lib", &[cell]).unwrap();
+    let path = small_gds("good.gds", "met1");
     let output = run(&["gds", path.to_str().unwrap()]);
     assert!(output.status.success());
     assert!(String::from_utf8_lossy(&output.stdout).contains("met1 68/20: 1"));
@@ -42,10 +48,7 @@ fn missing_file_is_refused() {
 
 #[test]
 fn truncated_gds_is_refused() {
-    let good = folder().join("whole.gds");
-    let mut cell = Cell::new("one");
-    cell.add_rect(Layer::drawing("li1").unwrap(), Rect::new(0, 0, 460, 170));
-    gds::write(&good, "lib", &[cell]).unwrap();
+    let good = small_gds("whole.gds", "li1");
     let bytes = std::fs::read(&good).unwrap();
     let cut = folder().join("cut.gds");
     std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
