@@ -1,0 +1,2 @@
+pub mod liberty;
+pub mod model;

@@ -1,0 +1,1 @@
+//! Liberty through the liberty-db crate.

@@ -1,0 +1,84 @@
+//! What dlschar measures, in the Liberty file's units: ns, fF, V, pW and fJ.
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// Values indexed [slew][load], on the library's two axes.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub related_pin: String,
+    pub sense: Sense,
+    /// the side inputs' state that the tables were taken in, as a Liberty expression
+    pub when: Option<String>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// internal energy of the output's rising and falling edge
+    pub rise_energy: Table,
+    pub fall_energy: Table,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub capacitance: f64,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    pub max_transition: f64,
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct LeakageState {
+    /// Liberty expression of the input state, such as "!A&B"
+    pub when: String,
+    pub power: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    /// the mean over every input state
+    pub leakage: f64,
+    pub leakage_states: Vec<LeakageState>,
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Library {
+    pub name: String,
+    /// the comment on the file's first line
+    pub generated_by: String,
+    pub corner: Corner,
+    /// input slew from 20% to 80%, in ns
+    pub slew_axis: Vec<f64>,
+    /// output load, in fF
+    pub load_axis: Vec<f64>,
+    pub cells: Vec<Cell>,
+}
