@@ -1,2 +1,9 @@
+pub mod characterise;
+pub mod config;
+pub mod deck;
 pub mod liberty;
+pub mod logic;
+pub mod measure;
 pub mod model;
+pub mod run;
+pub mod wave;

@@ -1,0 +1,532 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::config::{CellPlan, Tables};
+use crate::deck::{self, Step};
+use crate::logic::{self, Sensitised};
+use crate::measure::{self, Edge, Measured};
+use crate::model::{self, Corner, Sense};
+use crate::run;
+use crate::wave::Wave;
+
+// first pass: a fast input into a light and a heavy load
+pub const PROBE_SLEW: f64 = 1e-4;
+pub const PROBE_LOADS: [f64; 2] = [1e-15, 40e-15];
+// hold and window of the first try; each further try is four times longer
+pub const PROBE_TIME: f64 = 5.0;
+pub const PROBE_TRIES: usize = 4;
+
+// a point holds the other state for this many of its settling times, and runs this many
+// more after its input ramp
+pub const HOLD_FACTOR: f64 = 3.0;
+pub const WINDOW_FACTOR: f64 = 4.0;
+
+// the maximum time step is the point's delay plus output slew, or its input ramp if longer, over this
+pub const STEP_DIVISIONS: f64 = 200.0;
+
+/// A cell at a corner, with its netlist and the folder of its runs.
+#[derive(Clone, Debug)]
+pub struct Subject {
+    pub plan: CellPlan,
+    pub corner: Corner,
+    pub netlist: PathBuf,
+    pub ports: Vec<String>,
+    pub arcs: Vec<Vec<Sensitised>>,
+    pub folder: PathBuf,
+    pub header: String,
+}
+
+impl Subject {
+    pub fn new(plan: &CellPlan, corner: &Corner, netlist: &Path, folder: &Path, header: &str) -> Result<Subject, String> {
+        let text = std::fs::read_to_string(netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
+        let netlist = netlist.canonicalize().map_err(|error| format!("{}: {error}", netlist.display()))?;
+        let ports = deck::subckt_ports(&text, &plan.name)?;
+        let arcs = logic::sensitised(&plan.function, &plan.inputs).map_err(|error| format!("{}: {error}", plan.name))?;
+        Ok(Subject {
+            plan: plan.clone(),
+            corner: corner.clone(),
+            netlist,
+            ports,
+            arcs,
+            folder: folder.to_path_buf(),
+            header: header.to_string(),
+        })
+    }
+
+    fn fixture(&self) -> Result<String, String> {
+        deck::fixture(&self.plan.name, &self.ports, &self.plan.inputs, &self.plan.output, self.corner.vdd)
+    }
+
+    fn deck(&self, steps: &[Step]) -> Result<String, String> {
+        let title = format!("dlschar: {} at {}", self.plan.name, self.corner.name);
+        Ok(deck::deck(&title, &self.header, &self.netlist, &self.fixture()?, &self.plan.inputs, steps))
+    }
+
+    /// Every edge that the tables need: each input, each side state that it switches the
+    /// output in, both directions.
+    pub fn kinds(&self) -> Vec<Kind> {
+        let mut kinds = Vec::new();
+        for arc in self.arcs.iter().flatten() {
+            for input_rises in [true, false] {
+                let output_rises = input_rises == (arc.sense == Sense::Positive);
+                kinds.push(Kind { input: arc.input.clone(), side: arc.side.clone(), input_rises, output_rises });
+            }
+        }
+        kinds
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Kind {
+    pub input: String,
+    pub side: BTreeMap<String, bool>,
+    pub input_rises: bool,
+    pub output_rises: bool,
+}
+
+impl Kind {
+    fn edge(&self, slew: f64, load: f64, hold: f64, window: f64, tail: f64, max_step: f64) -> Edge {
+        Edge {
+            input: self.input.clone(),
+            side: self.side.clone(),
+            input_rises: self.input_rises,
+            output_rises: self.output_rises,
+            slew,
+            load,
+            hold,
+            window,
+            tail,
+            max_step,
+        }
+    }
+
+    fn is_reverse_of(&self, other: &Kind) -> bool {
+        self.input == other.input && self.side == other.side && self.input_rises != other.input_rises
+    }
+}
+
+/// A static state's power, in W.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub power: f64,
+}
+
+/// What the first pass found for one kind of edge at the two probe loads.
+#[derive(Clone, Debug)]
+pub struct Probed {
+    pub kind: Kind,
+    pub light: Measured,
+    pub heavy: Measured,
+}
+
+impl Probed {
+    /// A figure at another load, on the straight line through the two probe loads.
+    fn at(&self, load: f64, figure: fn(&Measured) -> f64) -> f64 {
+        let (low, high) = (figure(&self.light), figure(&self.heavy));
+        let share = (load - PROBE_LOADS[0]) / (PROBE_LOADS[1] - PROBE_LOADS[0]);
+        (low + (high - low) * share).max(low.min(high))
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Probe {
+    pub leakage: Vec<Leakage>,
+    pub edges: Vec<Probed>,
+}
+
+fn leakage_steps(subject: &Subject) -> (Vec<Step>, Vec<(String, BTreeMap<String, bool>)>) {
+    let mut steps = Vec::new();
+    let mut labels = Vec::new();
+    for (number, state) in logic::states(&subject.plan.inputs).into_iter().enumerate() {
+        let label = format!("leak{number}");
+        let levels = state
+            .iter()
+            .map(|(input, high)| (input.clone(), if *high { subject.corner.vdd } else { 0.0 }))
+            .collect();
+        steps.push(Step::Leakage { label: label.clone(), levels });
+        labels.push((label, state));
+    }
+    (steps, labels)
+}
+
+fn read_leakage(
+    subject: &Subject,
+    log: &str,
+    labels: &[(String, BTreeMap<String, bool>)],
+) -> Result<Vec<Leakage>, String> {
+    let printed = deck::printed(log);
+    let vdd = subject.corner.vdd;
+    let mut found = Vec::new();
+    for (label, state) in labels {
+        let name = format!("{label}_supply");
+        let supply = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
+        // each source delivers minus its level times its current
+        let mut power = -vdd * supply;
+        for input in &subject.plan.inputs {
+            let name = format!("{label}_{}", input.to_lowercase());
+            let current =
+                *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
+            if state[input] {
+                power -= vdd * current;
+            }
+        }
+        if !(power > 0.0) {
+            return Err(format!("{}: the state {} draws {power:e} W", subject.plan.name, logic::condition(state, &subject.plan.inputs)));
+        }
+        found.push(Leakage { when: logic::condition(state, &subject.plan.inputs), power });
+    }
+    Ok(found)
+}
+
+fn run_edges(subject: &Subject, folder: &Path, leakage: bool, edges: &[Edge]) -> Result<(Option<Vec<Leakage>>, Vec<Result<Measured, String>>), String> {
+    let (mut steps, labels) = if leakage { leakage_steps(subject) } else { (Vec::new(), Vec::new()) };
+    for (number, edge) in edges.iter().enumerate() {
+        steps.push(Step::Transient {
+            file: PathBuf::from(format!("edge{number}.txt")),
+            waves: edge.waves(&subject.plan.inputs, subject.corner.vdd),
+            load: edge.load,
+            stop: edge.stop(),
+            max_step: edge.max_step,
+        });
+    }
+    let log = run::ngspice(folder, &subject.deck(&steps)?)?;
+    let leakage = if leakage { Some(read_leakage(subject, &log, &labels)?) } else { None };
+    let vectors = deck::vectors(&subject.plan.inputs);
+    let vectors: Vec<&str> = vectors.iter().map(String::as_str).collect();
+    let mut measured = Vec::new();
+    for (number, edge) in edges.iter().enumerate() {
+        let path = folder.join(format!("edge{number}.txt"));
+        let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+        let wave = Wave::parse(&text, &vectors, edge.stop()).map_err(|error| format!("{}: {error}", path.display()))?;
+        measured.push(measure::measure(&wave, edge, subject.corner.vdd).map_err(|error| format!("{}: {error}", path.display())));
+    }
+    Ok((leakage, measured))
+}
+
+/// The first pass: leakage of every state, and each kind of edge from a fast input into the
+/// two probe loads, with holds and windows made longer until every edge settles.
+pub fn probe(subject: &Subject) -> Result<Probe, String> {
+    let kinds = subject.kinds();
+    let mut last_error = String::new();
+    for attempt in 0..PROBE_TRIES {
+        let time = PROBE_TIME * 4f64.powi(attempt as i32);
+        let mut edges = Vec::new();
+        for kind in &kinds {
+            for load in PROBE_LOADS {
+                edges.push(kind.edge(PROBE_SLEW, load, time, time, time / 4.0, time / 2000.0));
+            }
+        }
+        let folder = subject.folder.join(format!("probe{attempt}"));
+        let (leakage, measured) = run_edges(subject, &folder, true, &edges)?;
+        match measured.into_iter().collect::<Result<Vec<_>, _>>() {
+            Ok(measured) => {
+                let mut probed = Vec::new();
+                for (kind, pair) in kinds.iter().zip(measured.chunks(2)) {
+                    probed.push(Probed { kind: kind.clone(), light: pair[0].clone(), heavy: pair[1].clone() });
+                }
+                return Ok(Probe { leakage: leakage.unwrap(), edges: probed });
+            }
+            Err(error) => last_error = error,
+        }
+    }
+    Err(format!("{} at {}: no edge settled in {PROBE_TRIES} tries: {last_error}", subject.plan.name, subject.corner.name))
+}
+
+/// The axes of one corner's tables, in s and F.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Axes {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+/// A Liberty figure, kept to six significant digits so that the file reads the same on
+/// every machine but for the last digit.
+pub fn significant(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    round_to(value.abs(), 6, 0.0).copysign(value)
+}
+
+fn round_to(value: f64, digits: i32, direction: f64) -> f64 {
+    let scale = 10f64.powi(digits - 1 - value.log10().floor() as i32);
+    let scaled = value * scale;
+    let rounded = if direction > 0.0 {
+        scaled.ceil()
+    } else if direction < 0.0 {
+        scaled.floor()
+    } else {
+        scaled.round()
+    };
+    rounded / scale
+}
+
+/// Points spaced evenly on a log scale, to three digits, the ends rounded outwards.
+pub fn log_space(low: f64, high: f64, count: usize) -> Result<Vec<f64>, String> {
+    if !(low > 0.0 && high > low && count >= 2) {
+        return Err(format!("no axis runs from {low:e} to {high:e}"));
+    }
+    let ratio = (high / low).ln() / (count - 1) as f64;
+    let mut points: Vec<f64> = (0..count)
+        .map(|index| {
+            let value = low * (ratio * index as f64).exp();
+            let direction = if index == 0 { -1.0 } else if index == count - 1 { 1.0 } else { 0.0 };
+            round_to(value, 3, direction)
+        })
+        .collect();
+    points.dedup();
+    if points.len() != count {
+        return Err(format!("the axis from {low:e} to {high:e} has points closer than three digits"));
+    }
+    Ok(points)
+}
+
+/// Each input's capacitance from the first pass, the largest of its edges into the light load.
+fn probe_capacitances(probe: &Probe) -> BTreeMap<String, f64> {
+    let mut found: BTreeMap<String, f64> = BTreeMap::new();
+    for edge in &probe.edges {
+        let entry = found.entry(edge.kind.input.clone()).or_insert(0.0);
+        *entry = entry.max(edge.light.capacitance);
+    }
+    found
+}
+
+/// The corner's axes from the first pass: loads from the least input capacitance to the
+/// fanout's inputs and wire, slews from half the least output slew into that least load to
+/// past the greatest output slew into the greatest load.
+pub fn axes(probes: &[&Probe], tables: &Tables) -> Result<Axes, String> {
+    let capacitances: Vec<f64> = probes.iter().flat_map(|probe| probe_capacitances(probe).into_values()).collect();
+    let least = capacitances.iter().copied().fold(f64::INFINITY, f64::min);
+    let most = capacitances.iter().copied().fold(0.0, f64::max);
+    if !(least > 0.0 && least.is_finite()) {
+        return Err(format!("an input capacitance of {least:e} F leaves no load axis"));
+    }
+    let heaviest = tables.fanout * (most + tables.wire_ff * 1e-15);
+    let loads = log_space(least, heaviest, tables.loads)?;
+    let (light, heavy) = (loads[0], loads[loads.len() - 1]);
+    let mut fastest = f64::INFINITY;
+    let mut slowest: f64 = 0.0;
+    for edge in probes.iter().flat_map(|probe| &probe.edges) {
+        fastest = fastest.min(edge.at(light, |measured| measured.transition));
+        slowest = slowest.max(edge.at(heavy, |measured| measured.transition));
+    }
+    let slews = log_space(fastest / 2.0, slowest * tables.slew_margin, tables.slews)?;
+    Ok(Axes { slews, loads })
+}
+
+/// One kind of edge over the whole table, [slew][load].
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub kind: Kind,
+    pub points: Vec<Vec<Measured>>,
+}
+
+/// The edges of the main pass, each held from its reverse edge's settling and scaled to
+/// its own delay.
+pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64) -> Result<Vec<Edge>, String> {
+    let mut edges = Vec::new();
+    for probed in &probe.edges {
+        let reverse = probe
+            .edges
+            .iter()
+            .find(|other| other.kind.is_reverse_of(&probed.kind))
+            .ok_or_else(|| format!("{}: an edge has no reverse", subject.plan.name))?;
+        for slew in &axes.slews {
+            for load in &axes.loads {
+                let settling = probed.at(*load, |measured| measured.settling);
+                let hold = HOLD_FACTOR * reverse.at(*load, |measured| measured.settling);
+                let ramp = slew / 0.6;
+                let window = ramp + WINDOW_FACTOR * settling;
+                // a slow ramp sets the scale where it is longer than the cell's own edge
+                let own = probed.at(*load, |measured| measured.delay) + probed.at(*load, |measured| measured.transition);
+                let scale = own.max(ramp);
+                edges.push(probed.kind.edge(*slew, *load, hold, window, settling, scale / divisions));
+            }
+        }
+    }
+    Ok(edges)
+}
+
+pub fn grids(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64, folder: &Path) -> Result<Vec<Grid>, String> {
+    let edges = plan_edges(subject, probe, axes, divisions)?;
+    let (_, measured) = run_edges(subject, folder, false, &edges)?;
+    let measured = measured.into_iter().collect::<Result<Vec<_>, _>>()?;
+    write_figures(&folder.join("figures.csv"), &edges, &measured)?;
+    let per_kind = axes.slews.len() * axes.loads.len();
+    let mut grids = Vec::new();
+    for (probed, block) in probe.edges.iter().zip(measured.chunks(per_kind)) {
+        let points = block.chunks(axes.loads.len()).map(|row| row.to_vec()).collect();
+        grids.push(Grid { kind: probed.kind.clone(), points });
+    }
+    Ok(grids)
+}
+
+/// Every edge's figures in SI units, for reports and hand checks.
+fn write_figures(path: &Path, edges: &[Edge], measured: &[Measured]) -> Result<(), String> {
+    let mut text = String::from(
+        "input,side,input_rises,output_rises,slew,load,hold,window,max_step,delay,transition,settling,energy,capacitance,leakage_before,leakage_after\n",
+    );
+    for (edge, figures) in edges.iter().zip(measured) {
+        let side = logic::condition(&edge.side, &edge.side.keys().cloned().collect::<Vec<_>>());
+        text.push_str(&format!(
+            "{},{side},{},{},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e}\n",
+            edge.input,
+            edge.input_rises,
+            edge.output_rises,
+            edge.slew,
+            edge.load,
+            edge.hold,
+            edge.window,
+            edge.max_step,
+            figures.delay,
+            figures.transition,
+            figures.settling,
+            figures.energy,
+            figures.capacitance,
+            figures.leakage_before,
+            figures.leakage_after
+        ));
+    }
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+/// The same pointwise worst of several side states' tables.
+fn worst_table(grids: &[&Grid], figure: fn(&Measured) -> f64, scale: f64) -> Result<model::Table, String> {
+    let first = grids.first().ok_or("no side state was measured")?;
+    let mut values = Vec::new();
+    for (row, points) in first.points.iter().enumerate() {
+        let mut line = Vec::new();
+        for column in 0..points.len() {
+            let candidates: Vec<f64> = grids.iter().map(|grid| figure(&grid.points[row][column])).collect();
+            line.push(significant(measure::worst(&candidates)? * scale));
+        }
+        values.push(line);
+    }
+    Ok(model::Table { values })
+}
+
+/// A cell's Liberty figures, in ns, fF, fJ and pW.
+pub fn cell(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area: f64) -> Result<model::Cell, String> {
+    let name = &subject.plan.name;
+    let mut inputs = Vec::new();
+    let mut arcs = Vec::new();
+    for (input, sensitised) in subject.plan.inputs.iter().zip(&subject.arcs) {
+        let of = |input_rises: Option<bool>, output_rises: Option<bool>| -> Vec<&Grid> {
+            grids
+                .iter()
+                .filter(|grid| {
+                    grid.kind.input == *input
+                        && input_rises.is_none_or(|rises| grid.kind.input_rises == rises)
+                        && output_rises.is_none_or(|rises| grid.kind.output_rises == rises)
+                })
+                .collect()
+        };
+        let capacitance = |grids: Vec<&Grid>| -> Result<f64, String> {
+            let values: Vec<f64> = grids.iter().map(|grid| grid.points[0][0].capacitance).collect();
+            Ok(significant(measure::worst(&values)? * 1e15))
+        };
+        let rise_capacitance = capacitance(of(Some(true), None))?;
+        let fall_capacitance = capacitance(of(Some(false), None))?;
+        inputs.push(model::InputPin {
+            name: input.clone(),
+            capacitance: rise_capacitance.max(fall_capacitance),
+            rise_capacitance,
+            fall_capacitance,
+        });
+        let (rising, falling) = (of(None, Some(true)), of(None, Some(false)));
+        arcs.push(model::Arc {
+            related_pin: input.clone(),
+            sense: sensitised[0].sense,
+            when: None,
+            cell_rise: worst_table(&rising, |measured| measured.delay, 1e9)?,
+            cell_fall: worst_table(&falling, |measured| measured.delay, 1e9)?,
+            rise_transition: worst_table(&rising, |measured| measured.transition, 1e9)?,
+            fall_transition: worst_table(&falling, |measured| measured.transition, 1e9)?,
+            rise_energy: worst_table(&rising, |measured| measured.energy, 1e15)?,
+            fall_energy: worst_table(&falling, |measured| measured.energy, 1e15)?,
+        });
+    }
+    let top = significant(axes.slews[axes.slews.len() - 1] * 1e9);
+    for arc in &arcs {
+        for table in [&arc.rise_transition, &arc.fall_transition] {
+            let largest = table.values.iter().flatten().copied().fold(0.0, f64::max);
+            if largest > top {
+                return Err(format!(
+                    "{name}: an output slew of {largest:e} ns from {} lies past the input axis, which ends at {top:e} ns",
+                    arc.related_pin
+                ));
+            }
+        }
+    }
+    let leakage_states: Vec<model::LeakageState> = probe
+        .leakage
+        .iter()
+        .map(|state| model::LeakageState { when: state.when.clone(), power: significant(state.power * 1e12) })
+        .collect();
+    let leakage = significant(leakage_states.iter().map(|state| state.power).sum::<f64>() / leakage_states.len() as f64);
+    Ok(model::Cell {
+        name: name.clone(),
+        area,
+        leakage,
+        leakage_states,
+        inputs,
+        outputs: vec![model::OutputPin {
+            name: subject.plan.output.clone(),
+            function: subject.plan.function_text.clone(),
+            max_capacitance: significant(axes.loads[axes.loads.len() - 1] * 1e15),
+            max_transition: top,
+            arcs,
+        }],
+    })
+}
+
+/// A cell's area from its LEF macro's SIZE, in um2.
+pub fn lef_area(lef: &str, cell: &str) -> Result<f64, String> {
+    let mut inside = false;
+    for line in lef.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        match fields.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let width: f64 = width.parse().map_err(|_| format!("{cell}: SIZE width '{width}'"))?;
+                let height: f64 = height.parse().map_err(|_| format!("{cell}: SIZE height '{height}'"))?;
+                return Ok(width * height);
+            }
+            _ => {}
+        }
+    }
+    Err(format!("the LEF has no SIZE for {cell}"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn figures_keep_six_digits_and_their_sign() {
+        assert_eq!(significant(1.0499999999999998), 1.05);
+        assert_eq!(significant(-85230328.19621752), -85230300.0);
+        assert_eq!(significant(3.456789123e-4), 3.45679e-4);
+        assert_eq!(significant(0.0), 0.0);
+    }
+
+    #[test]
+    fn log_axes_round_outwards_at_their_ends() {
+        let axis = log_space(1.234e-3, 5.678, 5).unwrap();
+        assert_eq!(axis[0], 1.23e-3);
+        assert_eq!(axis[4], 5.68);
+        assert!(axis.windows(2).all(|pair| pair[1] > pair[0]));
+        assert!(log_space(1.0, 1.0, 3).is_err());
+        assert!(log_space(0.0, 1.0, 3).is_err());
+        assert!(log_space(1.0, 1.001, 5).is_err());
+    }
+
+    #[test]
+    fn the_area_comes_from_the_named_macro() {
+        let lef = "MACRO a\n  SIZE 1.38 BY 2.72 ;\nEND a\nMACRO b\n  SIZE 0.46 BY 2.72 ;\nEND b\n";
+        assert!((lef_area(lef, "b").unwrap() - 1.2512).abs() < 1e-9);
+        assert!(lef_area(lef, "c").is_err());
+        assert!(lef_area("MACRO c\n SIZE x BY 2.72 ;\n", "c").is_err());
+    }
+}
