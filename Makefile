@@ -5,11 +5,12 @@ CARGO ?= cargo
 BUILD := build
 CELLGEN := target/release/cellgen
 ROWQA := target/release/rowqa
+DLSCHAR := target/release/dlschar
 KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/dls.toml
 SCHEMATICS := $(wildcard cells/*.spice)
 
-.PHONY: all views extract test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check signoff clean
+.PHONY: all views extract characterise lib step-check char-test test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check signoff clean
 
 # runs a command and prints how long it took
 timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start)) s"; exit $$status
@@ -18,7 +19,7 @@ timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start))
 # file that .ci/run prints.
 STAGE_TIMES := $(BUILD)/stage_times.txt
 
-all: views extract
+all: views extract characterise
 
 $(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 	$(CARGO) build --release --locked -p cellgen -p geom
@@ -26,11 +27,39 @@ $(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 $(ROWQA): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 	$(CARGO) build --release --locked -p rowqa
 
+$(DLSCHAR): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
+	$(CARGO) build --release --locked -p dlschar
+
 views: $(CELLGEN) tech/sky130hd.toml
 	@$(call timed,$(CELLGEN) --tech tech/sky130hd.toml --out $(BUILD),cell views)
 
+# The kit's inverter is extracted too, for dlschar's side-by-side figures.
 extract: views
 	@$(call timed,signoff extract $(CONFIG),extraction)
+	@$(call timed,signoff extract $(CONFIG) sky130_fd_sc_hd__inv_1,extraction of the kit's inv_1)
+
+# Liberty of both corners into build/lib, which signoff holds equal to lib/, and the Verilog
+# written from the committed typical Liberty into build/verilog, held equal to cells/.
+# dlschar prints its own wall time and worker count: a benchmark, not a timed test.
+characterise: extract $(DLSCHAR)
+	@$(call timed,$(DLSCHAR) run --out $(BUILD)/lib,characterisation)
+	@$(call timed,$(DLSCHAR) verilog --lib lib/dls_tt_025C_0v40.lib --out $(BUILD)/verilog,verilog)
+
+# Rewrites the committed views from a new characterisation: lib/, cells/*.v and reports/liberty.md.
+lib: characterise
+	cp $(BUILD)/lib/dls_*.lib lib/
+	$(DLSCHAR) verilog --lib lib/dls_tt_025C_0v40.lib --out cells
+	$(DLSCHAR) report --lib lib/dls_tt_025C_0v40.lib --lib lib/dls_ss_025C_0v36.lib \
+		--reference $(BUILD)/lib/reference/reference_tt_025C_0v40.lib \
+		--reference $(BUILD)/lib/reference/reference_ss_025C_0v36.lib --out reports/liberty.md
+
+# dls_inv_1's table corners at ss again with a ten times finer step and a longer hold
+step-check: extract $(DLSCHAR)
+	@$(call timed,$(DLSCHAR) step-check,step check)
+
+# the hand checks of the committed Liberty
+char-test: extract
+	@$(call timed,PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover -s tests/char -v,hand checks)
 
 rust-test:
 	@$(call timed,$(CARGO) test --release --locked --workspace,rust tests)
@@ -88,7 +117,7 @@ signoff: all
 	@mkdir -p $(BUILD); start=$$SECONDS; signoff run $(CONFIG) -v; status=$$?; \
 	echo "signoff run: $$((SECONDS - start)) s" > $(STAGE_TIMES); exit $$status
 
-test: rust-test bench-test lint second model-sets-check rowqa rowqa-cases openroad-access signoff
+test: rust-test bench-test lint second model-sets-check step-check char-test rowqa rowqa-cases openroad-access signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -32,20 +32,28 @@ First review
        short.
      - medium
      - ``[spice] options`` set gmin and abstol to 1e-18, chgtol 1e-18, trtol 1 and method=gear.
-     - ``signoff/dls.toml``; the characteriser's step test comes with M4
+       dlschar sets each point's maximum step to its delay plus output slew over 200, and never
+       below its input ramp over 4,000.
+     - ``signoff/dls.toml``; ``dlschar step-check`` in ``make test``, which runs dls_inv_1's table
+       corners at ss again with a ten times finer step: every delay, slew and capacitance moves by
+       under 1% (energy: D7)
    * - R3
      - Output slews reach seconds, beyond a 100 ms input axis, so every DLS-to-DLS arc would be
        extrapolated.
      - medium
-     - Axes are taken from a first pass of the cell's own output slew.
-     - M4, the characteriser's axis test
+     - Axes are taken from a first pass of the cells' own output slews: from half the least
+       output slew into one DLS input to 1.5 times the greatest into eight inputs with 2 fF of
+       wire each.
+     - dlschar fails a run in which any output slew of the tables lies past the input axis;
+       signoff's liberty and arcs checks at both corners
    * - R4
      - Internal energy per edge is below the leakage difference over the window, and signoff's own
        figure read negative at ss.
      - high
      - Energy over a bounded window less the run's leakage, checked against C V VDD by hand; a
        'tool:' row where signoff's figure is below its resolution.
-     - M4
+     - ``tests/char``'s energy hand check; signoff's arcs check, which passes on every cell and
+       corner but dls_nor2_1 at ss, whose 'tool:' row in ``signoff/pending`` quotes both figures
    * - R5
      - lvtn must enclose the header gate by 0.18 um and keep 0.38 um from hvtp, and a closed hvtp
        hole leaves no room for a 0.42 um footer.
@@ -60,8 +68,9 @@ First review
      - low
      - ``dc_inv_1`` feeds VPWR and VPB from one source.
      - ``dc_inv_1``, ``dc_nand2_1`` and ``dc_nor2_1``; ``benches/second.py`` compares ioff_fa with
-       a DC sweep's supply current. The comparison with signoff's own leakage needs a Liberty
-       file and stands in ``signoff/pending`` as ``library:ioff_against_signoff``
+       a DC sweep's supply current. ``tests/char`` compares the Liberty's largest leakage state
+       of dls_inv_1 with ioff_fa, and signoff's arcs check compares three leakage states of every
+       cell with its own simulation
    * - R7
      - The flow removed DLS buffers, buffered DLS nets with kit cells and crashed in repair.
      - high
@@ -219,8 +228,8 @@ second way, outside the project.
 Review of the changes after the first cell
 ------------------------------------------
 
-L2 was found by a reviewer who had only the requirements, the plan as changed after dls_inv_1
-and the next issues.
+L1 and L2 were found by a reviewer who had only the requirements, the plan as changed after
+dls_inv_1 and the next issues.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +240,17 @@ and the next issues.
      - severity
      - fix
      - covered by
+   * - L1
+     - The plan's ss timing figures for scale came from the micro-binned model set, 6 to 76 times
+       slower than on the continuous set that signoff and dlschar use, and R3's axes and 1 s hold
+       came from the same kind of figures.
+     - high
+     - The figures were rerun on the continuous set, axes and holds come only from dlschar's
+       first pass, and every timing figure names its model set. Micro-binned timing appears only
+       in the model-set report.
+     - ``tests/char``'s delay hand check, which compares the slope of dls_inv_1's cell_rise and
+       cell_fall with load at tt against C dV/I from DC currents on the continuous set;
+       ``reports/liberty.md``
    * - L2
      - rowqa judged facing rows on the wells and implants only, and edge.keepout on the side
        edges only. The kit's inv_1 ends its poly 0.105 um from both rail edges, so a cell with

@@ -21,8 +21,10 @@ pub const PROBE_TRIES: usize = 4;
 pub const HOLD_FACTOR: f64 = 3.0;
 pub const WINDOW_FACTOR: f64 = 4.0;
 
-// the maximum time step is the point's delay plus output slew, or its input ramp if longer, over this
+// the maximum time step is the point's delay plus output slew over this, but no less than
+// the input ramp over RAMP_SHARE of it
 pub const STEP_DIVISIONS: f64 = 200.0;
+pub const RAMP_SHARE: f64 = 20.0;
 
 /// A cell at a corner, with its netlist and the folder of its runs.
 #[derive(Clone, Debug)]
@@ -31,6 +33,7 @@ pub struct Subject {
     pub corner: Corner,
     pub netlist: PathBuf,
     pub ports: Vec<String>,
+    pub internal: Vec<String>,
     pub arcs: Vec<Vec<Sensitised>>,
     pub folder: PathBuf,
     pub header: String,
@@ -41,12 +44,14 @@ impl Subject {
         let text = std::fs::read_to_string(netlist).map_err(|error| format!("{}: {error}", netlist.display()))?;
         let netlist = netlist.canonicalize().map_err(|error| format!("{}: {error}", netlist.display()))?;
         let ports = deck::subckt_ports(&text, &plan.name)?;
+        let internal = deck::internal_nodes(&text, &plan.name, &ports);
         let arcs = logic::sensitised(&plan.function, &plan.inputs).map_err(|error| format!("{}: {error}", plan.name))?;
         Ok(Subject {
             plan: plan.clone(),
             corner: corner.clone(),
             netlist,
             ports,
+            internal,
             arcs,
             folder: folder.to_path_buf(),
             header: header.to_string(),
@@ -59,7 +64,7 @@ impl Subject {
 
     fn deck(&self, steps: &[Step]) -> Result<String, String> {
         let title = format!("dlschar: {} at {}", self.plan.name, self.corner.name);
-        Ok(deck::deck(&title, &self.header, &self.netlist, &self.fixture()?, &self.plan.inputs, steps))
+        Ok(deck::deck(&title, &self.header, &self.netlist, &self.fixture()?, &self.plan.inputs, &self.internal, steps))
     }
 
     /// Every edge that the tables need: each input, each side state that it switches the
@@ -161,6 +166,18 @@ fn read_leakage(
     for (label, state) in labels {
         let name = format!("{label}_supply");
         let supply = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
+
+        // a hysteretic cell's operating point might settle in the other state
+        let name = format!("{label}_out");
+        let output = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
+        let expected = if subject.plan.function.eval(state) { vdd } else { 0.0 };
+        if (output - expected).abs() > measure::START_BAND * vdd {
+            return Err(format!(
+                "{}: in the state {} the operating point put the output at {output:.4} V, not near {expected} V",
+                subject.plan.name,
+                logic::condition(state, &subject.plan.inputs)
+            ));
+        }
         // each source delivers minus its level times its current
         let mut power = -vdd * supply;
         for input in &subject.plan.inputs {
@@ -192,14 +209,14 @@ fn run_edges(subject: &Subject, folder: &Path, leakage: bool, edges: &[Edge]) ->
     }
     let log = run::ngspice(folder, &subject.deck(&steps)?)?;
     let leakage = if leakage { Some(read_leakage(subject, &log, &labels)?) } else { None };
-    let vectors = deck::vectors(&subject.plan.inputs);
+    let vectors = deck::vectors(&subject.plan.inputs, &subject.internal);
     let vectors: Vec<&str> = vectors.iter().map(String::as_str).collect();
     let mut measured = Vec::new();
     for (number, edge) in edges.iter().enumerate() {
         let path = folder.join(format!("edge{number}.txt"));
         let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
         let wave = Wave::parse(&text, &vectors, edge.stop()).map_err(|error| format!("{}: {error}", path.display()))?;
-        measured.push(measure::measure(&wave, edge, subject.corner.vdd).map_err(|error| format!("{}: {error}", path.display())));
+        measured.push(measure::measure(&wave, edge, subject.corner.vdd, &subject.internal).map_err(|error| format!("{}: {error}", path.display())));
     }
     Ok((leakage, measured))
 }
@@ -324,7 +341,7 @@ pub struct Grid {
 
 /// The edges of the main pass, each held from its reverse edge's settling and scaled to
 /// its own delay.
-pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64) -> Result<Vec<Edge>, String> {
+pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64, hold_scale: f64) -> Result<Vec<Edge>, String> {
     let mut edges = Vec::new();
     for probed in &probe.edges {
         let reverse = probe
@@ -335,12 +352,13 @@ pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64)
         for slew in &axes.slews {
             for load in &axes.loads {
                 let settling = probed.at(*load, |measured| measured.settling);
-                let hold = HOLD_FACTOR * reverse.at(*load, |measured| measured.settling);
+                let hold = hold_scale * HOLD_FACTOR * reverse.at(*load, |measured| measured.settling);
                 let ramp = slew / 0.6;
                 let window = ramp + WINDOW_FACTOR * settling;
-                // a slow ramp sets the scale where it is longer than the cell's own edge
+                // a slow ramp sets the scale for a cell whose own edge is far faster, such as
+                // the kit's inverter, which would otherwise take millions of steps
                 let own = probed.at(*load, |measured| measured.delay) + probed.at(*load, |measured| measured.transition);
-                let scale = own.max(ramp);
+                let scale = own.max(ramp / RAMP_SHARE);
                 edges.push(probed.kind.edge(*slew, *load, hold, window, settling, scale / divisions));
             }
         }
@@ -348,8 +366,15 @@ pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64)
     Ok(edges)
 }
 
-pub fn grids(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64, folder: &Path) -> Result<Vec<Grid>, String> {
-    let edges = plan_edges(subject, probe, axes, divisions)?;
+pub fn grids(
+    subject: &Subject,
+    probe: &Probe,
+    axes: &Axes,
+    divisions: f64,
+    hold_scale: f64,
+    folder: &Path,
+) -> Result<Vec<Grid>, String> {
+    let edges = plan_edges(subject, probe, axes, divisions, hold_scale)?;
     let (_, measured) = run_edges(subject, folder, false, &edges)?;
     let measured = measured.into_iter().collect::<Result<Vec<_>, _>>()?;
     write_figures(&folder.join("figures.csv"), &edges, &measured)?;

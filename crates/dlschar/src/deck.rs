@@ -70,6 +70,44 @@ pub fn subckt_ports(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
     Ok(joined.split_whitespace().filter(|field| !field.contains('=')).map(String::from).collect())
 }
 
+/// Nets of the subcircuit that are not its ports, as the extracted netlist names them.
+pub fn internal_nodes(netlist: &str, cell: &str, ports: &[String]) -> Vec<String> {
+    let mut inside = false;
+    let mut found = Vec::new();
+    for line in netlist.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = fields.first() else { continue };
+        let lower = first.to_lowercase();
+        if lower == ".subckt" {
+            inside = fields.get(1) == Some(&cell);
+            continue;
+        }
+        if lower == ".ends" {
+            inside = false;
+            continue;
+        }
+        if !inside {
+            continue;
+        }
+        let nets: &[&str] = match lower.chars().next() {
+            Some('x') if fields.len() > 5 => &fields[1..5],
+            Some('c') | Some('r') if fields.len() > 3 => &fields[1..3],
+            _ => &[],
+        };
+        for net in nets {
+            if *net != "0" && !ports.iter().any(|port| port == net) && !found.iter().any(|known| known == net) {
+                found.push(net.to_string());
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
+pub fn internal_vector(node: &str) -> String {
+    format!("v(xdut.{})", node.to_lowercase())
+}
+
 pub fn input_node(pin: &str) -> String {
     format!("in_{}", pin.to_lowercase())
 }
@@ -110,11 +148,12 @@ pub fn fixture(cell: &str, ports: &[String], inputs: &[String], output: &str, vd
 }
 
 /// The vectors written for every transient, after time.
-pub fn vectors(inputs: &[String]) -> Vec<String> {
+pub fn vectors(inputs: &[String], internal: &[String]) -> Vec<String> {
     let mut list: Vec<String> = inputs.iter().map(|input| format!("v({})", input_node(input))).collect();
     list.push(format!("v({OUTPUT_NODE})"));
     list.push(format!("i({SUPPLY_SOURCE})"));
     list.extend(inputs.iter().map(|input| format!("i({})", input_source(input))));
+    list.extend(internal.iter().map(|node| internal_vector(node)));
     list
 }
 
@@ -127,17 +166,25 @@ fn pwl(points: &Waveform) -> String {
 
 /// A step of the control section.
 pub enum Step {
-    /// an operating point whose supply and input currents are printed under `label`
+    /// an operating point whose supply and input currents and output are printed under `label`
     Leakage { label: String, levels: BTreeMap<String, f64> },
     /// a transient written to `file`
     Transient { file: PathBuf, waves: BTreeMap<String, Waveform>, load: f64, stop: f64, max_step: f64 },
 }
 
 /// A whole deck: the models load once and every step runs in one control section.
-pub fn deck(title: &str, header: &str, netlist: &Path, fixture: &str, inputs: &[String], steps: &[Step]) -> String {
+pub fn deck(
+    title: &str,
+    header: &str,
+    netlist: &Path,
+    fixture: &str,
+    inputs: &[String],
+    internal: &[String],
+    steps: &[Step],
+) -> String {
     let mut text = format!("{title}\n{header}\n.include {}\n{fixture}\n.control\n", netlist.display());
     text.push_str("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
-    let vectors = vectors(inputs).join(" ");
+    let vectors = vectors(inputs, internal).join(" ");
     writeln!(text, "save {vectors}").unwrap();
     for step in steps {
         match step {
@@ -148,6 +195,8 @@ pub fn deck(title: &str, header: &str, netlist: &Path, fixture: &str, inputs: &[
                 text.push_str("op\n");
                 writeln!(text, "let {label}_supply = i({SUPPLY_SOURCE})").unwrap();
                 writeln!(text, "print {label}_supply").unwrap();
+                writeln!(text, "let {label}_out = v({OUTPUT_NODE})").unwrap();
+                writeln!(text, "print {label}_out").unwrap();
                 for input in inputs {
                     writeln!(text, "let {label}_{} = i({})", input.to_lowercase(), input_source(input)).unwrap();
                     writeln!(text, "print {label}_{}", input.to_lowercase()).unwrap();
@@ -195,6 +244,14 @@ mod tests {
         let ports = subckt_ports(netlist, "dls_nand2_1").unwrap();
         assert_eq!(ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
         assert!(subckt_ports(netlist, "dls_inv_1").is_err());
+    }
+
+    #[test]
+    fn internal_nodes_are_the_nets_that_are_no_port() {
+        let netlist = ".subckt x A VGND VPWR Y\nX0 n_hdr A Y VPWR pfet w=1\nX1 Y A p_ftr VGND nfet w=1\n\
+                       Cw0 A n_hdr 1e-17\nCw1 Y 0 1e-17\n.ends\n.subckt z q\nX0 q inner q q nfet\n.ends\n";
+        let ports: Vec<String> = ["A", "VGND", "VPWR", "Y"].map(String::from).to_vec();
+        assert_eq!(internal_nodes(netlist, "x", &ports), ["n_hdr", "p_ftr"]);
     }
 
     #[test]

@@ -46,7 +46,7 @@ enum Command {
         #[arg(long, default_value = "build/lib")]
         out: PathBuf,
     },
-    /// Run one cell's table corners again with a ten times finer time step and compare
+    /// Run one cell's table corners again with a ten times finer time step and a longer hold, and compare
     StepCheck {
         #[command(flatten)]
         inputs: Inputs,
@@ -147,7 +147,7 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
         .zip(&probes)
         .map(|(subject, probe)| {
             let axes = &axes[corner_index(subject)];
-            move || characterise::grids(subject, probe, axes, STEP_DIVISIONS, &subject.folder.join("tables"))
+            move || characterise::grids(subject, probe, axes, STEP_DIVISIONS, 1.0, &subject.folder.join("tables"))
         })
         .collect();
     let grids: Vec<_> = dlschar::run::parallel(tasks, setup.jobs).into_iter().collect::<Result<_, _>>()?;
@@ -214,8 +214,14 @@ const STEP_FIGURES: [(&str, fn(&dlschar::measure::Measured) -> f64); 4] = [
     ("capacitance", |measured| measured.capacitance),
 ];
 
-/// Largest share by which a finer step may move a figure.
+/// Largest share by which a finer step or a longer hold may move a figure.
 const STEP_TOLERANCE: f64 = 0.01;
+
+const LONGER_HOLD: f64 = 3.0;
+
+/// A miss of the step check that the pending list may hold while it stands.
+const PENDING: &str = "signoff/pending";
+const ENERGY_MISS: &str = "dlschar:step_check:energy";
 
 fn step_check(inputs: &Inputs, cell: &str, corner: &str) -> Result<(), String> {
     let setup = setup(inputs)?;
@@ -239,37 +245,53 @@ fn step_check(inputs: &Inputs, cell: &str, corner: &str) -> Result<(), String> {
     let ends = |axis: &Vec<f64>| vec![axis[0], axis[axis.len() - 1]];
     let corners = Axes { slews: ends(&axes.slews), loads: ends(&axes.loads) };
     let (subject, probe) = (&subjects[index], &probes[index]);
-    let tasks: Vec<_> = [(STEP_DIVISIONS, "plain"), (10.0 * STEP_DIVISIONS, "fine")]
+    let runs = [(STEP_DIVISIONS, 1.0, "plain"), (10.0 * STEP_DIVISIONS, 1.0, "fine"), (STEP_DIVISIONS, LONGER_HOLD, "held")];
+    let tasks: Vec<_> = runs
         .into_iter()
-        .map(|(divisions, name)| {
+        .map(|(divisions, hold_scale, name)| {
             let (corners, folder) = (&corners, subject.folder.join(name));
-            move || characterise::grids(subject, probe, corners, divisions, &folder)
+            move || characterise::grids(subject, probe, corners, divisions, hold_scale, &folder)
         })
         .collect();
     let mut results = dlschar::run::parallel(tasks, setup.jobs).into_iter();
-    let (plain, fine) = (results.next().unwrap()?, results.next().unwrap()?);
-    let mut worst: (f64, String) = (0.0, String::new());
-    for (plain, fine) in plain.iter().zip(&fine) {
-        for (row, (plain_row, fine_row)) in plain.points.iter().zip(&fine.points).enumerate() {
-            for (column, (coarse, finer)) in plain_row.iter().zip(fine_row).enumerate() {
-                for (name, figure) in STEP_FIGURES {
-                    let (coarse, finer) = (figure(coarse), figure(finer));
-                    let share = (coarse - finer).abs() / finer.abs();
-                    let edge = if plain.kind.input_rises { "rising" } else { "falling" };
-                    println!(
-                        "{cell} {} {edge} slew {:e} s load {:e} F {name}: {coarse:e} and {finer:e} ({:+.3}%)",
-                        plain.kind.input, corners.slews[row], corners.loads[column], 100.0 * (coarse - finer) / finer
-                    );
-                    if !(share <= worst.0) {
-                        worst = (share, format!("{name} of {} {edge} at slew {:e} s, load {:e} F", plain.kind.input, corners.slews[row], corners.loads[column]));
+    let plain = results.next().unwrap()?;
+    let mut timing: (f64, String) = (0.0, String::new());
+    let mut energy: (f64, String) = (0.0, String::new());
+    for (change, other) in [("a ten times finer step", results.next().unwrap()?), ("a three times longer hold", results.next().unwrap()?)] {
+        for (plain, other) in plain.iter().zip(&other) {
+            for (row, (plain_row, other_row)) in plain.points.iter().zip(&other.points).enumerate() {
+                for (column, (first, second)) in plain_row.iter().zip(other_row).enumerate() {
+                    for (name, figure) in STEP_FIGURES {
+                        let (first, second) = (figure(first), figure(second));
+                        let share = (first - second).abs() / second.abs();
+                        let edge = if plain.kind.input_rises { "rising" } else { "falling" };
+                        let place = format!(
+                            "{name} of {} {edge} at slew {:e} s, load {:e} F",
+                            plain.kind.input, corners.slews[row], corners.loads[column]
+                        );
+                        println!("{change}: {place}: {first:e} and {second:e} ({:+.3}%)", 100.0 * (second - first) / first);
+                        let worst = if name == "energy" { &mut energy } else { &mut timing };
+                        if !(share <= worst.0) {
+                            *worst = (share, format!("{place}, under {change}"));
+                        }
                     }
                 }
             }
         }
     }
-    if !(worst.0 <= STEP_TOLERANCE) {
-        return Err(format!("a ten times finer step moves the {} by {:.2}%", worst.1, 100.0 * worst.0));
+    let listed = std::fs::read_to_string(PENDING)
+        .map_err(|error| format!("{PENDING}: {error}"))?
+        .lines()
+        .any(|line| line.split_whitespace().next() == Some(ENERGY_MISS));
+    if !(timing.0 <= STEP_TOLERANCE) {
+        return Err(format!("the {} moves by {:.2}%", timing.1, 100.0 * timing.0));
     }
-    println!("step check: every figure of {cell} at {corner} within {:.2}% (largest, {})", 100.0 * worst.0, worst.1);
+    println!("step check: every delay, slew and capacitance of {cell} at {corner} within {:.2}% ({})", 100.0 * timing.0, timing.1);
+    match (energy.0 <= STEP_TOLERANCE, listed) {
+        (true, false) => println!("step check: every energy within {:.2}% ({})", 100.0 * energy.0, energy.1),
+        (false, true) => println!("step check: listed miss {ENERGY_MISS}: the {} moves by {:.2}%", energy.1, 100.0 * energy.0),
+        (false, false) => return Err(format!("the {} moves by {:.2}%", energy.1, 100.0 * energy.0)),
+        (true, true) => return Err(format!("{PENDING} lists {ENERGY_MISS}, but every energy is within {:.2}%", 100.0 * energy.0)),
+    }
     Ok(())
 }

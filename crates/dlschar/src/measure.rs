@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::deck::{input_node, input_source, OUTPUT_NODE, SUPPLY_SOURCE};
+use crate::deck::{input_node, input_source, internal_vector, OUTPUT_NODE, SUPPLY_SOURCE};
 use crate::wave::{Wave, WaveError};
 
 /// One measured edge: the switching input ramps from the final level to the other at
@@ -66,8 +66,8 @@ impl Edge {
 pub struct Measured {
     pub delay: f64,
     pub transition: f64,
-    /// from the input's 50% point until the output and the supply current stay within
-    /// their settling bands
+    /// from the input's 50% point until the output, the inner nodes and the supply current
+    /// stay within their settling bands
     pub settling: f64,
     pub energy: f64,
     pub capacitance: f64,
@@ -88,7 +88,7 @@ fn wave_error(edge: &Edge) -> impl Fn(WaveError) -> String + '_ {
     move |error| format!("{} {}: {error}", edge.input, if edge.input_rises { "rising" } else { "falling" })
 }
 
-pub fn measure(wave: &Wave, edge: &Edge, vdd: f64) -> Result<Measured, String> {
+pub fn measure(wave: &Wave, edge: &Edge, vdd: f64, internal: &[String]) -> Result<Measured, String> {
     let named = wave_error(edge);
     let output = format!("v({OUTPUT_NODE})");
     let supply = format!("i({SUPPLY_SOURCE})");
@@ -139,7 +139,15 @@ pub fn measure(wave: &Wave, edge: &Edge, vdd: f64) -> Result<Measured, String> {
     let final_current = leakage_after / vdd;
     let current_settled =
         wave.settled(&supply, -final_current, CURRENT_BAND * final_current.abs(), start).map_err(&named)?;
-    let settled = settled.max(current_settled);
+    let mut settled = settled.max(current_settled);
+
+    // inner nodes of a DLS cell drift on leakage for long after the output has switched,
+    // and the next edge's delay depends on where they are
+    for node in internal {
+        let vector = internal_vector(node);
+        let end = wave.at(&vector, stop).map_err(&named)?;
+        settled = settled.max(wave.settled(&vector, end, SETTLING_BAND * vdd, start).map_err(&named)?);
+    }
     let drawn = -wave.integral(&supply, start, stop).map_err(&named)? * vdd;
     let baseline = leakage_before * (half - start) + leakage_after * (stop - half);
     let load_energy = if rises { edge.load * vdd * vdd } else { 0.0 };
@@ -236,7 +244,7 @@ mod tests {
     fn a_clean_edge_gives_its_figures() {
         let edge = edge();
         let wave = Wave::parse(&waveform(&edge, (13.0, 14.0), 31.0), &vectors(), 31.0).unwrap();
-        let measured = measure(&wave, &edge, VDD).unwrap();
+        let measured = measure(&wave, &edge, VDD, &[]).unwrap();
         // 50% of the output at 13.5 s, of the input at 11.5 s
         assert!((measured.delay - 2.0).abs() < 1e-6, "{measured:?}");
         assert!((measured.transition - 0.6).abs() < 1e-6);
@@ -252,11 +260,11 @@ mod tests {
         // the output never leaves VDD
         let text = waveform(&edge, (40.0, 41.0), 31.0);
         let wave = Wave::parse(&text, &vectors(), 31.0).unwrap();
-        assert!(measure(&wave, &edge, VDD).is_err());
+        assert!(measure(&wave, &edge, VDD, &[]).is_err());
         // the output still moves at the end
         let text = waveform(&edge, (13.0, 30.0), 31.0);
         let wave = Wave::parse(&text, &vectors(), 31.0).unwrap();
-        let error = measure(&wave, &edge, VDD).unwrap_err();
+        let error = measure(&wave, &edge, VDD, &[]).unwrap_err();
         assert!(error.contains("window was too short"), "{error}");
     }
 
@@ -265,7 +273,7 @@ mod tests {
         let mut edge = edge();
         edge.output_rises = true;
         let wave = Wave::parse(&waveform(&edge, (13.0, 14.0), 31.0), &vectors(), 31.0).unwrap();
-        let error = measure(&wave, &edge, VDD).unwrap_err();
+        let error = measure(&wave, &edge, VDD, &[]).unwrap_err();
         assert!(error.contains("hold was too short"), "{error}");
     }
 
