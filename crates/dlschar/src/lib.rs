@@ -6,4 +6,5 @@ pub mod logic;
 pub mod measure;
 pub mod model;
 pub mod run;
+pub mod verilog;
 pub mod wave;

@@ -5,7 +5,7 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 use dlschar::characterise::{self, Axes, Probe, Subject, STEP_DIVISIONS};
 use dlschar::config::{self, CellPlan, Plan, Signoff};
-use dlschar::{deck, liberty, model};
+use dlschar::{deck, liberty, model, verilog};
 
 /// Characterises DLS cells on their extracted netlists and writes Liberty and Verilog timing
 #[derive(Parser)]
@@ -54,6 +54,18 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "ss_025C_0v36")]
         corner: String,
+    },
+    /// Write each plan cell's Verilog model, with specify delays from the middle of its Liberty tables
+    Verilog {
+        /// Liberty whose tables give the delays
+        #[arg(long, default_value = "lib/dls_tt_025C_0v40.lib")]
+        lib: PathBuf,
+        /// Cells, their ports and logic
+        #[arg(long, default_value = "char/dlschar.toml")]
+        plan: PathBuf,
+        /// Folder of the Verilog files
+        #[arg(long, default_value = "cells")]
+        out: PathBuf,
     },
 }
 
@@ -191,11 +203,24 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn write_verilog(lib: &Path, plan: &Path, out: &Path) -> Result<(), String> {
+    let plan = config::read_plan(plan).map_err(|error| error.to_string())?;
+    let text = std::fs::read_to_string(lib).map_err(|error| format!("{}: {error}", lib.display()))?;
+    let modules = verilog::generate(&text, &lib.display().to_string(), &plan.cells)?;
+    std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
+    for (cell, module) in modules {
+        let path = out.join(format!("{cell}.v"));
+        std::fs::write(&path, module).map_err(|error| format!("{}: {error}", path.display()))?;
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match &arguments.command {
         Command::Run { inputs, out } => run(inputs, out),
         Command::StepCheck { inputs, cell, corner } => step_check(inputs, cell, corner),
+        Command::Verilog { lib, plan, out } => write_verilog(lib, plan, out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
