@@ -5,11 +5,12 @@ CARGO ?= cargo
 BUILD := build
 CELLGEN := target/release/cellgen
 ROWQA := target/release/rowqa
+DLSCHAR := target/release/dlschar
 KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/dls.toml
 SCHEMATICS := $(wildcard cells/*.spice)
 
-.PHONY: all views extract test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check signoff clean
+.PHONY: all views extract lib test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check signoff clean
 
 # runs a command and prints how long it took
 timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start)) s"; exit $$status
@@ -26,11 +27,24 @@ $(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 $(ROWQA): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 	$(CARGO) build --release --locked -p rowqa
 
+$(DLSCHAR): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
+	$(CARGO) build --release --locked -p dlschar
+
 views: $(CELLGEN) tech/sky130hd.toml
 	@$(call timed,$(CELLGEN) --tech tech/sky130hd.toml --out $(BUILD),cell views)
 
 extract: views
 	@$(call timed,signoff extract $(CONFIG),extraction)
+
+# dlschar writes build/lib, which signoff compares with the committed lib. The Verilog
+# models and the report are then written from the committed copy.
+lib: extract $(DLSCHAR)
+	@$(call timed,$(DLSCHAR) run,characterisation)
+	cp $(BUILD)/lib/*.lib lib/
+	$(DLSCHAR) verilog --lib lib/dls_tt_025C_0v40.lib --plan char/dlschar.toml --out cells
+	$(DLSCHAR) report --lib lib/dls_tt_025C_0v40.lib --lib lib/dls_ss_025C_0v36.lib \
+		--reference $(BUILD)/lib/reference/reference_tt_025C_0v40.lib \
+		--reference $(BUILD)/lib/reference/reference_ss_025C_0v36.lib --out reports/liberty.md
 
 rust-test:
 	@$(call timed,$(CARGO) test --release --locked --workspace,rust tests)

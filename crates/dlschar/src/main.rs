@@ -5,7 +5,7 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 use dlschar::characterise::{self, Axes, Probe, Subject, STEP_DIVISIONS};
 use dlschar::config::{self, CellPlan, Plan, Signoff};
-use dlschar::{deck, liberty, model, verilog};
+use dlschar::{deck, liberty, model, report, verilog};
 
 /// Characterises DLS cells on their extracted netlists and writes Liberty and Verilog timing
 #[derive(Parser)]
@@ -65,6 +65,17 @@ enum Command {
         plan: PathBuf,
         /// Folder of the Verilog files
         #[arg(long, default_value = "cells")]
+        out: PathBuf,
+    },
+    /// Summarise each corner's Liberty, with the kit's reference cell beside ours
+    Report {
+        /// Our Liberty, once for each corner
+        #[arg(long, required = true)]
+        lib: Vec<PathBuf>,
+        /// Reference Liberty, at most once for each corner
+        #[arg(long)]
+        reference: Vec<PathBuf>,
+        #[arg(long, default_value = "reports/liberty.md")]
         out: PathBuf,
     },
 }
@@ -215,12 +226,21 @@ fn write_verilog(lib: &Path, plan: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn write_report(libs: &[PathBuf], references: &[PathBuf], out: &Path) -> Result<(), String> {
+    let text = report::render_files(libs, references)?;
+    if let Some(folder) = out.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    }
+    std::fs::write(out, text).map_err(|error| format!("{}: {error}", out.display()))
+}
+
 fn main() -> ExitCode {
     let arguments = Arguments::parse();
     let result = match &arguments.command {
         Command::Run { inputs, out } => run(inputs, out),
         Command::StepCheck { inputs, cell, corner } => step_check(inputs, cell, corner),
         Command::Verilog { lib, plan, out } => write_verilog(lib, plan, out),
+        Command::Report { lib, reference, out } => write_report(lib, reference, out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
