@@ -13,7 +13,7 @@ module dls_inv_1 (Y, A, VPWR, VGND, VPB, VNB);
 
   // tt_025C_0v40 tables at input slew 23100000 ns and load 6.62 fF
   specify
-    (A => Y) = (247790000.000, 39434900.000);
+    (A => Y) = (252220000.000, 39434900.000);
   endspecify
 endmodule
 `endcelldefine

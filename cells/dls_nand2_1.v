@@ -14,8 +14,8 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   // tt_025C_0v40 tables at input slew 23100000 ns and load 6.62 fF
   specify
-    (A => Y) = (239567000.000, 48925800.000);
-    (B => Y) = (257490000.000, 55248500.000);
+    (A => Y) = (247264000.000, 48926200.000);
+    (B => Y) = (264978000.000, 55247600.000);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module dls_nor2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   // tt_025C_0v40 tables at input slew 23100000 ns and load 6.62 fF
   specify
-    (A => Y) = (269302000.000, 47033700.000);
-    (B => Y) = (299125000.000, 48508400.000);
+    (A => Y) = (269505000.000, 47036100.000);
+    (B => Y) = (302362000.000, 48508700.000);
   endspecify
 endmodule
 `endcelldefine

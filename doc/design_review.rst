@@ -170,8 +170,8 @@ These cases were found by reading the plan and the specification.
 Review of dls_inv_1
 -------------------
 
-These cases were found by using the project as a new user would and by simulating dls_inv_1 a
-second way, outside the project.
+These cases were found by using the project as a new user would, by simulating dls_inv_1 a
+second way, outside the project, and (D6 to D8) while characterising the cells.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,32 @@ second way, outside the project.
      - ``make model-sets-check`` in ``make test``, which fails when a locked figure misses on the
        continuous set, or on the micro-binned set without its pending row;
        ``reports/model_set_study.md``
+   * - D6
+     - dlschar first held each point for three times the reverse edge's output settling. The
+       header's inner node of dls_inv_1 was then still drifting on leakage, and the rising delay
+       came out 1.169 s at ss (slew 30.2 ms, 1.35 fF) against 1.2355 s after a 4 s or longer
+       hold, and 11% short at tt.
+     - medium
+     - Settling counts until the output, every inner node of the extracted netlist and the
+       supply current have settled.
+     - ``dlschar step-check``, which holds dls_inv_1's table corners at ss three times longer and
+       requires every delay, slew and capacitance within 1%
+   * - D7
+     - Internal energy moves by 0.003 to 0.1 fJ (4% to 62%) under a ten times finer step at
+       dls_inv_1's ss table corners, because the leakage integral over the window is a hundred
+       times the energy and moves by about 0.3% with the step.
+     - medium
+     - None yet within the shared ``[spice] options``. The miss is listed, and the README says how
+       far the energies can be trusted.
+     - ``dlschar step-check``; ``dlschar:step_check:energy`` in ``signoff/pending``
+   * - D8
+     - Charge over swing taken over the input ramp alone gave dls_inv_1's pin A 1.09 fF at tt,
+       where signoff's arcs check found 1.479 fF. A DLS output switches after a fast input ramp
+       has ended, so the ramp alone misses the charge that the output's swing pulls back through
+       the cell's A-to-Y coupling.
+     - low
+     - The input's charge is taken from the edge until the output has settled.
+     - signoff's arcs check; ``tests/char``'s pin capacitance hand check
 
 Review of the changes after the first cell
 ------------------------------------------

@@ -269,10 +269,11 @@ pub fn significant(value: f64) -> f64 {
 fn round_to(value: f64, digits: i32, direction: f64) -> f64 {
     let scale = 10f64.powi(digits - 1 - value.log10().floor() as i32);
     let scaled = value * scale;
+    // a value that is already round must not move a digit for its last bit
     let rounded = if direction > 0.0 {
-        scaled.ceil()
+        (scaled - 1e-9).ceil()
     } else if direction < 0.0 {
-        scaled.floor()
+        (scaled + 1e-9).floor()
     } else {
         scaled.round()
     };
@@ -506,6 +507,17 @@ pub fn cell(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area:
     })
 }
 
+/// The step check's verdict on energy: a miss must stand in the pending list, and a listed
+/// miss that no longer misses must leave it.
+pub fn judge_listed(worst: f64, tolerance: f64, listed: bool, key: &str) -> Result<bool, String> {
+    match (worst <= tolerance, listed) {
+        (true, false) => Ok(true),
+        (false, true) => Ok(false),
+        (false, false) => Err(format!("moves by {:.2}% and {key} is not pending", 100.0 * worst)),
+        (true, true) => Err(format!("{key} is pending, but every figure is within {:.2}%", 100.0 * tolerance)),
+    }
+}
+
 /// A cell's area from its LEF macro's SIZE, in um2.
 pub fn lef_area(lef: &str, cell: &str) -> Result<f64, String> {
     let mut inside = false;
@@ -554,4 +566,139 @@ mod tests {
         assert!(lef_area(lef, "c").is_err());
         assert!(lef_area("MACRO c\n SIZE x BY 2.72 ;\n", "c").is_err());
     }
+
+    fn measured(delay: f64, transition: f64) -> Measured {
+        Measured {
+            delay,
+            transition,
+            settling: 1.0,
+            energy: 1e-16,
+            capacitance: 1.5e-15,
+            leakage_before: 1e-15,
+            leakage_after: 1e-15,
+        }
+    }
+
+    fn kind(input: &str, side: bool, input_rises: bool) -> Kind {
+        let mut sides = BTreeMap::new();
+        sides.insert("B".to_string(), side);
+        Kind { input: input.into(), side: sides, input_rises, output_rises: !input_rises }
+    }
+
+    fn grid(kind: Kind, delay: f64, transition: f64) -> Grid {
+        Grid { kind, points: vec![vec![measured(delay, transition); 2]; 2] }
+    }
+
+    #[test]
+    fn the_slowest_side_state_wins_in_either_order() {
+        let slow = grid(kind("A", true, true), 3.0, 1.0);
+        let fast = grid(kind("A", false, true), 2.0, 2.0);
+        for order in [[&slow, &fast], [&fast, &slow]] {
+            let delays = worst_table(&order, |figure| figure.delay, 1.0).unwrap();
+            let slews = worst_table(&order, |figure| figure.transition, 1.0).unwrap();
+            assert_eq!(delays.values, vec![vec![3.0; 2]; 2]);
+            assert_eq!(slews.values, vec![vec![2.0; 2]; 2]);
+        }
+        assert!(worst_table(&[], |figure| figure.delay, 1.0).is_err());
+    }
+
+    fn inverter(axes: &Axes, transition: f64) -> Result<model::Cell, String> {
+        let plan = CellPlan {
+            name: "x".into(),
+            inputs: vec!["A".into()],
+            output: "Y".into(),
+            function: crate::logic::Function::parse("!A").unwrap(),
+            function_text: "!A".into(),
+        };
+        let arcs = crate::logic::sensitised(&plan.function, &plan.inputs).unwrap();
+        let subject = Subject {
+            plan,
+            corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.4, temp: 25.0 },
+            netlist: PathBuf::new(),
+            ports: Vec::new(),
+            internal: Vec::new(),
+            arcs,
+            folder: PathBuf::new(),
+            header: String::new(),
+        };
+        let probe = Probe { leakage: vec![Leakage { when: "!A".into(), power: 1e-15 }], edges: Vec::new() };
+        let mut grids = Vec::new();
+        for input_rises in [true, false] {
+            let mut kind = kind("A", true, input_rises);
+            kind.side.clear();
+            grids.push(Grid { kind, points: vec![vec![measured(0.1, transition); 2]; 2] });
+        }
+        cell(&subject, &probe, &grids, axes, 1.0)
+    }
+
+    #[test]
+    fn an_output_slew_just_past_the_input_axis_fails() {
+        let axes = Axes { slews: vec![0.01, 1.0], loads: vec![1e-15, 2e-15] };
+        assert!(inverter(&axes, 1.0).is_ok());
+        let error = inverter(&axes, 1.00001).unwrap_err();
+        assert!(error.contains("past the input axis"), "{error}");
+    }
+
+    fn probed(input: &str, capacitance: f64, light: f64, heavy: f64) -> Probed {
+        let mut low = measured(0.1, light);
+        low.capacitance = capacitance;
+        Probed { kind: kind(input, true, true), light: low, heavy: measured(0.2, heavy) }
+    }
+
+    #[test]
+    fn axes_span_the_least_and_greatest_figures_in_either_order() {
+        let tables = Tables { slews: 3, loads: 3, fanout: 8.0, wire_ff: 2.0, slew_margin: 1.5 };
+        let first = Probe { leakage: Vec::new(), edges: vec![probed("A", 1.2e-15, 0.01, 1.0)] };
+        let second = Probe { leakage: Vec::new(), edges: vec![probed("A", 1.5e-15, 0.02, 2.0)] };
+        for order in [[&first, &second], [&second, &first]] {
+            let axes = axes(&order, &tables).unwrap();
+            assert_eq!(axes.loads[0], 1.2e-15);
+            assert!((axes.loads[2] - 8.0 * 3.5e-15).abs() < 1e-20, "{:?}", axes.loads);
+            // half the first probe's slew into 1.2 fF, and 1.5 times the second's into 28 fF,
+            // on the lines through 1 fF and 40 fF
+            assert_eq!(axes.slews[0], 0.00753);
+            assert_eq!(axes.slews[2], 2.09);
+        }
+        let empty = Probe { leakage: Vec::new(), edges: Vec::new() };
+        assert!(axes(&[&empty], &tables).is_err());
+    }
+
+    #[test]
+    fn a_missing_or_wrong_leakage_print_fails() {
+        let plan = CellPlan {
+            name: "x".into(),
+            inputs: vec!["A".into()],
+            output: "Y".into(),
+            function: crate::logic::Function::parse("!A").unwrap(),
+            function_text: "!A".into(),
+        };
+        let subject = Subject {
+            plan,
+            corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.4, temp: 25.0 },
+            netlist: PathBuf::new(),
+            ports: Vec::new(),
+            internal: Vec::new(),
+            arcs: Vec::new(),
+            folder: PathBuf::new(),
+            header: String::new(),
+        };
+        let (_, labels) = leakage_steps(&subject);
+        let good = "leak0_supply = -2.5e-15\nleak0_out = 0.399\nleak0_a = 0\n\
+                    leak1_supply = -2.4e-15\nleak1_out = 0.001\nleak1_a = -1e-20\n";
+        let found = read_leakage(&subject, good, &labels).unwrap();
+        assert!((found[0].power - 1e-15).abs() < 1e-21);
+        assert!(read_leakage(&subject, &good.replace("leak1_supply", "leak1_other"), &labels).is_err());
+        let error = read_leakage(&subject, &good.replace("leak0_out = 0.399", "leak0_out = 0.05"), &labels).unwrap_err();
+        assert!(error.contains("operating point"), "{error}");
+        assert!(read_leakage(&subject, &good.replace("-2.4e-15", "2.4e-15"), &labels).is_err());
+    }
+
+    #[test]
+    fn a_listed_miss_must_miss_and_a_miss_must_be_listed() {
+        assert_eq!(judge_listed(0.005, 0.01, false, "k"), Ok(true));
+        assert_eq!(judge_listed(0.02, 0.01, true, "k"), Ok(false));
+        assert!(judge_listed(0.02, 0.01, false, "k").is_err());
+        assert!(judge_listed(0.005, 0.01, true, "k").is_err());
+    }
+
 }

@@ -204,8 +204,9 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
             std::fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()))?;
         }
     }
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     println!(
-        "dlschar: {} cells at {} corners on {} workers in {:.0} s",
+        "dlschar: {} cells at {} corners on {} workers of {cores} cores in {:.0} s",
         everyone.len(),
         setup.signoff.corners.len(),
         setup.jobs,
@@ -332,11 +333,12 @@ fn step_check(inputs: &Inputs, cell: &str, corner: &str) -> Result<(), String> {
         return Err(format!("the {} moves by {:.2}%", timing.1, 100.0 * timing.0));
     }
     println!("step check: every delay, slew and capacitance of {cell} at {corner} within {:.2}% ({})", 100.0 * timing.0, timing.1);
-    match (energy.0 <= STEP_TOLERANCE, listed) {
-        (true, false) => println!("step check: every energy within {:.2}% ({})", 100.0 * energy.0, energy.1),
-        (false, true) => println!("step check: listed miss {ENERGY_MISS}: the {} moves by {:.2}%", energy.1, 100.0 * energy.0),
-        (false, false) => return Err(format!("the {} moves by {:.2}%", energy.1, 100.0 * energy.0)),
-        (true, true) => return Err(format!("{PENDING} lists {ENERGY_MISS}, but every energy is within {:.2}%", 100.0 * energy.0)),
+    let judged = characterise::judge_listed(energy.0, STEP_TOLERANCE, listed, ENERGY_MISS)
+        .map_err(|error| format!("the {} {error}", energy.1))?;
+    if judged {
+        println!("step check: every energy within {:.2}% ({})", 100.0 * energy.0, energy.1);
+    } else {
+        println!("step check: listed miss {ENERGY_MISS}: the {} moves by {:.2}%", energy.1, 100.0 * energy.0);
     }
     Ok(())
 }

@@ -15,9 +15,9 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic and its spec rows pass at both corners |
+| dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 8 | the same |
-| dls_nor2_1 | Y = !(A \| B) | 8 | the same |
+| dls_nor2_1 | Y = !(A \| B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
@@ -34,10 +34,11 @@ Every other cell of the plan is a row in `signoff/pending`.
 
 Two commands on a machine that has the tools below, from the project's root:
 
-    make          # every view: build/gds, build/mag, build/lef, and build/extracted from signoff extract
+    make          # every view: build/gds, build/mag, build/lef, build/extracted from signoff
+                  # extract, and build/lib and build/verilog from dlschar
     make test     # the Rust tests, the bench tests, the schematic lint, the second measurement
-                  # of dls_inv_1, the model-set check, rowqa and its planted cases, and the
-                  # whole sign-off run
+                  # of dls_inv_1, the model-set check, dlschar's step check and the hand checks
+                  # of the Liberty, rowqa and its planted cases, and the whole sign-off run
 
 The last line of `make test` is the sign-off's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, so the library is not signed off yet.
@@ -120,6 +121,77 @@ the EDA tools (signoff, Magic, Netgen, KLayout, ngspice and OpenROAD) are on the
 with a message naming the first one that is not, runs `make test`, prints each stage's time and
 `signoff/pending`, and fails when the sign-off fails.
 
+## Characterisation
+
+`dlschar` writes the Liberty of both corners, lib/dls_tt_025C_0v40.lib and lib/dls_ss_025C_0v36.lib,
+from the netlists in build/extracted. It takes the corners and `[spice] options` from
+signoff/dls.toml and the cells, their logic and the table plan from char/dlschar.toml, and
+simulates on the kit's continuous model set (libs.tech/combined), as signoff does. Each cell and
+corner gets one ngspice process with one thread, in its own folder under build/dlschar, and the
+processes are spread over the machine's cores by count (`--jobs N`).
+
+A first pass measures every edge of every cell from a fast input into a 1 fF and a 40 fF load,
+with hold and window made four times longer, at most four times, until every edge has settled.
+It gives each corner's axes. The loads run from the least input capacitance of our cells to eight
+inputs with 2 fF of wire each. The input slews run from half the least output slew into the
+lightest load to 1.5 times the greatest into the heaviest, so that one DLS cell driving another
+stays inside the table, and a run in which any output slew of the tables lies past the axis fails.
+The tables are 6 slews by 5 loads:
+
+| corner | input slew (ms) | load (fF) |
+| --- | --- | --- |
+| tt_025C_0v40 | 2.44 to 670 | 1.41 to 31.0 |
+| ss_025C_0v36 | 30.2 to 9070 | 1.35 to 30.5 |
+
+Every table point starts in the state after its edge, ramps the input the other way, holds it
+there for three times the reverse edge's measured settling, and then ramps it back for the
+measured edge. Settling counts until the output, the cell's inner nodes and the supply current
+have all settled, because the header's inner node drifts on leakage for seconds after the output
+has switched and sets the next rising delay. A hold that waited for the output alone gave rising
+delays 5% short at ss and 11% short at tt. The maximum time step is the point's delay plus output
+slew over 200. Delays run from 50% to 50% and slews from 20% to 80%, with a straight ramp.
+Pin capacitance is the input's charge from the edge until the output has settled, over VDD, so it
+holds the charge that the output's swing pulls back through the cell's own coupling. Internal
+energy is the supply's energy over the point's window, less the same run's leakage before and
+after the output's 50% point and, on a rising output, less C·VDD² for the load. Leakage is an
+operating point for every input state, with VPWR and VPB on one source, and a point whose output
+is not at the level that the function gives fails the run. Where several side states switch an
+arc, each table point takes the slowest.
+
+`make test` runs `dlschar step-check`, which measures dls_inv_1's table corners at ss again with a
+ten times finer step and with a three times longer hold. Every delay, slew and capacitance must
+move by under 1%, and moves by under 0.1%. Internal energy does not meet 1%. Over a window of tens
+of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
+by about 0.3% with the step, so the energy moves by 0.003 to 0.1 fJ. This miss stands in
+`signoff/pending` as `dlschar:step_check:energy`, and the energies in lib/ should be read with that
+spread. signoff's own energy figure at dls_nor2_1's ss point lies below its resolution for the
+same reason, which its 'tool:' row quotes.
+
+tests/char compares four figures of dls_inv_1 at tt with hand calculations: the slope of each
+delay with load against C·dV/I from DC currents, the rising edge's internal energy against the
+output's own capacitance times VDD², the greatest leakage state against the DC bench's ioff_fa,
+and the pin capacitance against the gate area times Cox plus the extracted coupling.
+
+dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
+axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
+Verilog models cells/*.v with specify delays from the typical tables' middle entry, and
+reports/liberty.md, which sets the ranges of every cell beside the kit's inverter. `make` writes
+the Liberty into build/lib and the Verilog into build/verilog, and signoff's rebuilt check holds
+the committed files equal to them.
+
+dlschar prints its wall time, its worker count and the cores it may use. On 2 cores
+(`taskset -c 0,1`) it took 191 s for our three cells and the kit's inverter at both corners, about
+24 s of the two cores for each cell and corner. Nine cells at two corners would then take about
+7 minutes, 5 minutes inside the plan's budget of 12 minutes on 2 cores, and the table sizes leave
+that room.
+
+The Liberty is written through the liberty-db crate. It prints a bare `** Generated by` line
+first, which is no Liberty comment, so dlschar puts its own `/* ... */` line in its place and
+takes it back from the first line when reading, since liberty-db drops comments. liberty-db spells
+`&` as `*` in functions and `when` conditions, and dlschar reads them back in its own spelling.
+Everything else goes through liberty-db's own fields, and the tests read the files back and load
+them in OpenROAD.
+
 ## Sign-off
 
 The sign-off command compares `signoff/dls.limits.toml` and `signoff/pending` with the locked
@@ -154,10 +226,10 @@ These must be on the machine. `.ci/run` does not install them.
 | OpenROAD | the pin-access comparison and the benchmark, with the platform files of OpenROAD-flow-scripts in `$FLOW_HOME` |
 | Python 3.11 or later | the bench tests, which read signoff/dls.toml with tomllib |
 | sky130A in `$PDK_ROOT` | layer map, models, the kit's cells |
-| Rust (cargo) | `geom`, `cellgen` and their tests; `.ci/run` installs it where it is missing |
+| Rust (cargo) | `geom`, `cellgen`, `rowqa`, `dlschar` and their tests; `.ci/run` installs it where it is missing |
 
-Crates: `gds21` and `lef21` for GDS and LEF, `clap` for the command lines, `serde` and `toml` for
-the tech file. lef21 0.2 writes `MACRO name ;`, which is not valid LEF, so `geom` writes LEF text
+Crates: `gds21` and `lef21` for GDS and LEF, `liberty-db` for Liberty, `clap` for the command
+lines, `serde` and `toml` for the tech file and the configurations. lef21 0.2 writes `MACRO name ;`, which is not valid LEF, so `geom` writes LEF text
 itself in the kit's layout and reads it back with lef21's parser.
 
 ## Layout
@@ -167,13 +239,17 @@ itself in the kit's layout and reads it back with lef21's parser.
 | crates/geom | layers, rectangles, polygons, regions; GDS, LEF and .mag; the Magic round trip |
 | crates/cellgen | the row template, the cell generators, the schematic lint |
 | tech/sky130hd.toml | site, tracks, edge profile and rule values, under the kit's rule names |
-| cells/ | schematics and Verilog models, written apart from the layout |
+| crates/dlschar | the characteriser: decks, measurements, Liberty, Verilog and the Liberty report |
+| char/dlschar.toml | the cells that dlschar characterises, their logic and the table plan |
+| cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar |
 | lef/ | generated LEF, held equal to a rebuild by signoff |
+| lib/ | generated Liberty of both corners, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |
 | signoff/ | dls.toml, the locked dls.limits.toml, pending |
 | tests/cases | inputs that our tests read, such as a schematic that the lint must refuse and sweeps with and without a fold, and rowqa's planted cases in tests/cases/rowqa |
 | tests/faults | patches for signoff's `[[fault]]` entries |
 | tests/benches | runs of the benches on behavioural stand-ins, with known answers |
+| tests/char | the hand checks of the Liberty |
 | scripts/openroad, tests/openroad | OpenROAD's pin access beside rowqa's, and the comparison's tests |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | design_review.rst |

@@ -9,10 +9,10 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.47 | 13.8 to 1320 | 4.91 to 394 | 0.128 to 0.826 | 0.992 to 1.04 | 2.44 to 670 | 1.41 to 31.0 |
-| dls_nand2_1 | 10.0 | 1.41 to 1.45 | 16.2 to 1310 | 7.71 to 403 | 0.181 to 0.787 | 1.08 to 1.15 | 2.44 to 670 | 1.41 to 31.0 |
-| dls_nor2_1 | 10.0 | 1.65 to 1.86 | 19.0 to 1420 | 6.59 to 446 | 0.111 to 1.22 | 1.10 to 1.22 | 2.44 to 670 | 1.41 to 31.0 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -119 to 127 | 0.374 to 57.8 | 0.115 to 94.6 | 0.659 to 8.41 | 2.44 to 670 | 1.41 to 31.0 |
+| dls_inv_1 | 7.51 | 1.49 | 13.9 to 1320 | 4.91 to 394 | 0.116 to 0.808 | 0.992 to 1.04 | 2.44 to 670 | 1.41 to 31.0 |
+| dls_nand2_1 | 10.0 | 1.42 to 1.48 | 16.3 to 1310 | 7.72 to 403 | 0.154 to 0.761 | 1.08 to 1.15 | 2.44 to 670 | 1.41 to 31.0 |
+| dls_nor2_1 | 10.0 | 1.66 to 1.87 | 19.1 to 1420 | 6.60 to 446 | 0.112 to 1.22 | 1.10 to 1.22 | 2.44 to 670 | 1.41 to 31.0 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -119 to 127 | 0.374 to 57.6 | 0.115 to 94.6 | 0.659 to 8.41 | 2.44 to 670 | 1.41 to 31.0 |
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -20,9 +20,9 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.45 | 155 to 14600 | 61.0 to 6040 | -0.262 to 0.275 | 0.892 to 0.911 | 30.2 to 9070 | 1.35 to 30.5 |
-| dls_nand2_1 | 10.0 | 1.37 to 1.45 | 173 to 12200 | 104 to 5740 | -1.12 to 0.862 | 0.906 to 1.03 | 30.2 to 9070 | 1.35 to 30.5 |
-| dls_nor2_1 | 10.0 | 1.62 to 1.83 | 226 to 11100 | 100 to 5420 | -0.281 to 1.64 | 0.933 to 1.08 | 30.2 to 9070 | 1.35 to 30.5 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2560 to 2660 | 4.21 to 664 | 0.157 to 120 | 0.273 to 2.19 | 30.2 to 9070 | 1.35 to 30.5 |
+| dls_inv_1 | 7.51 | 1.47 | 155 to 14600 | 61.0 to 6040 | -0.259 to 0.286 | 0.892 to 0.911 | 30.2 to 9070 | 1.35 to 30.5 |
+| dls_nand2_1 | 10.0 | 1.37 to 1.46 | 173 to 12200 | 104 to 5740 | -1.12 to 0.941 | 0.906 to 1.03 | 30.2 to 9070 | 1.35 to 30.5 |
+| dls_nor2_1 | 10.0 | 1.62 to 1.83 | 226 to 11100 | 100 to 5420 | -0.301 to 1.61 | 0.933 to 1.08 | 30.2 to 9070 | 1.35 to 30.5 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2560 to 2660 | 4.21 to 662 | 0.157 to 120 | 0.273 to 2.19 | 30.2 to 9070 | 1.35 to 30.5 |
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.
