@@ -241,7 +241,7 @@ second way, outside the project, and (D6 to D8) while characterising the cells.
      - medium
      - None yet within the shared ``[spice] options``. The miss is listed, and the README says how
        far the energies can be trusted.
-     - ``dlschar step-check``; ``dlschar:step_check:energy`` in ``signoff/pending``
+     - ``dlschar step-check``; ``library:energy_step_check`` in ``signoff/pending``
    * - D8
      - Charge over swing taken over the input ramp alone gave dls_inv_1's pin A 1.09 fF at tt,
        where signoff's arcs check found 1.479 fF. A DLS output switches after a fast input ramp

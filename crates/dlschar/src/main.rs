@@ -267,7 +267,7 @@ const LONGER_HOLD: f64 = 3.0;
 
 /// A miss of the step check that the pending list may hold while it stands.
 const PENDING: &str = "signoff/pending";
-const ENERGY_MISS: &str = "dlschar:step_check:energy";
+const ENERGY_MISS: &str = "library:energy_step_check";
 
 fn step_check(inputs: &Inputs, cell: &str, corner: &str) -> Result<(), String> {
     let setup = setup(inputs)?;

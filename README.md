@@ -163,7 +163,7 @@ ten times finer step and with a three times longer hold. Every delay, slew and c
 move by under 1%, and moves by under 0.1%. Internal energy does not meet 1%. Over a window of tens
 of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
 by about 0.3% with the step, so the energy moves by 0.003 to 0.1 fJ. This miss stands in
-`signoff/pending` as `dlschar:step_check:energy`, and the energies in lib/ should be read with that
+`signoff/pending` as `library:energy_step_check`, and the energies in lib/ should be read with that
 spread. signoff's own energy figure at dls_nor2_1's ss point lies below its resolution for the
 same reason, which its 'tool:' row quotes.
 
