@@ -14,6 +14,7 @@ MACRO dls_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 1.535 0.765 1.865 1.280 ;
@@ -56,6 +57,7 @@ MACRO dls_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.231000 ;
     PORT
       LAYER li1 ;
         RECT 1.195 0.415 1.365 0.425 ;

@@ -14,6 +14,7 @@ MACRO dls_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 2.210 1.105 2.755 1.280 ;
@@ -22,6 +23,7 @@ MACRO dls_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
         RECT 1.455 1.105 1.625 1.615 ;
@@ -64,6 +66,7 @@ MACRO dls_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.350700 ;
     PORT
       LAYER li1 ;
         RECT 1.780 0.415 1.950 0.470 ;

@@ -14,6 +14,7 @@ MACRO dls_nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.172200 ;
     PORT
       LAYER li1 ;
         RECT 2.240 1.285 2.410 2.295 ;
@@ -22,6 +23,7 @@ MACRO dls_nor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.172200 ;
     PORT
       LAYER li1 ;
         RECT 2.720 1.105 2.890 1.615 ;
@@ -64,6 +66,7 @@ MACRO dls_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.438900 ;
     PORT
       LAYER li1 ;
         RECT 1.590 0.390 1.760 0.470 ;

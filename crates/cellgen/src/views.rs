@@ -33,6 +33,78 @@ fn signal_pieces(cell: &Cell, signals: Signals) -> Vec<(String, Direction, Regio
     found
 }
 
+/// Gate area and diffusion area on the net of an li1 piece, in square nanometres.
+///
+/// The net is traced from the piece through licon to poly and to diffusion, and through
+/// mcon to met1. Diffusion counts without the gates that cross it, so a source or drain
+/// belongs to the net whose contact lands on it.
+pub fn net_areas(cell: &Cell, start: &Region) -> (i64, i64) {
+    let diff = cell.region(layer("diff"));
+    let poly = cell.region(layer("poly"));
+    let gates = poly.intersection(&diff);
+    let licon = cell.region(layer("licon1"));
+    let mcon = cell.region(layer("mcon"));
+
+    // conductors, and which pairs of kinds a cut joins
+    #[derive(Clone, Copy, PartialEq)]
+    enum Kind {
+        Li1,
+        Met1,
+        Poly,
+        Terminal,
+    }
+    let mut nodes: Vec<(Kind, Region)> = Vec::new();
+    let kinds = [
+        (Kind::Li1, cell.region(layer("li1"))),
+        (Kind::Met1, cell.region(layer("met1"))),
+        (Kind::Poly, poly.clone()),
+        (Kind::Terminal, diff.difference(&poly)),
+    ];
+    for (kind, region) in kinds {
+        nodes.extend(region.pieces().into_iter().map(|piece| (kind, piece)));
+    }
+    let cut = |a: Kind, b: Kind| match (a, b) {
+        (Kind::Li1, Kind::Poly | Kind::Terminal) | (Kind::Poly | Kind::Terminal, Kind::Li1) => Some(&licon),
+        (Kind::Li1, Kind::Met1) | (Kind::Met1, Kind::Li1) => Some(&mcon),
+        _ => None,
+    };
+
+    // flood from the li1 pieces under the start
+    let mut reached: Vec<bool> = nodes
+        .iter()
+        .map(|(kind, piece)| *kind == Kind::Li1 && piece.overlaps(start))
+        .collect();
+    let mut queue: Vec<usize> = (0..nodes.len()).filter(|&i| reached[i]).collect();
+    while let Some(from) = queue.pop() {
+        let (from_kind, from_piece) = &nodes[from];
+        for to in 0..nodes.len() {
+            let (to_kind, to_piece) = &nodes[to];
+            if reached[to] {
+                continue;
+            }
+            let Some(cuts) = cut(*from_kind, *to_kind) else {
+                continue;
+            };
+            if cuts.intersection(from_piece).overlaps(to_piece) {
+                reached[to] = true;
+                queue.push(to);
+            }
+        }
+    }
+
+    let mut gate_area = 0;
+    let mut diff_area = 0;
+    for ((kind, piece), reached) in nodes.iter().zip(reached) {
+        match (kind, reached) {
+            (Kind::Poly, true) => gate_area += piece.intersection(&gates).area(),
+            (Kind::Terminal, true) => diff_area += piece.area(),
+            _ => {}
+        }
+    }
+    let square_nm = |area: i128| i64::try_from(area).expect("cell area fits in i64");
+    (square_nm(gate_area), square_nm(diff_area))
+}
+
 /// Draws li1.pin over every labelled signal piece.
 pub fn mark_pins(cell: &mut Cell, signals: Signals) {
     for (_, _, piece) in signal_pieces(cell, signals) {
@@ -47,11 +119,17 @@ pub fn abstract_of(cell: &Cell, tech: &Tech, signals: Signals) -> Macro {
     let mut used = Region::new();
     for (name, direction, piece) in signal_pieces(cell, signals) {
         used = used.union(&piece);
+
+        // antenna areas as the kit gives them: gates on an input, diffusion on an output
+        let (gate_area, diff_area) = net_areas(cell, &piece);
+        let input = direction == Direction::Input;
         pins.push(Pin {
             name,
             direction,
             use_: PinUse::Signal,
             shape_abutment: false,
+            gate_area: input.then_some(gate_area),
+            diff_area: (!input).then_some(diff_area),
             shapes: piece.rects().iter().map(|r| (layer("li1"), *r)).collect(),
         });
     }
@@ -67,6 +145,8 @@ pub fn abstract_of(cell: &Cell, tech: &Tech, signals: Signals) -> Macro {
         direction: Direction::Inout,
         use_,
         shape_abutment: abutment,
+        gate_area: None,
+        diff_area: None,
         shapes,
     };
     pins.push(supply("VGND", PinUse::Ground, true, vec![(layer("met1"), vgnd)]));

@@ -4,9 +4,10 @@ mod common;
 use cellgen::device::{Device, GateSizes};
 use cellgen::dls_inv::{self, DEFAULT_SIZES};
 use cellgen::tech::Tech;
+use cellgen::template::layer;
 use cellgen::views;
 use geom::lef::Direction;
-use geom::{Cell, Coord};
+use geom::{Cell, Coord, Region};
 
 use common::{outline, tech};
 
@@ -89,4 +90,45 @@ fn wider_footers_widen_the_cell_by_whole_sites() {
     assert_eq!(sites(420), 6);
     assert_eq!(sites(750), 6);
     assert_eq!(sites(760), 7);
+}
+
+#[test]
+fn antenna_areas_match_the_hand_count() {
+    let tech = tech();
+    let generated = cellgen::library(&tech).unwrap();
+    let inv = generated
+        .iter()
+        .find(|g| g.cell.name == "dls_inv_1")
+        .expect("dls_inv_1 in the library");
+    let pin = |name: &str| inv.abstract_.pins.iter().find(|p| p.name == name).unwrap();
+
+    // A drives the pull-up and the pull-down, both 0.42/0.15 um in cells/dls_inv_1.spice:
+    // 2 x 0.42 x 0.15 = 0.126 um2
+    assert_eq!(pin("A").gate_area, Some(2 * 420 * 150));
+    assert_eq!(pin("A").diff_area, None);
+
+    // Y's drains, 0.42 um wide: the pull-up's runs 0.285 um from the gate to the island's
+    // outer end, the pull-down's 0.265 um to the inner contact's edge, so
+    // 0.42 x 0.285 + 0.42 x 0.265 = 0.231 um2
+    let drains = [(420, 285), (420, 265)];
+    assert_eq!(pin("Y").diff_area, Some(drains.iter().map(|(w, l)| w * l).sum()));
+    assert_eq!(pin("Y").diff_area, Some(231_000));
+    assert_eq!(pin("Y").gate_area, None);
+
+    // the same two drains as drawn: diffusion pieces between gates with a contact under Y
+    let cell = &inv.cell;
+    let y_li1 = Region::from_rects(&pin("Y").shapes.iter().map(|(_, r)| *r).collect::<Vec<_>>());
+    let contacts = cell.region(layer("licon1")).intersection(&y_li1);
+    let terminals = cell.region(layer("diff")).difference(&cell.region(layer("poly")));
+    let mut drains: Vec<(Coord, Coord)> = terminals
+        .pieces()
+        .iter()
+        .filter(|piece| piece.overlaps(&contacts))
+        .map(|piece| {
+            let bbox = piece.bbox().unwrap();
+            (bbox.height(), bbox.width())
+        })
+        .collect();
+    drains.sort();
+    assert_eq!(drains, [(420, 265), (420, 285)]);
 }

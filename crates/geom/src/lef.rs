@@ -3,8 +3,8 @@ use std::panic::{self, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 
 use lef21::{
-    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPinDirection,
-    LefPinShape, LefPinUse, LefShape,
+    LefDecimal, LefError, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinShape, LefPinUse, LefShape,
 };
 
 use crate::{Coord, Error, Layer, Point, Polygon, Rect, Region, Result};
@@ -29,6 +29,9 @@ pub struct Pin {
     pub direction: Direction,
     pub use_: PinUse,
     pub shape_abutment: bool,
+    /// ANTENNAGATEAREA and ANTENNADIFFAREA, in square nanometres
+    pub gate_area: Option<i64>,
+    pub diff_area: Option<i64>,
     pub shapes: Vec<(Layer, Rect)>,
 }
 
@@ -103,6 +106,12 @@ fn write_macro(text: &mut String, item: &Macro) {
         if pin.shape_abutment {
             text.push_str("    SHAPE ABUTMENT ;\n");
         }
+        if let Some(area) = pin.gate_area {
+            let _ = writeln!(text, "    ANTENNAGATEAREA {} ;", square_microns(area));
+        }
+        if let Some(area) = pin.diff_area {
+            let _ = writeln!(text, "    ANTENNADIFFAREA {} ;", square_microns(area));
+        }
         if !pin.shapes.is_empty() {
             text.push_str("    PORT\n");
             write_shapes(text, &pin.shapes);
@@ -142,6 +151,12 @@ fn microns(value: Coord) -> String {
     let sign = if value < 0 { "-" } else { "" };
     let magnitude = value.unsigned_abs();
     format!("{sign}{}.{:03}", magnitude / 1000, magnitude % 1000)
+}
+
+fn square_microns(value: i64) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    let magnitude = value.unsigned_abs();
+    format!("{sign}{}.{:06}", magnitude / 1_000_000, magnitude % 1_000_000)
 }
 
 // Reading
@@ -273,11 +288,14 @@ fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
                 decode_layer(layer, &mut shapes).map_err(|e| context(format!("pin {}: {e}", pin.name)))?;
             }
         }
+        let area = |key: &str| antenna_area(pin, key).map_err(|e| context(format!("pin {}: {e}", pin.name)));
         pins.push(Pin {
             name: pin.name.clone(),
             direction,
             use_,
             shape_abutment: pin.shape == Some(LefPinShape::Abutment),
+            gate_area: area("ANTENNAGATEAREA")?,
+            diff_area: area("ANTENNADIFFAREA")?,
             shapes,
         });
     }
@@ -296,6 +314,38 @@ fn decode_macro(item: &LefMacro) -> std::result::Result<Macro, String> {
         pins,
         obs,
     })
+}
+
+/// The pin's area statement `key` without a LAYER, in square nanometres.
+///
+/// lef21 keeps the fields of an antenna statement private, so they are read back
+/// through its Serialize.
+fn antenna_area(pin: &LefPin, key: &str) -> std::result::Result<Option<i64>, String> {
+    for attr in &pin.antenna_attrs {
+        let fields = toml::Value::try_from(attr).map_err(|e| format!("{key}: {e}"))?;
+        let found = fields.get("key").and_then(toml::Value::as_str);
+        if !found.is_some_and(|name| name.eq_ignore_ascii_case(key)) || fields.get("layer").is_some() {
+            continue;
+        }
+        let value = match fields.get("val") {
+            Some(toml::Value::String(text)) => text
+                .parse::<LefDecimal>()
+                .map_err(|_| format!("{key} {text} is not a number"))?,
+            Some(toml::Value::Float(number)) => {
+                LefDecimal::try_from(*number).map_err(|_| format!("{key} {number} is not a number"))?
+            }
+            Some(toml::Value::Integer(number)) => LefDecimal::from(*number),
+            _ => return Err(format!("{key} has no value")),
+        };
+        let scaled = value
+            .checked_mul(LefDecimal::from(1_000_000))
+            .ok_or_else(|| format!("{key} {value} is out of range"))?
+            .round();
+        return i64::try_from(scaled)
+            .map(Some)
+            .map_err(|_| format!("{key} {value} is out of range"));
+    }
+    Ok(None)
 }
 
 /// Rectangles of one LAYER statement. Polygons are split into rectangles;

@@ -135,6 +135,8 @@ fn truncated_lef_is_refused() {
         direction: Direction::Input,
         use_: PinUse::Signal,
         shape_abutment: false,
+        gate_area: None,
+        diff_area: None,
         shapes: vec![(Layer::drawing("li1").unwrap(), Rect::new(85, 1075, 425, 1325))],
     };
     let item = Macro {

@@ -29,6 +29,8 @@ fn pin(name: &str, direction: Direction, use_: PinUse, shapes: &[(&str, Rect)]) 
         direction,
         use_,
         shape_abutment: false,
+        gate_area: None,
+        diff_area: None,
         shapes: shapes.iter().map(|&(l, r)| (layer(l), r)).collect(),
     }
 }
@@ -56,12 +58,15 @@ fn inverter(name: &str) -> Macro {
         site: "unithd".into(),
         symmetry: "X Y R90".into(),
         pins: vec![
-            pin(
-                "A",
-                Direction::Input,
-                PinUse::Signal,
-                &[("li1", Rect::new(320, 1075, 650, 1315))],
-            ),
+            Pin {
+                gate_area: Some(247_500),
+                ..pin(
+                    "A",
+                    Direction::Input,
+                    PinUse::Signal,
+                    &[("li1", Rect::new(320, 1075, 650, 1315))],
+                )
+            },
             ground,
             pin(
                 "VNB",
@@ -80,16 +85,19 @@ fn inverter(name: &str) -> Macro {
                 &[("nwell", Rect::new(-190, 1305, 1570, 2910))],
             ),
             power,
-            pin(
-                "Y",
-                Direction::Output,
-                PinUse::Signal,
-                &[
-                    ("li1", Rect::new(720, 1485, 1050, 2465)),
-                    ("li1", Rect::new(820, 885, 1050, 1485)),
-                    ("li1", Rect::new(720, 255, 1050, 885)),
-                ],
-            ),
+            Pin {
+                diff_area: Some(429_000),
+                ..pin(
+                    "Y",
+                    Direction::Output,
+                    PinUse::Signal,
+                    &[
+                        ("li1", Rect::new(720, 1485, 1050, 2465)),
+                        ("li1", Rect::new(820, 885, 1050, 1485)),
+                        ("li1", Rect::new(720, 255, 1050, 885)),
+                    ],
+                )
+            },
         ],
         obs: vec![
             (layer("li1"), Rect::new(0, 2635, 1380, 2805)),
@@ -124,6 +132,8 @@ fn written_macro_reads_back_equal() {
     assert!(text.contains("DATABASE MICRONS 1000 ;"));
     assert!(text.contains("MACRO dls_inv_1\n  CLASS CORE ;\n  FOREIGN dls_inv_1 0.000 0.000 ;\n"));
     assert!(text.contains("        RECT -0.190 1.305 1.570 2.910 ;\n"));
+    assert!(text.contains("    USE SIGNAL ;\n    ANTENNAGATEAREA 0.247500 ;\n    PORT\n"));
+    assert!(text.contains("    USE SIGNAL ;\n    ANTENNADIFFAREA 0.429000 ;\n    PORT\n"));
     assert!(text.ends_with("END dls_buf_1\nEND LIBRARY\n"));
 
     lef::write(&path, &[sample, second]).unwrap();

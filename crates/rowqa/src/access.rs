@@ -729,6 +729,8 @@ mod tests {
             direction: Direction::Input,
             use_: PinUse::Signal,
             shape_abutment: false,
+            gate_area: None,
+            diff_area: None,
             shapes: li1.iter().map(|&rect| (layer("li1"), rect)).collect(),
         }
     }
@@ -739,6 +741,8 @@ mod tests {
             direction: Direction::Inout,
             use_,
             shape_abutment: true,
+            gate_area: None,
+            diff_area: None,
             shapes: vec![(layer("met1"), Rect::new(0, y - 240, WIDTH, y + 240))],
         }
     }

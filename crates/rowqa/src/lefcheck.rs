@@ -327,6 +327,8 @@ mod tests {
             direction: Direction::Inout,
             use_,
             shape_abutment: false,
+            gate_area: None,
+            diff_area: None,
             shapes,
         }
     }

@@ -93,6 +93,8 @@ fn rail_pin(name: &str, use_: PinUse, rect: Rect) -> Pin {
         direction: Direction::Inout,
         use_,
         shape_abutment: true,
+        gate_area: None,
+        diff_area: None,
         shapes: vec![(layer("met1"), rect)],
     }
 }
@@ -112,6 +114,8 @@ pub fn abstract_of(cell: &Cell, class: &str) -> Macro {
                 direction: Direction::Input,
                 use_: PinUse::Signal,
                 shape_abutment: false,
+                gate_area: None,
+                diff_area: None,
                 shapes: vec![(layer("li1"), Rect::new(85, 1100, 255, 1280))],
             },
             rail_pin("VGND", PinUse::Ground, Rect::new(0, -240, width, 240)),
