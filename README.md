@@ -106,6 +106,20 @@ compares the pins it reaches with those that `rowqa access` finds; `make test` r
 bench`, which is not a test, does the same for the whole kit and prints the ratio of the two
 tools' times and rowqa's peak memory.
 
+Our pins have fewer valid access points in that run than the kit's inv_1, whose A has 16 and Y 6 in
+both orientations. Each shortfall stands in `signoff/pending` as `rowqa:access:CELL/PIN`.
+
+| pin | OpenROAD R0 and MX | kit's inv_1, same role |
+| --- | --- | --- |
+| dls_inv_1 A, Y | 4, 3 | 16, 6 |
+| dls_nand2_1 A, B, Y | 5, 5, 3 | 16, 16, 6 |
+| dls_nor2_1 A, B, Y | 3, 5, 4 | 16, 16, 6 |
+
+OpenROAD stops at the first cost tier that brings a pin to three points, so the count says how far it
+had to search as much as how many landings there are. The on-track tier takes li1 points at
+x = 0.23 + 0.46k um on a met1 track, and an output reaches six only where its li1 crosses six such
+points.
+
 `make fault-score SEED=1 FAULTS=30` gives rowqa a score, not a pass or fail. benches/fault_score.py
 draws random faults of the planted cases' kinds from Python's `random.Random(SEED)`, with random
 cells, pins, shapes and amounts kept in the range where the fault is real (an nwell pulled back
@@ -231,6 +245,19 @@ These must be on the machine. `.ci/run` does not install them.
 Crates: `gds21` and `lef21` for GDS and LEF, `liberty-db` for Liberty, `clap` for the command
 lines, `serde` and `toml` for the tech file and the configurations. lef21 0.2 writes `MACRO name ;`, which is not valid LEF, so `geom` writes LEF text
 itself in the kit's layout and reads it back with lef21's parser.
+
+Every input pin of our LEF carries ANTENNAGATEAREA, the drawn gate area on its net, and every output
+ANTENNADIFFAREA, the drawn diffusion on its net, after `USE` as in the kit. cellgen traces the net
+from the pin's li1 through licon and mcon, and counts diffusion without the gates that cross it.
+
+| cell | inputs (um²) | Y (um²) |
+| --- | --- | --- |
+| dls_inv_1 | A 0.126 | 0.231 |
+| dls_nand2_1 | A 0.126, B 0.126 | 0.3507 |
+| dls_nor2_1 | A 0.1722, B 0.1722 | 0.4389 |
+
+dls_inv_1's A is its two 0.42/0.15 um gates, and its Y the pull-up drain (0.42 by 0.285 um) and the
+pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks by hand.
 
 ## Layout
 
