@@ -10,7 +10,7 @@ KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/dls.toml
 SCHEMATICS := $(wildcard cells/*.spice)
 
-.PHONY: all views extract characterise lib step-check char-test test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check signoff clean
+.PHONY: all views extract characterise lib step-check char-test test rust-test bench-test lint rowqa rowqa-cases openroad-access bench second model-sets model-sets-check block block-report block-test signoff clean
 
 # runs a command and prints how long it took
 timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start)) s"; exit $$status
@@ -19,7 +19,7 @@ timed = start=$$SECONDS; $(1); status=$$?; echo "--- $(2): $$((SECONDS - start))
 # file that .ci/run prints.
 STAGE_TIMES := $(BUILD)/stage_times.txt
 
-all: views extract characterise
+all: views extract characterise block
 
 $(CELLGEN): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.lock
 	$(CARGO) build --release --locked -p cellgen -p geom
@@ -113,11 +113,38 @@ fault-score: views $(ROWQA)
 lint: $(CELLGEN)
 	$(CELLGEN) lint $(SCHEMATICS)
 
+# The routed block: ORFS places and routes block/dls_block.v with our LEF, GDS and typical
+# Liberty, in a fresh work folder under build/block, so that nothing is written under
+# $(FLOW_HOME). signoff's [routed] reads the final database and GDS copied beside it.
+BLOCK_WORK := $(CURDIR)/$(BUILD)/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/dls_block/base
+BLOCK_CORES ?= $(shell nproc)
+
+BLOCK_FLOW = MAKEFLAGS= PYTHONDONTWRITEBYTECODE=1 $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) > $(BUILD)/block/flow.log 2>&1 \
+	|| { tail -n 40 $(BUILD)/block/flow.log; false; }
+
+# The printed time also goes to build/block/time.txt for scripts/block_report.py. MAKEFLAGS
+# is cleared so that our command-line variables never reach the flow's make.
+block: views
+	@rm -rf $(BLOCK_WORK) $(BUILD)/block/6_final.odb $(BUILD)/block/6_final.gds $(BUILD)/block/time.txt
+	@mkdir -p $(BLOCK_WORK)
+	@{ $(call timed,$(BLOCK_FLOW),routed block); } | tee $(BUILD)/block/time.txt; exit $${PIPESTATUS[0]}
+	@cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BUILD)/block/
+
+# Rewrites reports/block.md from the last `make block` and `make openroad-access`.
+BLOCK_RUN ?= make block on $(shell nproc) cores
+block-report:
+	python3 scripts/block_report.py --run '$(BLOCK_RUN)' $(BLOCK_REPORT_ARGS)
+
+block-test:
+	@$(call timed,PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover -s tests/block -v,block report tests)
+
 signoff: all
 	@mkdir -p $(BUILD); start=$$SECONDS; signoff run $(CONFIG) -v; status=$$?; \
 	echo "signoff run: $$((SECONDS - start)) s" > $(STAGE_TIMES); exit $$status
 
-test: rust-test bench-test lint second model-sets-check step-check char-test rowqa rowqa-cases openroad-access signoff
+test: rust-test bench-test lint second model-sets-check step-check char-test rowqa rowqa-cases openroad-access block-test block signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -76,7 +76,10 @@ First review
      - high
      - Timing-driven placement, port buffering and repair are switched off, and every DLS
        instance and net is dont_touch.
-     - M5, signoff routed
+     - ``make block`` in ``make test`` (block/config.mk and block/pre_floorplan.tcl): the 100 DLS
+       cells of block/dls_block.v reach 6_final unchanged and no kit cell is on a DLS net
+       (``reports/block.md``); signoff's routed check passes with every row cell as drawn. D9 to
+       D13 give the flow's steps in detail
    * - R8
      - Access counted only where li1 and met1 tracks cross gave the kit's inv_1 no access on A and
        Y, and one implant profile flagged either the tap or inv_1.
@@ -171,7 +174,9 @@ Review of dls_inv_1
 -------------------
 
 These cases were found by using the project as a new user would, by simulating dls_inv_1 a
-second way, outside the project, and (D6 to D8) while characterising the cells.
+second way, outside the project, and (D6 to D8) while characterising the cells. D9 to D12 come
+from the probe that routed dls_inv_1 in a block outside the project, and D13 from the routed
+block of M5.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +255,47 @@ second way, outside the project, and (D6 to D8) while characterising the cells.
      - low
      - The input's charge is taken from the edge until the output has settled.
      - signoff's arcs check; ``tests/char``'s pin capacitance hand check
+   * - D9
+     - With ``set_dont_touch`` set before the power grid, ``global_connect`` skipped every DLS
+       power pin (ODB-0383), and VPWR, VGND, VPB and VNB stayed unconnected.
+     - high
+     - The pre-floorplan hook runs the platform's ``add_global_connection`` rules, read from its
+       pdn.tcl, and ``global_connect`` before it sets dont_touch.
+     - ``make block``: no ODB-0383 in any step's log; signoff's routed LVS (532 devices match)
+   * - D10
+     - ``repair_design`` in the resize stage cannot be skipped, and it stalled for minutes on DLS
+       slews of 1e8 ns. It finished in 0.2 s once the DLS-driven nets were dont_touch.
+     - medium
+     - The hook puts dont_touch on every net that a DLS cell drives (98 nets, since CAP_A and CAP_B
+       have two drivers each), and ``dls_*`` is in DONT_USE_CELLS.
+     - ``make block``: 3_4_place_resized takes 1.4 s, and no kit cell is on a DLS net in 6_final
+       (``reports/block.md``)
+   * - D11
+     - The platform's pdn.tcl fails with PDN-0185 on a core narrower than about 29 um.
+     - low
+     - The block holds 100 DLS cells, a core of 34.96 by 32.64 um at 82% utilisation.
+     - ``make block``'s 2_4_floorplan_pdn; ``reports/block.md``
+   * - D12
+     - 100 dls_inv_1 at 78% utilisation routed with no DRC violation, and OpenROAD reached every
+       pin, but dls_inv_1's Y had 3 valid access points per orientation against 6 for the kit's
+       inv_1.
+     - low
+     - None needed. The block routes all three cells at 82%, and the access counts are compared
+       with rowqa's.
+     - ``make openroad-access``: the fewest for any DLS pin are 3 (dls_inv_1 Y, dls_nand2_1 Y and
+       dls_nor2_1 A) in both orientations; ``make block``: detailed routing ends with no violation
+   * - D13
+     - ``repair_antennas`` does not skip dont_touch nets. With antenna areas in a scratch copy of
+       our LEF, stressed to 0.0005 um2 of gate and no diffusion, global routing found 68
+       violations and ``repair_antennas`` stopped with "ODB-0373 Attempt to connect iterm to
+       dont_touch net CAP_A", which failed the step. After detailed routing alone it failed the
+       same way on 98. With the nets' dont_touch cleared it put diodes on 70 nets, DLS nets among
+       them, until detailed placement found no room (DPL-0036).
+     - medium
+     - None yet. With the cells' own gate and diffusion areas the block has no antenna violation,
+       and a violation on a DLS net stops the flow rather than hanging a kit diode on it.
+     - the scratch runs in ``reports/block.md``; not in ``make test``, and signoff's routed check
+       does not judge antennas
 
 Review of the changes after the first cell
 ------------------------------------------

@@ -35,10 +35,12 @@ Every other cell of the plan is a row in `signoff/pending`.
 Two commands on a machine that has the tools below, from the project's root:
 
     make          # every view: build/gds, build/mag, build/lef, build/extracted from signoff
-                  # extract, and build/lib and build/verilog from dlschar
+                  # extract, build/lib and build/verilog from dlschar, and the routed block
+                  # in build/block
     make test     # the Rust tests, the bench tests, the schematic lint, the second measurement
                   # of dls_inv_1, the model-set check, dlschar's step check and the hand checks
-                  # of the Liberty, rowqa and its planted cases, and the whole sign-off run
+                  # of the Liberty, rowqa and its planted cases, the routed block and the whole
+                  # sign-off run
 
 The last line of `make test` is the sign-off's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, so the library is not signed off yet.
@@ -192,6 +194,48 @@ takes it back from the first line when reading, since liberty-db drops comments.
 Everything else goes through liberty-db's own fields, and the tests read the files back and load
 them in OpenROAD.
 
+## The routed block
+
+block/dls_block.v places every drawn cell in a dense block, so that signoff's routed check sees our
+cells routed among the kit's. It holds the gate network of the wake-up oscillator (A pW-Power
+Hz-Range Oscillator Operating With a 0.3-1.8-V Unregulated Supply, Section II, Fig. 2) with the
+capacitor nodes on pins, and an inverter, a NAND2 and a NOR2 chain of 30 stages each, 100 DLS cells
+in all. The netlist says which cells stand in for the ones not drawn yet.
+
+| port | direction | what |
+| --- | --- | --- |
+| ENABLE | in | the active loads' enable (oscillation when high) |
+| CAP_A, CAP_B | inout | the flying capacitor's nodes A and B |
+| OUT | out | the oscillator's output, after the two-inverter buffer |
+| INV_IN, INV_OUT | in, out | the inverter chain's ends |
+| NAND_IN, NAND_OUT | in, out | the NAND2 chain's ends |
+| NOR_IN, NOR_OUT | in, out | the NOR2 chain's ends |
+
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on block/config.mk in a fresh work
+folder, build/block/work, so nothing is written under `$FLOW_HOME`. The flow's output goes to
+build/block/flow.log, and build/block/6_final.odb and 6_final.gds are what signoff's `[routed]`
+reads. The netlist goes to the floorplan as written (SYNTH_NETLIST_FILES), and `dls_*` is in
+DONT_USE_CELLS, so yosys and the repair steps never pick our cells. The kit's tap cells come
+from the platform's tapcell step. OpenROAD runs with as many threads as `nproc` gives, or as
+`BLOCK_CORES` sets. The run in reports/block.md took 76 s on 2 cores (`taskset -c 0,1`), against
+the plan's 10 minutes.
+
+Our Liberty is at 0.4 V and DLS slews reach seconds, so the flow must leave DLS cells and their
+nets alone. The configuration switches off timing-driven placement, port buffering and the CTS
+and global-route repairs (R7), and block/pre_floorplan.tcl runs the platform's global connections
+first and then puts `set_dont_touch` on every DLS instance and every net that one drives. The order
+matters: global_connect skips the power pins of a dont_touch instance (ODB-0383). The block holds
+about 100 cells because the platform's pdn.tcl fails (PDN-0185) on a core narrower than about
+29 um, and the core must stay at least 70% full (82% in the report's run).
+
+Note that repair_antennas does not skip dont_touch nets. Once our LEF carries antenna areas, a
+violation on a DLS net stops the flow with ODB-0373 rather than getting a diode (D13 in
+doc/design_review.rst). With the cells' own gate and diffusion areas the block has none.
+
+`make block-report` rewrites reports/block.md with scripts/block_report.py, which reads the
+flow's logs, the final DEF and `make openroad-access`'s counts, and refuses a missing or garbled
+log. `make test` runs its tests (`make block-test`) and `make block` before the sign-off.
+
 ## Sign-off
 
 The sign-off command compares `signoff/dls.limits.toml` and `signoff/pending` with the locked
@@ -223,7 +267,7 @@ These must be on the machine. `.ci/run` does not install them.
 | --- | --- |
 | `signoff` | the project's sign-off: drc, abutment, lvs, pex, lef, original, logic, rebuilt, spec and the rest. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | Magic, Netgen, KLayout, ngspice | called by signoff, and Magic by our .mag test and ngspice by the bench tests |
-| OpenROAD | the pin-access comparison and the benchmark, with the platform files of OpenROAD-flow-scripts in `$FLOW_HOME` |
+| OpenROAD, Yosys, KLayout | the pin-access comparison, the benchmark and the routed block, with OpenROAD-flow-scripts in `$FLOW_HOME` |
 | Python 3.11 or later | the bench tests, which read signoff/dls.toml with tomllib |
 | sky130A in `$PDK_ROOT` | layer map, models, the kit's cells |
 | Rust (cargo) | `geom`, `cellgen`, `rowqa`, `dlschar` and their tests; `.ci/run` installs it where it is missing |
@@ -245,12 +289,14 @@ itself in the kit's layout and reads it back with lef21's parser.
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | lib/ | generated Liberty of both corners, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |
+| block/ | the routed block's netlist, SDC, ORFS configuration and pre-floorplan hook |
 | signoff/ | dls.toml, the locked dls.limits.toml, pending |
 | tests/cases | inputs that our tests read, such as a schematic that the lint must refuse and sweeps with and without a fold, and rowqa's planted cases in tests/cases/rowqa |
 | tests/faults | patches for signoff's `[[fault]]` entries |
 | tests/benches | runs of the benches on behavioural stand-ins, with known answers |
 | tests/char | the hand checks of the Liberty |
 | scripts/openroad, tests/openroad | OpenROAD's pin access beside rowqa's, and the comparison's tests |
+| scripts/block_report.py, tests/block | the routed block's report from the flow's logs, and its tests |
 | reports/ | short reports, each naming the run that made it |
 | doc/ | design_review.rst |
 
