@@ -12,10 +12,10 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A & B);
 
-  // tt_025C_0v40 tables at input slew 23100000 ns and load 6.62 fF
+  // tt_025C_0v40 tables at input slew 23800000 ns and load 6.76 fF
   specify
-    (A => Y) = (247264000.000, 48926200.000);
-    (B => Y) = (264978000.000, 55247600.000);
+    (A => Y) = (255255000.000, 50616100.000);
+    (B => Y) = (273566000.000, 57129600.000);
   endspecify
 endmodule
 `endcelldefine

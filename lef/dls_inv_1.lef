@@ -17,7 +17,7 @@ MACRO dls_inv_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 1.535 0.765 1.865 1.280 ;
+        RECT 1.535 0.765 1.865 1.275 ;
     END
   END A
   PIN VGND
@@ -62,10 +62,10 @@ MACRO dls_inv_1
       LAYER li1 ;
         RECT 1.195 0.415 1.365 0.425 ;
         RECT 1.195 0.425 1.845 0.595 ;
-        RECT 1.195 0.595 1.365 1.450 ;
-        RECT 1.195 1.450 1.815 1.620 ;
-        RECT 1.645 1.620 1.815 2.295 ;
-        RECT 1.375 2.295 1.815 2.465 ;
+        RECT 1.195 0.595 1.365 1.445 ;
+        RECT 1.195 1.445 1.815 1.615 ;
+        RECT 1.525 1.615 1.815 2.125 ;
+        RECT 1.065 2.125 2.155 2.465 ;
     END
   END Y
   OBS
@@ -80,18 +80,18 @@ MACRO dls_inv_1
         RECT 0.335 0.425 0.505 0.605 ;
         RECT 0.765 0.425 0.935 0.605 ;
         RECT 2.505 0.425 2.675 0.605 ;
-        RECT 0.335 0.605 0.505 1.450 ;
-        RECT 0.765 0.605 0.935 1.450 ;
-        RECT 2.095 0.605 2.265 1.450 ;
-        RECT 2.505 0.605 2.675 1.450 ;
-        RECT 0.335 1.450 0.505 1.620 ;
-        RECT 0.765 1.450 0.935 1.620 ;
-        RECT 2.075 1.450 2.265 1.620 ;
-        RECT 2.505 1.450 2.675 1.620 ;
-        RECT 0.335 1.620 0.505 1.795 ;
-        RECT 0.765 1.620 0.935 1.795 ;
-        RECT 2.075 1.620 2.245 1.795 ;
-        RECT 2.505 1.620 2.675 1.795 ;
+        RECT 0.335 0.605 0.505 1.445 ;
+        RECT 0.765 0.605 0.935 1.445 ;
+        RECT 2.095 0.605 2.265 1.445 ;
+        RECT 2.505 0.605 2.675 1.445 ;
+        RECT 0.335 1.445 0.505 1.615 ;
+        RECT 0.765 1.445 0.935 1.615 ;
+        RECT 2.075 1.445 2.265 1.615 ;
+        RECT 2.505 1.445 2.675 1.615 ;
+        RECT 0.335 1.615 0.505 1.795 ;
+        RECT 0.765 1.615 0.935 1.795 ;
+        RECT 2.075 1.615 2.245 1.795 ;
+        RECT 2.505 1.615 2.675 1.795 ;
         RECT 0.335 1.795 0.505 1.935 ;
         RECT 2.075 1.795 2.245 1.935 ;
         RECT 2.505 1.795 2.675 1.935 ;

@@ -69,13 +69,16 @@ MACRO dls_nand2_1
     ANTENNADIFFAREA 0.350700 ;
     PORT
       LAYER li1 ;
-        RECT 1.780 0.415 1.950 0.470 ;
-        RECT 1.780 0.470 2.430 0.640 ;
-        RECT 1.780 0.640 2.040 0.745 ;
-        RECT 1.870 0.745 2.040 1.790 ;
-        RECT 1.870 1.790 2.040 2.295 ;
-        RECT 2.730 1.790 2.900 2.295 ;
-        RECT 1.360 2.295 2.900 2.465 ;
+        RECT 1.525 0.415 2.040 0.470 ;
+        RECT 1.525 0.470 2.430 0.640 ;
+        RECT 1.525 0.640 2.040 0.935 ;
+        RECT 1.870 0.935 2.040 1.785 ;
+        RECT 1.525 1.785 2.040 1.790 ;
+        RECT 1.525 1.790 2.040 2.125 ;
+        RECT 2.730 1.790 2.900 2.125 ;
+        RECT 1.065 2.125 2.040 2.295 ;
+        RECT 2.730 2.125 3.075 2.295 ;
+        RECT 1.065 2.295 3.075 2.465 ;
     END
   END Y
   OBS

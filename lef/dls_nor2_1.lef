@@ -17,7 +17,8 @@ MACRO dls_nor2_1
     ANTENNAGATEAREA 0.172200 ;
     PORT
       LAYER li1 ;
-        RECT 2.240 1.285 2.410 2.295 ;
+        RECT 2.240 1.285 2.410 1.785 ;
+        RECT 2.240 1.785 2.615 2.295 ;
     END
   END A
   PIN B
@@ -69,15 +70,13 @@ MACRO dls_nor2_1
     ANTENNADIFFAREA 0.438900 ;
     PORT
       LAYER li1 ;
-        RECT 1.590 0.390 1.760 0.470 ;
+        RECT 1.525 0.390 2.070 0.470 ;
         RECT 2.530 0.390 2.700 0.470 ;
-        RECT 1.590 0.470 2.700 0.640 ;
-        RECT 1.590 0.640 1.760 0.720 ;
+        RECT 1.525 0.470 2.700 0.640 ;
+        RECT 1.525 0.640 2.070 0.720 ;
         RECT 2.530 0.640 2.700 0.720 ;
-        RECT 1.590 0.720 1.760 0.890 ;
-        RECT 1.590 0.890 2.070 1.060 ;
-        RECT 1.900 1.060 2.070 2.295 ;
-        RECT 1.355 2.295 2.070 2.465 ;
+        RECT 1.525 0.720 2.070 2.125 ;
+        RECT 1.065 2.125 2.070 2.465 ;
     END
   END Y
   OBS

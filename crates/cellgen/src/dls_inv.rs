@@ -12,7 +12,7 @@ use geom::{Cell, Coord, Rect, Region};
 
 use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
-use crate::template::{diagonal_clearance, RowCell};
+use crate::template::{diagonal_clearance, li1_track_columns, met1_track_below, RowCell};
 
 // Keep the footer at exactly 0.66 um. The micro-binned models are binned by width and
 // leave it almost no current at ss outside about 0.60 to 0.70 um (0.55 and 0.75 um miss).
@@ -32,7 +32,9 @@ const PULL_DOWN_Y: Coord = 370;
 const A_TRACK_Y: Coord = 1190;
 // largest devices that this arrangement holds
 const MAX_PULL_UP_WIDTH: Coord = 500;
-const MAX_PULL_DOWN_WIDTH: Coord = 550;
+// The A contact sits just above the widest pull-down. At 0.54 um its li1 ends li.3 below an
+// mcon of the Y jog on the track above A_TRACK_Y, where OpenROAD takes a Y access point.
+const MAX_PULL_DOWN_WIDTH: Coord = 540;
 const MAX_HEADER_WIDTH: Coord = 430;
 const MAX_FOOTER_WIDTH: Coord = 820;
 const MAX_FOOTER_LENGTH: Coord = 230;
@@ -56,7 +58,7 @@ fn check(sizes: &GateSizes, tech: &Tech) -> Result<(), SizeError> {
     }
     if sizes.pull_down.width > MAX_PULL_DOWN_WIDTH {
         return Err(SizeError(
-            "pull-down wider than 0.55 um reaches the A poly contact".into(),
+            "pull-down wider than 0.54 um reaches the A poly contact".into(),
         ));
     }
     if sizes.header.width > MAX_HEADER_WIDTH || sizes.header.length != tech.rule("poly.1a") {
@@ -316,6 +318,28 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         Rect::new(centre - half, source_y0 - li_cover, centre + half, jog_y1),
     );
     row.label("Y", lower_y_column, A_TRACK_Y);
+
+    // Y landings on the li1 track columns: the upper line widened onto the column left of
+    // it, and a pad along the top contact on the met1 track below it
+    let via_half = tech.rule("ct.1") / 2;
+    let upper_track = *li1_track_columns(tech, 0, upper_y_column).last().unwrap();
+    row.add(
+        "li1",
+        Rect::new(upper_track - via_half, jog_y0, upper_y_column + half, top_contact.y1),
+    );
+    let pad_track_y = met1_track_below(tech, top_contact.y1 - via_half);
+    let vgnd_reach = footer_vgnd.x1 + li_cover + li_space + via_half;
+    let vpwr_reach = width - tech.li1_rail_half - tech.rule("li.1") - li_space - via_half;
+    let columns = li1_track_columns(tech, vgnd_reach, vpwr_reach);
+    row.add(
+        "li1",
+        Rect::new(
+            columns[0] - via_half,
+            pad_track_y - via_half,
+            columns[columns.len() - 1] + via_half,
+            top_contact.y1,
+        ),
+    );
 
     // VPWR up the right edge, clear of the neighbours' rails
     row.header_drain_to_vpwr(tech, centre, (drain_y0, drain_y1), width - tech.li1_rail_half);

@@ -4,7 +4,7 @@ use geom::{Cell, Coord, Rect, Region};
 
 use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
-use crate::template::{diagonal_clearance, RowCell};
+use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
     footer: Device {
@@ -314,6 +314,41 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     );
     row.add("li1", b_pin);
     row.label("B", b_licon_x0 + half, B_TRACKS_Y.0);
+
+    // Y landings on the li1 track column left of the Y line, below and above B, along the
+    // top contact on the met1 track below it, and right of the far pull-up contact
+    let via_half = tech.rule("ct.1") / 2;
+    let column = *li1_track_columns(tech, 0, upper_y_column).last().unwrap();
+    let low_track = met1_track_above(tech, mid_contact.y0);
+    let under_b = met1_track_below(tech, b_pin.y0 - li_space - via_half);
+    row.add(
+        "li1",
+        Rect::new(
+            column - via_half,
+            (low_track - via_half).min(down_cy - half - li_cover),
+            upper_y_column + half,
+            under_b + via_half,
+        ),
+    );
+    let over_b = met1_track_above(tech, b_pin.y1 + li_space + via_half);
+    row.add(
+        "li1",
+        Rect::new(column - via_half, over_b - via_half, upper_y_column + half, top_y1),
+    );
+    let pad_track_y = met1_track_below(tech, top_y1 - via_half);
+    let vgnd_reach = vgnd_contact_x + half + li_cover + li_space + via_half;
+    let left_columns = li1_track_columns(tech, vgnd_reach, upper_y_column);
+    row.add(
+        "li1",
+        Rect::new(left_columns[0] - via_half, pad_track_y - via_half, upper_y_column + half, top_y1),
+    );
+    let vpwr_reach = width - tech.li1_rail_half - li_width - li_space - via_half;
+    if let Some(&right_column) = li1_track_columns(tech, far_y_column, vpwr_reach).first() {
+        row.add(
+            "li1",
+            Rect::new(far_y_column - half, pad_track_y - via_half, right_column + via_half, top_y1),
+        );
+    }
 
     // A: lower gate up to the lower bar, over to the upper gate
     row.add("poly", Rect::new(a_down_x0, PULL_DOWN_Y - endcap, a_down_x1, a_bar_y1));

@@ -12,7 +12,7 @@ use geom::{Cell, Coord, Rect, Region};
 
 use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
-use crate::template::{diagonal_clearance, RowCell};
+use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
     header: Device::SMALLEST,
@@ -301,6 +301,14 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     );
     row.add("li1", a_li);
     row.add("li1", b_li);
+
+    // A widened over B onto the next li1 track column, clear of the n_hdr contact
+    let n_hdr_reach = up_n_column - half - li_cover - li_space - mcon_half;
+    let over_b = met1_track_above(tech, b_li.y1 + li_space + mcon_half);
+    let a_columns = li1_track_columns(tech, a_li.x1, n_hdr_reach);
+    if let Some(&a_column) = a_columns.first().filter(|_| over_b + mcon_half <= a_li.y1) {
+        row.add("li1", Rect::new(a_li.x0, over_b - mcon_half, a_column + mcon_half, a_li.y1));
+    }
     row.label("A", a_contact_x, track_y(a_track));
     row.label("B", b_contact_x, track_y(b_track));
 
@@ -407,6 +415,27 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         ),
     );
     row.label("Y", y_line, track_y(last_track_below(up_y0)));
+
+    // Y landings: a block from the li1 track column left of the right pull-down up to the
+    // top contact, and a pad along the top contact on the met1 track below it
+    let column = *li1_track_columns(tech, 0, right_y_column).last().unwrap();
+    let low_track = met1_track_above(tech, header_contact.y0);
+    row.add(
+        "li1",
+        Rect::new(
+            column - mcon_half,
+            (low_track - mcon_half).min(down_contact_y0 - li_cover),
+            y_line + half,
+            top_contact.y1,
+        ),
+    );
+    let pad_track_y = met1_track_below(tech, top_contact.y1 - mcon_half);
+    let vgnd_reach = vgnd_contact.x1 + li_cover + li_space + mcon_half;
+    let left_columns = li1_track_columns(tech, vgnd_reach, column);
+    row.add(
+        "li1",
+        Rect::new(left_columns[0] - mcon_half, pad_track_y - mcon_half, y_line + half, top_contact.y1),
+    );
 
     // n_hdr down to the header source
     row.add(

@@ -26,6 +26,29 @@ pub fn diagonal_clearance(space: Coord, rise: Coord, grid: Coord) -> Coord {
     (exact / grid as f64).ceil() as Coord * grid
 }
 
+/// The li1 track columns from `x0` to `x1`. OpenROAD's first pin-access search takes only
+/// points on these columns and on met1 tracks, so an output wants its li1 over them.
+pub fn li1_track_columns(tech: &Tech, x0: Coord, x1: Coord) -> Vec<Coord> {
+    let grid = tech.tracks("li1");
+    let first = (x0 - grid.x_offset + grid.x_pitch - 1).div_euclid(grid.x_pitch);
+    (first..)
+        .map(|index| grid.x_offset + index * grid.x_pitch)
+        .take_while(|&x| x <= x1)
+        .collect()
+}
+
+/// The lowest met1 track at or above `y`.
+pub fn met1_track_above(tech: &Tech, y: Coord) -> Coord {
+    let grid = tech.tracks("met1");
+    grid.y_offset + (y - grid.y_offset + grid.y_pitch - 1).div_euclid(grid.y_pitch) * grid.y_pitch
+}
+
+/// The highest met1 track at or below `y`.
+pub fn met1_track_below(tech: &Tech, y: Coord) -> Coord {
+    let grid = tech.tracks("met1");
+    grid.y_offset + (y - grid.y_offset).div_euclid(grid.y_pitch) * grid.y_pitch
+}
+
 pub fn layer(name: &str) -> Layer {
     Layer::parse(name).unwrap_or_else(|e| panic!("{e}"))
 }

@@ -40,7 +40,7 @@ fn sizes_past_the_layout_limits_are_refused() {
         (header, 430, 10),
         (pull_up, 500, 10),
         (footer, 820, 10),
-        (pull_down, 550, 10),
+        (pull_down, 540, 10),
         (footer_length, 230, 5),
     ];
     for (change, limit, step) in limits {

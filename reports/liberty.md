@@ -9,10 +9,10 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.49 | 13.9 to 1320 | 4.91 to 394 | 0.116 to 0.808 | 0.992 to 1.04 | 2.44 to 670 | 1.41 to 31.0 |
-| dls_nand2_1 | 10.0 | 1.42 to 1.48 | 16.3 to 1310 | 7.72 to 403 | 0.154 to 0.761 | 1.08 to 1.15 | 2.44 to 670 | 1.41 to 31.0 |
-| dls_nor2_1 | 10.0 | 1.66 to 1.87 | 19.1 to 1420 | 6.60 to 446 | 0.112 to 1.22 | 1.10 to 1.22 | 2.44 to 670 | 1.41 to 31.0 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -119 to 127 | 0.374 to 57.6 | 0.115 to 94.6 | 0.659 to 8.41 | 2.44 to 670 | 1.41 to 31.0 |
+| dls_inv_1 | 7.51 | 1.50 | 14.5 to 1350 | 5.10 to 401 | 0.122 to 0.813 | 0.992 to 1.04 | 2.54 to 681 | 1.45 to 31.5 |
+| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 17.3 to 1330 | 8.03 to 411 | 0.161 to 0.779 | 1.08 to 1.15 | 2.54 to 681 | 1.45 to 31.5 |
+| dls_nor2_1 | 10.0 | 1.68 to 1.93 | 20.1 to 1450 | 6.78 to 454 | 0.113 to 1.24 | 1.10 to 1.22 | 2.54 to 681 | 1.45 to 31.5 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -121 to 129 | 0.387 to 58.6 | 0.121 to 96.1 | 0.659 to 8.41 | 2.54 to 681 | 1.45 to 31.5 |
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -20,9 +20,9 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.47 | 155 to 14600 | 61.0 to 6040 | -0.259 to 0.286 | 0.892 to 0.911 | 30.2 to 9070 | 1.35 to 30.5 |
-| dls_nand2_1 | 10.0 | 1.37 to 1.46 | 173 to 12200 | 104 to 5740 | -1.12 to 0.941 | 0.906 to 1.03 | 30.2 to 9070 | 1.35 to 30.5 |
-| dls_nor2_1 | 10.0 | 1.62 to 1.83 | 226 to 11100 | 100 to 5420 | -0.301 to 1.61 | 0.933 to 1.08 | 30.2 to 9070 | 1.35 to 30.5 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2560 to 2660 | 4.21 to 662 | 0.157 to 120 | 0.273 to 2.19 | 30.2 to 9070 | 1.35 to 30.5 |
+| dls_inv_1 | 7.51 | 1.48 | 161 to 14900 | 63.5 to 6170 | -0.233 to 0.306 | 0.892 to 0.911 | 31.5 to 9260 | 1.40 to 31.1 |
+| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 185 to 12500 | 108 to 5860 | -1.16 to 0.901 | 0.906 to 1.03 | 31.5 to 9260 | 1.40 to 31.1 |
+| dls_nor2_1 | 10.0 | 1.64 to 1.90 | 236 to 11300 | 103 to 5530 | -0.328 to 1.59 | 0.932 to 1.08 | 31.5 to 9260 | 1.40 to 31.1 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2620 to 2710 | 4.36 to 676 | 0.165 to 123 | 0.273 to 2.19 | 31.5 to 9260 | 1.40 to 31.1 |
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.

@@ -7,42 +7,42 @@ Every column is one `ngspice -b` run of the cell's DC bench, benches/dc_CELL.sp,
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| inv_1_window | at least 50 | 231.8 | 216.9 | 143.1 | 147.2 |
-| inv_1_vdls_l | at least 20 | 31.25 | 42.88 | 58.79 | 51.26 |
-| inv_1_vdls_h_margin | at least 20 | 137 | 140.2 | 158.1 | 161.6 |
-| inv_1_nm_low | at least 15 | 31.06 | 42.79 | 57.85 | 29.18 |
-| inv_1_nm_high | at least 50 | 134.9 | 138 | 141.4 | 151.2 |
-| inv_1_ioff | at most 50 | 2.572 | 2.624 | 2.523 | 2.606 |
+| inv_1_window | at least 50 | 231.8 | 216.9 | 143.2 | 147.3 |
+| inv_1_vdls_l | at least 20 | 31.24 | 43.06 | 58.75 | 51.2 |
+| inv_1_vdls_h_margin | at least 20 | 137 | 140 | 158.1 | 161.5 |
+| inv_1_nm_low | at least 15 | 31.05 | 42.96 | 57.81 | 29.12 |
+| inv_1_nm_high | at least 50 | 134.9 | 137.8 | 141.4 | 151.1 |
+| inv_1_ioff | at most 50 | 2.575 | 2.626 | 2.514 | 2.595 |
 | inv_1_ion_tt | at least 10 | 31.44 | 37.68 |  |  |
 | inv_1_ion_ss | at least 1 |  |  | 1.732 | 1.1 |
-| voh_pct |  | 99.48 | 99.46 | 95.37 | 97.12 |
-| vol_pct |  | 0.04744 | 0.02321 | 0.2617 | 6.135 |
+| voh_pct |  | 99.48 | 99.46 | 95.36 | 97.12 |
+| vol_pct |  | 0.04745 | 0.02321 | 0.2617 | 6.135 |
 
 ## dls_nand2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nand2_1_window | at least 50 | 230.9 | 216.9 | 123.1 | 134.6 |
-| nand2_1_vdls_l | at least 20 | 32.23 | 43.55 | 72.51 | 81.07 |
-| nand2_1_vdls_h_margin | at least 20 | 132.4 | 133.9 | 145.9 | 116.2 |
-| nand2_1_nm_low | at least 15 | 31.96 | 43.42 | 71.16 | 51.5 |
-| nand2_1_nm_high | at least 50 | 129.8 | 131.2 | 130.8 | 106.1 |
-| nand2_1_ioff | at most 50 | 2.86 | 2.877 | 2.875 | 2.961 |
+| nand2_1_window | at least 50 | 230.8 | 216.9 | 123.2 | 134.7 |
+| nand2_1_vdls_l | at least 20 | 32.23 | 43.77 | 72.43 | 80.98 |
+| nand2_1_vdls_h_margin | at least 20 | 132.4 | 133.8 | 145.8 | 116.1 |
+| nand2_1_nm_low | at least 15 | 31.95 | 43.64 | 71.09 | 51.41 |
+| nand2_1_nm_high | at least 50 | 129.8 | 131.1 | 130.7 | 106 |
+| nand2_1_ioff | at most 50 | 2.867 | 2.897 | 2.878 | 2.969 |
 | nand2_1_ion_tt | at least 10 | 31.46 | 37.69 |  |  |
-| nand2_1_ion_ss | at least 1 |  |  | 1.778 | 1.165 |
+| nand2_1_ion_ss | at least 1 |  |  | 1.779 | 1.165 |
 | voh_pct |  | 99.35 | 99.33 | 94.46 | 96.45 |
-| vol_pct |  | 0.0677 | 0.03297 | 0.3747 | 8.213 |
+| vol_pct |  | 0.0677 | 0.03297 | 0.3748 | 8.213 |
 
 ## dls_nor2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nor2_1_window | at least 50 | 236.3 | 221.9 | 126.7 | 102.6 |
-| nor2_1_vdls_l | at least 20 | 40.12 | 54.67 | 92.26 | 89.81 |
+| nor2_1_window | at least 50 | 236.4 | 221.9 | 126.7 | 102.7 |
+| nor2_1_vdls_l | at least 20 | 40.1 | 54.52 | 92.19 | 89.76 |
 | nor2_1_vdls_h_margin | at least 20 | 122.7 | 123 | 127.9 | 132.6 |
-| nor2_1_nm_low | at least 15 | 39.87 | 54.54 | 91.19 | 69.73 |
-| nor2_1_nm_high | at least 50 | 119.7 | 119.9 | 106.2 | 118.5 |
-| nor2_1_ioff | at most 50 | 3.057 | 3.07 | 2.976 | 3.102 |
+| nor2_1_nm_low | at least 15 | 39.84 | 54.38 | 91.12 | 69.68 |
+| nor2_1_nm_high | at least 50 | 119.7 | 120 | 106.2 | 118.5 |
+| nor2_1_ioff | at most 50 | 3.07 | 3.079 | 3.006 | 3.115 |
 | nor2_1_ion_tt | at least 10 | 29.34 | 36.8 |  |  |
 | nor2_1_ion_ss | at least 1 |  |  | 1.972 | 1.366 |
 | voh_pct |  | 99.26 | 99.24 | 93.97 | 96.09 |
@@ -60,16 +60,16 @@ Each row takes one device kind of dls_inv_1 from the micro-binned set and the ot
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.04744 | 31.25 | 263 | 31.44 | 278.9 |
-| nfet_01v8 micro-binned | 0.04745 | 31.25 | 263 | 31.44 | 278.9 |
+| all continuous | 0.04745 | 31.24 | 263 | 31.44 | 278.9 |
+| nfet_01v8 micro-binned | 0.04745 | 31.24 | 262.9 | 31.44 | 278.9 |
 | nfet_01v8_lvt micro-binned | 0.04744 | 31.24 | 263 | 31.44 | 278.9 |
-| pfet_01v8 micro-binned | 0.023 | 29.83 | 245.2 | 31.07 | 445.6 |
-| pfet_01v8_hvt micro-binned | 0.0479 | 44.75 | 280.5 | 38.05 | 278.7 |
-| all micro-binned | 0.02321 | 42.88 | 259.8 | 37.68 | 445.3 |
+| pfet_01v8 micro-binned | 0.023 | 29.83 | 245.1 | 31.07 | 445.6 |
+| pfet_01v8_hvt micro-binned | 0.04789 | 44.76 | 280.5 | 38.05 | 278.7 |
+| all micro-binned | 0.02321 | 43.06 | 260 | 37.68 | 445.3 |
 
-- VOL (%): moved most by pfet_01v8, from 0.04744 to 0.023.
-- vdls_l (mV): moved most by pfet_01v8_hvt, from 31.25 to 44.75.
-- vdls_h (mV): moved most by pfet_01v8, from 263 to 245.2.
+- VOL (%): moved most by pfet_01v8, from 0.04745 to 0.023.
+- vdls_l (mV): moved most by pfet_01v8_hvt, from 31.24 to 44.76.
+- vdls_h (mV): moved most by pfet_01v8, from 263 to 245.1.
 - pull-up ON (fA): moved most by pfet_01v8_hvt, from 31.44 to 38.05.
 - pull-down ON (fA): moved most by pfet_01v8, from 278.9 to 445.6.
 
@@ -77,16 +77,16 @@ Each row takes one device kind of dls_inv_1 from the micro-binned set and the ot
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.2617 | 58.79 | 201.9 | 1.732 | 18.92 |
-| nfet_01v8 micro-binned | 0.261 | 22.45 | 180.4 | 1.652 | 28.87 |
-| nfet_01v8_lvt micro-binned | 0.2617 | 67.44 | 216.1 | 2.663 | 18.92 |
-| pfet_01v8 micro-binned | 6.095 | 97.31 | 249.3 | 1.748 | 2.391 |
-| pfet_01v8_hvt micro-binned | 0.267 | 41.25 | 163.4 | 0.7325 | 18.9 |
-| all micro-binned | 6.135 | 51.26 | 198.4 | 1.1 | 3.439 |
+| all continuous | 0.2617 | 58.75 | 201.9 | 1.732 | 18.92 |
+| nfet_01v8 micro-binned | 0.261 | 22.4 | 180.4 | 1.652 | 28.87 |
+| nfet_01v8_lvt micro-binned | 0.2617 | 67.41 | 216.1 | 2.663 | 18.92 |
+| pfet_01v8 micro-binned | 6.095 | 97.26 | 249.4 | 1.748 | 2.39 |
+| pfet_01v8_hvt micro-binned | 0.267 | 41.2 | 163.4 | 0.7327 | 18.9 |
+| all micro-binned | 6.135 | 51.2 | 198.5 | 1.1 | 3.439 |
 
 - VOL (%): moved most by pfet_01v8, from 0.2617 to 6.095.
-- vdls_l (mV): moved most by pfet_01v8, from 58.79 to 97.31.
-- vdls_h (mV): moved most by pfet_01v8, from 201.9 to 249.3.
-- pull-up ON (fA): moved most by pfet_01v8_hvt, from 1.732 to 0.7325.
-- pull-down ON (fA): moved most by pfet_01v8, from 18.92 to 2.391.
+- vdls_l (mV): moved most by pfet_01v8, from 58.75 to 97.26.
+- vdls_h (mV): moved most by pfet_01v8, from 201.9 to 249.4.
+- pull-up ON (fA): moved most by pfet_01v8_hvt, from 1.732 to 0.7327.
+- pull-down ON (fA): moved most by pfet_01v8, from 18.92 to 2.39.
 
