@@ -106,19 +106,30 @@ compares the pins it reaches with those that `rowqa access` finds; `make test` r
 bench`, which is not a test, does the same for the whole kit and prints the ratio of the two
 tools' times and rowqa's peak memory.
 
-Our pins have fewer valid access points in that run than the kit's inv_1, whose A has 16 and Y 6 in
-both orientations. Each shortfall stands in `signoff/pending` as `rowqa:access:CELL/PIN`.
+In that run the kit's inv_1 has 16 valid access points on A and 6 on Y in both orientations.
+Our outputs reach at least the 6, and our inputs fall short of the 16. Each input's shortfall
+stands in `signoff/pending` as `rowqa:access:CELL/PIN`.
 
 | pin | OpenROAD R0 and MX | kit's inv_1, same role |
 | --- | --- | --- |
-| dls_inv_1 A, Y | 4, 3 | 16, 6 |
-| dls_nand2_1 A, B, Y | 5, 5, 3 | 16, 16, 6 |
-| dls_nor2_1 A, B, Y | 3, 5, 4 | 16, 16, 6 |
+| dls_inv_1 A, Y | 4, 6 | 16, 6 |
+| dls_nand2_1 A, B, Y | 5, 5, 7 | 16, 16, 6 |
+| dls_nor2_1 A, B, Y | 7, 5, 9 | 16, 16, 6 |
 
 OpenROAD stops at the first cost tier that brings a pin to three points, so the count says how far it
 had to search as much as how many landings there are. The on-track tier takes li1 points at
-x = 0.23 + 0.46k um on a met1 track, and an output reaches six only where its li1 crosses six such
-points.
+x = 0.23 + 0.46k um on a met1 track (y = 0.17 + 0.34k um), and the mcon there need not fit inside
+the pin. An output reaches six in that tier only where its li1 covers six such points whose mcon
+clears other nets' li1 by li.3. The kit's 16 on inv_1 A come from a later tier, so they measure
+OpenROAD's search more than open space.
+
+The generators therefore widen every Y onto an on-track column and pad it on the met1 track below
+its top contact. dls_inv_1's Y lands at x = 1.61 um on the 0.51, 1.53, 1.87 and 2.21 um tracks and
+at 1.15 and 2.07 um on the 2.21 um track. Its A contact sits 10 nm lower than before, so that the
+Y jog keeps an mcon on the 1.53 um track, and this limits the pull-down to 0.54 um. dls_nand2_1's Y
+takes the 1.61 um column below and above B and pads at 1.15 and 2.99 um on the 2.21 um track.
+dls_nor2_1's Y is one block from the 1.61 um column to its Y line, and its A reaches the 2.53 um
+column on the two tracks above B. The cells keep their 6, 8 and 8 sites.
 
 `make fault-score SEED=1 FAULTS=30` gives rowqa a score, not a pass or fail. benches/fault_score.py
 draws random faults of the planted cases' kinds from Python's `random.Random(SEED)`, with random
@@ -154,8 +165,8 @@ The tables are 6 slews by 5 loads:
 
 | corner | input slew (ms) | load (fF) |
 | --- | --- | --- |
-| tt_025C_0v40 | 2.44 to 670 | 1.41 to 31.0 |
-| ss_025C_0v36 | 30.2 to 9070 | 1.35 to 30.5 |
+| tt_025C_0v40 | 2.54 to 681 | 1.45 to 31.5 |
+| ss_025C_0v36 | 31.5 to 9260 | 1.40 to 31.1 |
 
 Every table point starts in the state after its edge, ramps the input the other way, holds it
 there for three times the reverse edge's measured settling, and then ramps it back for the
@@ -176,7 +187,7 @@ arc, each table point takes the slowest.
 ten times finer step and with a three times longer hold. Every delay, slew and capacitance must
 move by under 1%, and moves by under 0.1%. Internal energy does not meet 1%. Over a window of tens
 of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
-by about 0.3% with the step, so the energy moves by 0.003 to 0.1 fJ. This miss stands in
+by about 0.3% with the step, so the energy moves by 0.001 to 0.05 fJ. This miss stands in
 `signoff/pending` as `library:energy_step_check`, and the energies in lib/ should be read with that
 spread. signoff's own energy figure at dls_nor2_1's ss point lies below its resolution for the
 same reason, which its 'tool:' row quotes.

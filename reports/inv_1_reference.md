@@ -4,7 +4,7 @@ The three DLS cells drawn so far and the kit's inv_1 were measured with the same
 definitions, on the netlists that `signoff extract` writes from the layouts, on the kit's
 continuous model set. The DLS columns come from `signoff sim signoff/dls.toml dc_inv_1`,
 `dc_nand2_1` and `dc_nor2_1`, and the kit's from `signoff sim signoff/dls.toml ref_inv`, all on
-the tree of commit 2979ddb. For the two-input gates every figure is that of the worse input.
+the tree of commit 271a371. For the two-input gates every figure is that of the worse input.
 Areas are signoff's `CELL.area_um2` figures of the same tree, and the kit's inv_1 is its LEF
 size (1.38 by 2.72 um).
 
@@ -13,25 +13,25 @@ size (1.38 by 2.72 um).
 | figure | dls_inv_1 | dls_nand2_1 | dls_nor2_1 | kit inv_1 |
 | --- | --- | --- | --- | --- |
 | vdls_h (mV) | 263.0 | 267.6 | 277.3 | 157.2 |
-| vdls_l (mV) | 31.3 | 32.2 | 40.1 | 157.2 |
-| window (mV) | 231.8 | 230.9 | 236.3 | 0.0 |
+| vdls_l (mV) | 31.2 | 32.2 | 40.1 | 157.2 |
+| window (mV) | 231.8 | 230.8 | 236.4 | 0.0 |
 | VOH (% of VDD) | 99.48 | 99.35 | 99.26 | 100.00 |
 | VOL (% of VDD) | 0.047 | 0.068 | 0.071 | 0.000 |
 | ON current (fA) | 31.4 | 31.5 | 29.3 | 86,016 |
-| OFF current (fA) | 2.57 | 2.86 | 3.06 | 21.0 |
+| OFF current (fA) | 2.57 | 2.87 | 3.07 | 21.0 |
 | area (um2) | 7.51 | 10.01 | 10.01 | 3.75 |
 
 ## ss_025C_0v36 (ss, 0.36 V, 25 C)
 
 | figure | dls_inv_1 | dls_nand2_1 | dls_nor2_1 | kit inv_1 |
 | --- | --- | --- | --- | --- |
-| vdls_h (mV) | 201.8 | 214.1 | 232.1 | 118.5 |
-| vdls_l (mV) | 58.8 | 72.5 | 92.3 | 118.5 |
-| window (mV) | 143.0 | 123.1 | 126.7 | 0.0 |
+| vdls_h (mV) | 201.9 | 214.2 | 232.1 | 118.5 |
+| vdls_l (mV) | 58.8 | 72.4 | 92.2 | 118.5 |
+| window (mV) | 143.2 | 123.2 | 126.7 | 0.0 |
 | VOH (% of VDD) | 95.36 | 94.46 | 93.97 | 99.98 |
 | VOL (% of VDD) | 0.262 | 0.375 | 0.384 | 0.000 |
 | ON current (fA) | 1.73 | 1.78 | 1.97 | 3,301 |
-| OFF current (fA) | 2.52 | 2.88 | 2.98 | 6.10 |
+| OFF current (fA) | 2.51 | 2.88 | 3.01 | 6.10 |
 
 The ON current is the weaker of the pull-up and pull-down currents into Y held at VDD/2. The
 OFF current is the larger of the static states, with VPWR and VPB on one source. The weaker

@@ -18,29 +18,29 @@ layout (design review R13).
 ## Figures on the extracted netlist
 
 Both columns were made by `make all` followed by `signoff sim signoff/dls.toml dc_inv_1` on the
-tree of commit 2979ddb, with the bench benches/dc_inv_1.sp (1600 s ramp each way, 400 s hold
+tree of commit 271a371, with the bench benches/dc_inv_1.sp (1600 s ramp each way, 400 s hold
 before each sweep), on the continuous model set. The whole signoff run of the same tree gives the
 same values for the spec rows.
 
 | figure | tt_025C_0v40 | ss_025C_0v36 | locked limit |
 | --- | --- | --- | --- |
-| vdls_h_mv | 263.02 | 201.83 | |
-| vdls_l_mv | 31.256 | 58.849 | at least 20 |
-| window_mv | 231.76 | 142.98 | at least 50 |
-| vdls_h_margin_mv | 136.98 | 158.17 | at least 20 |
-| voh_pct | 99.482 | 95.363 | |
+| vdls_h_mv | 263.03 | 201.92 | |
+| vdls_l_mv | 31.237 | 58.754 | at least 20 |
+| window_mv | 231.79 | 143.17 | at least 50 |
+| vdls_h_margin_mv | 136.97 | 158.08 | at least 20 |
+| voh_pct | 99.483 | 95.365 | |
 | vol_pct | 0.047 | 0.262 | |
-| nm_low_mv | 31.066 | 57.907 | at least 15 |
-| nm_high_mv | 134.91 | 141.48 | at least 50 |
-| ion_fa (pull-up, the weaker edge) | 31.440 | 1.7327 | at least 10 (tt), 1 (ss) |
+| nm_low_mv | 31.047 | 57.812 | at least 15 |
+| nm_high_mv | 134.90 | 141.39 | at least 50 |
+| ion_fa (pull-up, the weaker edge) | 31.440 | 1.7322 | at least 10 (tt), 1 (ss) |
 | pull-down current into Y at VDD/2 (fA) | 278.89 | 18.919 | |
-| ioff_fa | 2.5663 | 2.5190 | at most 50 |
+| ioff_fa | 2.5750 | 2.5143 | at most 50 |
 
-The tightest rows are ion at ss, 0.73 fA over its bound, and vdls_l at tt, 11.3 mV over its bound.
-The A-low state draws the larger OFF current at both corners. The wiring adds 3.25 fF
+The tightest rows are ion at ss, 0.73 fA over its bound, and vdls_l at tt, 11.2 mV over its bound.
+The A-low state draws the larger OFF current at both corners. The wiring adds 3.39 fF
 (`signoff run`, pex item).
 
-Halving the ramp rate (`--at ramp=3200` on the same commands) moves vdls_h by 0.08 mV at tt and
+Halving the ramp rate (`--at ramp=3200` on the same commands, commit 2979ddb) moved vdls_h by 0.08 mV at tt and
 0.45 mV at ss, and vdls_l by 0.10 mV at tt and 0.59 mV at ss, inside the bound that the bench's
 header states.
 
@@ -83,13 +83,13 @@ sweeps A up from 0 and down from VDD in 0.5 mV steps. A sweep's threshold is tak
 output jumps through VDD/2, and it counts only where the output bends into a fold before the
 jump. The OFF current is the supply current at the first point of each sweep. The script fails
 when a threshold is more than 5 mV from the bench's or the OFF current is outside 0.8 to 1.25
-times the bench's, which catches a swapped edge or a factor of 2. On the tree of commit 2979ddb:
+times the bench's, which catches a swapped edge or a factor of 2. On the tree of commit 271a371:
 
 | figure | tt ramp | tt sweep | ss ramp | ss sweep |
 | --- | --- | --- | --- | --- |
-| vdls_h_mv | 263.0 | 262.8 | 201.8 | 200.8 |
-| vdls_l_mv | 31.26 | 31.75 | 58.85 | 60.75 |
-| ioff_fa | 2.566 | 2.590 | 2.519 | 2.531 |
+| vdls_h_mv | 263.0 | 262.8 | 201.9 | 200.8 |
+| vdls_l_mv | 31.24 | 31.75 | 58.75 | 60.75 |
+| ioff_fa | 2.575 | 2.590 | 2.514 | 2.531 |
 
 The bench's figures under plain ngspice equal those of the signoff run. ioff_fa has not yet
 been compared with signoff's own leakage figure, which signoff computes only in its arcs check

@@ -17,21 +17,21 @@ continuous set on 7 sites.
 ## Figures of the chosen sizes
 
 From `signoff sim signoff/dls.toml dc_nand2_1` and `dc_nor2_1` on the extracted netlists, tree
-of commit 2979ddb, on the continuous model set. Each figure is that of the worse input, and the
+of commit 271a371, on the continuous model set. Each figure is that of the worse input, and the
 whole signoff run of the same tree gives the same values for the spec rows.
 
 | figure | nand2 tt | nand2 ss | nor2 tt | nor2 ss | locked limit |
 | --- | --- | --- | --- | --- | --- |
-| vdls_h_mv | 267.63 | 214.12 | 277.33 | 232.11 | |
-| vdls_l_mv | 32.229 | 72.505 | 40.125 | 92.258 | at least 20 |
-| window_mv | 230.89 | 123.06 | 236.34 | 126.68 | at least 50 |
-| vdls_h_margin_mv | 132.37 | 145.88 | 122.67 | 127.89 | at least 20 |
-| voh_pct | 99.354 | 94.456 | 99.258 | 93.969 | |
+| vdls_h_mv | 267.64 | 214.19 | 277.33 | 232.09 | |
+| vdls_l_mv | 32.226 | 72.435 | 40.095 | 92.191 | at least 20 |
+| window_mv | 230.79 | 123.22 | 236.37 | 126.73 | at least 50 |
+| vdls_h_margin_mv | 132.36 | 145.81 | 122.67 | 127.91 | at least 20 |
+| voh_pct | 99.354 | 94.456 | 99.257 | 93.973 | |
 | vol_pct | 0.068 | 0.375 | 0.071 | 0.384 | |
-| nm_low_mv | 31.958 | 71.156 | 39.873 | 91.191 | at least 15 |
-| nm_high_mv | 129.78 | 130.80 | 119.70 | 106.18 | at least 50 |
-| ion_fa | 31.459 | 1.7785 | 29.336 | 1.9717 | at least 10 (tt), 1 (ss) |
-| ioff_fa | 2.8600 | 2.8751 | 3.0566 | 2.9759 | at most 50 |
+| nm_low_mv | 31.955 | 71.086 | 39.844 | 91.125 | at least 15 |
+| nm_high_mv | 129.78 | 130.73 | 119.70 | 106.21 | at least 50 |
+| ion_fa | 31.459 | 1.7791 | 29.336 | 1.9722 | at least 10 (tt), 1 (ss) |
+| ioff_fa | 2.8668 | 2.8780 | 3.0703 | 3.0059 | at most 50 |
 
 The tightest rows are ion at ss (nand2 0.78 fA and nor2 0.97 fA over the bound) and vdls_l at
 tt (nand2 12.2 mV and nor2 20.1 mV over the bound).
@@ -39,7 +39,7 @@ tt (nand2 12.2 mV and nor2 20.1 mV over the bound).
 ## Ramp rate
 
 The benches ramp each input over 1600 s. Halving the rate (`--at ramp=3200` on the same
-commands) moved the thresholds of each input by at most 0.12 mV at tt and 0.68 mV at ss for
+commands, commit 2979ddb) moved the thresholds of each input by at most 0.12 mV at tt and 0.68 mV at ss for
 dls_nand2_1 (vdls_l of input B), and at most 0.13 mV at tt and 0.78 mV at ss for dls_nor2_1
 (vdls_l of input A). The same run moved dls_inv_1's by at most 0.10 and 0.59 mV. All are inside
 the bound that the benches' headers state.
