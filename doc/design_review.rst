@@ -53,7 +53,8 @@ First review
      - Energy over a bounded window less the run's leakage, checked against C V VDD by hand; a
        'tool:' row where signoff's figure is below its resolution.
      - ``tests/char``'s energy hand check; signoff's arcs check, which passes on every cell and
-       corner but dls_nor2_1 at ss, whose 'tool:' row in ``signoff/pending`` quotes both figures
+       corner but one item of dls_nand2_1 at ss, whose 'tool:' row in ``signoff/pending`` quotes both
+       figures
    * - R5
      - lvtn must enclose the header gate by 0.18 um and keep 0.38 um from hvtp, and a closed hvtp
        hole leaves no room for a 0.42 um footer.
@@ -280,10 +281,11 @@ block of M5.
        pin, but dls_inv_1's Y had 3 valid access points per orientation against 6 for the kit's
        inv_1.
      - low
-     - None needed. The block routes all three cells at 82%, and the access counts are compared
-       with rowqa's.
-     - ``make openroad-access``: the fewest for any DLS pin are 3 (dls_inv_1 Y, dls_nand2_1 Y and
-       dls_nor2_1 A) in both orientations; ``make block``: detailed routing ends with no violation
+     - The output pads were widened onto the on-track points, so that every Y has at least the
+       kit's 6. The block routes all three cells, and the access counts are compared with rowqa's.
+     - ``make openroad-access``: every DLS output now has 6 to 9 in both orientations, and the
+       fewest for any DLS pin are 4 (dls_inv_1 A); ``make block``: detailed routing ends with no
+       violation
    * - D13
      - ``repair_antennas`` does not skip dont_touch nets. With antenna areas in a scratch copy of
        our LEF, stressed to 0.0005 um2 of gate and no diffusion, global routing found 68

@@ -215,7 +215,7 @@ def antenna(work):
     return found
 
 
-def render(run, plan, area, netlist, final, loads, times, wall, iterations, points, antennas):
+def render(run, plan, area, netlist, final, loads, times, wall, iterations, points, own_antennas, antennas):
     width, height = plan["core"]
     die_width, die_height = plan["die"]
     dls = sum(count for master, count in netlist.items() if master.startswith("dls_"))
@@ -299,16 +299,21 @@ def render(run, plan, area, netlist, final, loads, times, wall, iterations, poin
     names = ", ".join(f"{cell} {pin}" for cell, pin in pins)
     lines += ["", f"The fewest for any DLS pin are {least} ({names}). "
               + ("Every pin of ours has access in both orientations." if least > 0 else "Some pin of ours has none.")]
+    lines += [
+        "",
+        "## Antenna repair",
+        "",
+        "The flow runs repair_antennas after global and after detailed routing. Our LEF carries each "
+        "pin's ANTENNAGATEAREA or ANTENNADIFFAREA, and in the run above repair_antennas found "
+        + " and ".join(f"{count} violations in {step}" for step, count, _ in own_antennas)
+        + (", so it inserted nothing." if all(count == 0 for _, count, _ in own_antennas) else "."),
+    ]
     if antennas:
         lines += [
             "",
-            "## Antenna repair",
-            "",
-            "The flow runs repair_antennas after global and after detailed routing. Our LEF has no antenna "
-            "areas yet, so the block above has no antenna violation. Copies of the LEF with antenna lines "
-            "added by hand were run through the same configuration in scratch folders. repair_antennas "
-            "does not skip a dont_touch net: where a DLS net needs a diode it stops with ODB-0373, and the "
-            "flow fails in that step.",
+            "Copies of an earlier LEF with other antenna areas were run through the same configuration in scratch "
+            "folders. repair_antennas does not skip a dont_touch net: where a DLS net needs a diode it stops "
+            "with ODB-0373, and the flow fails in that step.",
             "",
             "| LEF copy | step | violations | repair_antennas |",
             "| --- | --- | --- | --- |",
@@ -351,6 +356,7 @@ def main():
             wall_time(read(arguments.time)),
             route_iterations(read(work / LOGS / "5_2_route.log")),
             pin_access(arguments.access),
+            antenna(work),
             antennas,
         )
     except Garbled as error:

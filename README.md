@@ -16,8 +16,8 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | cell | function | sites | state |
 | --- | --- | --- | --- |
 | dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
-| dls_nand2_1 | Y = !(A & B) | 8 | the same |
-| dls_nor2_1 | Y = !(A \| B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
+| dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
+| dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
@@ -191,7 +191,7 @@ move by under 1%, and moves by under 0.1%. Internal energy does not meet 1%. Ove
 of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
 by about 0.3% with the step, so the energy moves by 0.001 to 0.05 fJ. This miss stands in
 `signoff/pending` as `library:energy_step_check`, and the energies in lib/ should be read with that
-spread. signoff's own energy figure at dls_nor2_1's ss point lies below its resolution for the
+spread. signoff's own energy figure at dls_nand2_1's ss point lies below its resolution for the
 same reason, which its 'tool:' row quotes.
 
 tests/char compares four figures of dls_inv_1 at tt with hand calculations: the slope of each
@@ -242,7 +242,7 @@ build/block/flow.log, and build/block/6_final.odb and 6_final.gds are what signo
 reads. The netlist goes to the floorplan as written (SYNTH_NETLIST_FILES), and `dls_*` is in
 DONT_USE_CELLS, so yosys and the repair steps never pick our cells. The kit's tap cells come
 from the platform's tapcell step. OpenROAD runs with as many threads as `nproc` gives, or as
-`BLOCK_CORES` sets. The run in reports/block.md took 76 s on 2 cores (`taskset -c 0,1`), against
+`BLOCK_CORES` sets. The run in reports/block.md took 53 s on 2 cores (`taskset -c 0,1`), against
 the plan's 10 minutes.
 
 Our Liberty is at 0.4 V and DLS slews reach seconds, so the flow must leave DLS cells and their
@@ -253,9 +253,9 @@ matters: global_connect skips the power pins of a dont_touch instance (ODB-0383)
 about 100 cells because the platform's pdn.tcl fails (PDN-0185) on a core narrower than about
 29 um, and the core must stay at least 70% full (82% in the report's run).
 
-Note that repair_antennas does not skip dont_touch nets. Once our LEF carries antenna areas, a
-violation on a DLS net stops the flow with ODB-0373 rather than getting a diode (D13 in
-doc/design_review.rst). With the cells' own gate and diffusion areas the block has none.
+Note that repair_antennas does not skip dont_touch nets: a violation on a DLS net stops the flow
+with ODB-0373 rather than getting a diode (D13 in doc/design_review.rst). With the antenna areas
+that our LEF carries the block has no violation.
 
 `make block-report` rewrites reports/block.md with scripts/block_report.py, which reads the
 flow's logs, the final DEF and `make openroad-access`'s counts, and refuses a missing or garbled

@@ -20,9 +20,9 @@ block/dls_block.v holds 100 DLS cells: the gate network of the wake-up oscillato
 | dls_inv_1 | 34 | 34 |
 | dls_nand2_1 | 34 | 34 |
 | dls_nor2_1 | 32 | 32 |
-| sky130_fd_sc_hd__fill_1 | 0 | 32 |
-| sky130_fd_sc_hd__fill_2 | 0 | 23 |
-| sky130_fd_sc_hd__fill_4 | 0 | 18 |
+| sky130_fd_sc_hd__fill_1 | 0 | 30 |
+| sky130_fd_sc_hd__fill_2 | 0 | 16 |
+| sky130_fd_sc_hd__fill_4 | 0 | 22 |
 | sky130_fd_sc_hd__fill_8 | 0 | 2 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0 | 14 |
 
@@ -34,30 +34,30 @@ Wall time of each ORFS step, from its log.
 
 | step | seconds |
 | --- | --- |
-| 2_1_floorplan | 1.0 |
-| 2_2_floorplan_macro | 1.0 |
-| 2_3_floorplan_tapcell | 1.1 |
+| 2_1_floorplan | 1.2 |
+| 2_2_floorplan_macro | 0.9 |
+| 2_3_floorplan_tapcell | 1.0 |
 | 2_4_floorplan_pdn | 1.0 |
-| 3_1_place_gp_skip_io | 10.3 |
-| 3_2_place_iop | 1.0 |
-| 3_3_place_gp | 1.3 |
-| 3_4_place_resized | 1.4 |
-| 3_5_place_dp | 1.2 |
-| 4_1_cts | 6.7 |
-| 5_1_grt | 2.8 |
-| 5_2_route | 4.7 |
-| 5_3_fillcell | 1.2 |
-| 6_1_merge | 4.1 |
-| 6_report | 3.3 |
-| all steps | 42.0 |
+| 3_1_place_gp_skip_io | 1.1 |
+| 3_2_place_iop | 0.9 |
+| 3_3_place_gp | 0.9 |
+| 3_4_place_resized | 1.3 |
+| 3_5_place_dp | 1.0 |
+| 4_1_cts | 5.3 |
+| 5_1_grt | 3.0 |
+| 5_2_route | 4.2 |
+| 5_3_fillcell | 1.0 |
+| 6_1_merge | 2.4 |
+| 6_report | 2.0 |
+| all steps | 27.3 |
 
-The slowest step is 3_1_place_gp_skip_io (10.3 s). `make block` took 76 s from start to copy, the rest being make and the flow's own scripts between steps. The plan gives the routed block 10 minutes on 2 cores, so this run took 13% of it and stayed 524 s inside.
+The slowest step is 4_1_cts (5.3 s). `make block` took 53 s from start to copy, the rest being make and the flow's own scripts between steps. The plan gives the routed block 10 minutes on 2 cores, so this run took 9% of it and stayed 547 s inside.
 
 ## Detailed routing
 
 | iteration | DRC violations |
 | --- | --- |
-| 0 | 4 |
+| 0 | 3 |
 | 1 | 0 |
 
 Detailed routing ended with 0 violations after 2 iterations.
@@ -69,25 +69,25 @@ Valid access points that OpenROAD's pin_access finds for each signal pin in both
 | cell | pin | R0 | MX |
 | --- | --- | --- | --- |
 | dls_inv_1 | A | 4 | 4 |
-| dls_inv_1 | Y | 3 | 3 |
+| dls_inv_1 | Y | 6 | 6 |
 | dls_nand2_1 | A | 5 | 5 |
 | dls_nand2_1 | B | 5 | 5 |
-| dls_nand2_1 | Y | 3 | 3 |
-| dls_nor2_1 | A | 3 | 3 |
+| dls_nand2_1 | Y | 7 | 7 |
+| dls_nor2_1 | A | 7 | 7 |
 | dls_nor2_1 | B | 5 | 5 |
-| dls_nor2_1 | Y | 4 | 4 |
+| dls_nor2_1 | Y | 9 | 9 |
 | sky130_fd_sc_hd__inv_1 | A | 16 | 16 |
 | sky130_fd_sc_hd__inv_1 | Y | 6 | 6 |
 
-The fewest for any DLS pin are 3 (dls_inv_1 Y, dls_nand2_1 Y, dls_nor2_1 A). Every pin of ours has access in both orientations.
+The fewest for any DLS pin are 4 (dls_inv_1 A). Every pin of ours has access in both orientations.
 
 ## Antenna repair
 
-The flow runs repair_antennas after global and after detailed routing. Our LEF has no antenna areas yet, so the block above has no antenna violation. Copies of the LEF with antenna lines added by hand were run through the same configuration in scratch folders. repair_antennas does not skip a dont_touch net: where a DLS net needs a diode it stops with ODB-0373, and the flow fails in that step.
+The flow runs repair_antennas after global and after detailed routing. Our LEF carries each pin's ANTENNAGATEAREA or ANTENNADIFFAREA, and in the run above repair_antennas found 0 violations in 5_1_grt and 0 violations in 5_2_route, so it inserted nothing.
+
+Copies of an earlier LEF with other antenna areas were run through the same configuration in scratch folders. repair_antennas does not skip a dont_touch net: where a DLS net needs a diode it stops with ODB-0373, and the flow fails in that step.
 
 | LEF copy | step | violations | repair_antennas |
 | --- | --- | --- | --- |
-| the cells' own areas (A and B 0.126 um2 of gate, Y 0.162 um2 of gate and 0.23 to 0.35 um2 of diffusion) | 5_1_grt | 0 | no error |
-| the cells' own areas (A and B 0.126 um2 of gate, Y 0.162 um2 of gate and 0.23 to 0.35 um2 of diffusion) | 5_2_route | 0 | no error |
 | stressed (0.0005 um2 of gate on every pin, no diffusion area) | 5_1_grt | 68 | [ERROR ODB-0373] Attempt to connect iterm to dont_touch net CAP_A |
 | stressed, repaired after detailed routing only (SKIP_ANTENNA_REPAIR=1) | 5_2_route | 98 | [ERROR ODB-0373] Attempt to connect iterm to dont_touch net CAP_A |
