@@ -13,6 +13,11 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = Path(__file__).resolve().parent / "pin_access.tcl"
 ORIENTS = ("R0", "MX")
 PREFIX = "rowqa:openroad:"
+SHORT_PREFIX = "rowqa:access:"
+
+# the kit's pin that a DLS pin of each direction is held against
+REFERENCE = "sky130_fd_sc_hd__inv_1"
+REFERENCE_PINS = {"INPUT": "A", "OUTPUT": "Y"}
 
 KIT_CELLS = [
     "sky130_fd_sc_hd__inv_1",
@@ -92,13 +97,65 @@ def read_rowqa(path):
         raise Garbled(f"{path}: not a rowqa access report ({error})") from None
 
 
-def read_pending(path):
+def read_directions(paths):
+    """Signal pins of our LEF files and their directions: {(cell, pin): "INPUT" or "OUTPUT"}."""
+    found = {}
+    for path in paths:
+        cell = pin = None
+        for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+            fields = line.replace(";", " ").split()
+            if fields[:1] == ["MACRO"] and len(fields) > 1:
+                cell = fields[1]
+            elif fields[:1] == ["PIN"] and len(fields) > 1:
+                pin = fields[1]
+            elif fields[:1] == ["DIRECTION"] and pin:
+                if cell is None or len(fields) < 2:
+                    raise Garbled(f"{path}:{number}: a DIRECTION outside a macro's pin")
+                found[(cell, pin)] = fields[1]
+            elif fields[:1] == ["USE"] and pin and len(fields) > 1 and fields[1] in ("POWER", "GROUND"):
+                found.pop((cell, pin), None)
+                pin = None
+            elif fields[:1] == ["END"] and len(fields) > 1 and fields[1] == pin:
+                pin = None
+    signals = {key: direction for key, direction in found.items() if direction in REFERENCE_PINS}
+    if not signals:
+        raise Garbled("no input or output pin in our LEF")
+    return signals
+
+
+def shortfalls(theirs, directions):
+    """Our pins with fewer OpenROAD points, in their worse orientation, than the kit's inv_1 pin
+    of the same direction: {"CELL/PIN": (ours, kit's)}."""
+    found = {}
+    for (cell, pin), direction in sorted(directions.items()):
+        reference = (REFERENCE, REFERENCE_PINS[direction])
+        if (cell, pin) not in theirs or reference not in theirs:
+            raise Garbled(f"no OpenROAD count for {cell}/{pin} or {reference[0]}/{reference[1]}")
+        ours, kit = min(theirs[(cell, pin)].values()), min(theirs[reference].values())
+        if ours < kit:
+            found[f"{cell}/{pin}"] = (ours, kit)
+    return found
+
+
+def judge_shortfalls(found, listed):
+    """Faults: a shortfall not listed with a reason, and a listed shortfall that is gone."""
+    faults = []
+    for key, (ours, kit) in sorted(found.items()):
+        if not listed.get(key):
+            faults.append(f"{key}: {ours} access points against the kit's {kit}, and signoff/pending "
+                          f"does not list it as {SHORT_PREFIX}{key} with a reason")
+    for key in sorted(set(listed) - set(found)):
+        faults.append(f"{key}: listed in signoff/pending as {SHORT_PREFIX}{key}, but it has the kit's count")
+    return faults
+
+
+def read_pending(path, prefix=PREFIX):
     """Listed misses from signoff/pending: {"CELL/PIN": reason}."""
     listed = {}
     for line in Path(path).read_text().splitlines():
-        if not line.startswith(PREFIX):
+        if not line.startswith(prefix):
             continue
-        key, _, reason = line[len(PREFIX):].partition(" ")
+        key, _, reason = line[len(prefix):].partition(" ")
         listed[key] = reason.strip()
     return listed
 
@@ -233,6 +290,8 @@ def main():
         cells = KIT_CELLS + dls_cells
         rows, misses = compare(theirs, ours, cells)
         faults = judge(misses, read_pending(arguments.pending), cells)
+        short = shortfalls(theirs, read_directions(ours_lefs))
+        faults += judge_shortfalls(short, read_pending(arguments.pending, SHORT_PREFIX))
     except Garbled as error:
         print(f"openroad-access: {error}", file=sys.stderr)
         return 2
@@ -244,6 +303,8 @@ def main():
     print(f"{len(rows)} pins, {len(misses)} misses")
     for key, what in sorted(misses.items()):
         print(f"miss {key}: {what}")
+    for key, (mine, kit) in sorted(short.items()):
+        print(f"short {key}: {mine} access points against {kit} on the kit's inv_1")
     for fault in faults:
         print(f"FAIL {fault}")
     return 1 if faults else 0

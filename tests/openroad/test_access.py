@@ -148,5 +148,48 @@ class Files(unittest.TestCase):
         )
 
 
+class Shortfalls(unittest.TestCase):
+    KIT = {("sky130_fd_sc_hd__inv_1", "A"): {"R0": 16, "MX": 16}, ("sky130_fd_sc_hd__inv_1", "Y"): {"R0": 6, "MX": 6}}
+
+    def counts(self, **pins):
+        found = dict(self.KIT)
+        for name, (r0, mx) in pins.items():
+            found[("dls", name)] = {"R0": r0, "MX": mx}
+        return found
+
+    def test_the_worse_orientation_counts_in_either_order(self):
+        directions = {("dls", "Y"): "OUTPUT"}
+        self.assertEqual(access.shortfalls(self.counts(Y=(5, 6)), directions), {"dls/Y": (5, 6)})
+        self.assertEqual(access.shortfalls(self.counts(Y=(6, 5)), directions), {"dls/Y": (5, 6)})
+
+    def test_one_short_of_the_kit_is_a_shortfall_and_equal_is_none(self):
+        directions = {("dls", "Y"): "OUTPUT", ("dls", "A"): "INPUT"}
+        found = access.shortfalls(self.counts(Y=(6, 6), A=(15, 15)), directions)
+        self.assertEqual(found, {"dls/A": (15, 16)})
+
+    def test_a_missing_count_fails(self):
+        with self.assertRaises(access.Garbled):
+            access.shortfalls(self.KIT, {("dls", "Y"): "OUTPUT"})
+
+    def test_unlisted_and_stale_rows_fail(self):
+        found = {"dls/A": (4, 16)}
+        self.assertEqual(access.judge_shortfalls(found, {"dls/A": "pads are cramped"}), [])
+        self.assertEqual(len(access.judge_shortfalls(found, {})), 1)
+        self.assertEqual(len(access.judge_shortfalls(found, {"dls/A": ""})), 1)
+        self.assertEqual(len(access.judge_shortfalls({}, {"dls/A": "pads are cramped"})), 1)
+
+    def test_directions_come_from_the_lef(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "x.lef"
+            path.write_text(
+                "MACRO x\n  PIN A\n    DIRECTION INPUT ;\n  END A\n  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\n"
+                "  PIN VPWR\n    DIRECTION INOUT ;\n    USE POWER ;\n  END VPWR\nEND x\n"
+            )
+            self.assertEqual(access.read_directions([path]), {("x", "A"): "INPUT", ("x", "Y"): "OUTPUT"})
+            path.write_text("MACRO x\nEND x\n")
+            with self.assertRaises(access.Garbled):
+                access.read_directions([path])
+
+
 if __name__ == "__main__":
     unittest.main()
