@@ -110,7 +110,9 @@ tools' times and rowqa's peak memory.
 
 In that run the kit's inv_1 has 16 valid access points on A and 6 on Y in both orientations.
 Our outputs reach at least the 6, and our inputs fall short of the 16. Each input's shortfall
-stands in `signoff/pending` as `rowqa:access:CELL/PIN`.
+stands in `signoff/pending` as `rowqa:access:CELL/PIN`, and `make openroad-access` fails on a pin
+that falls short of the kit's pin of its direction in either orientation without such a row, or
+that has such a row but no longer falls short.
 
 | pin | OpenROAD R0 and MX | kit's inv_1, same role |
 | --- | --- | --- |
