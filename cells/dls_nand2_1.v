@@ -14,8 +14,8 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   // tt_025C_0v40 tables at input slew 23800000 ns and load 6.76 fF
   specify
-    (A => Y) = (255255000.000, 50616100.000);
-    (B => Y) = (273566000.000, 57129600.000);
+    (A => Y) = (255229000.000, 50613600.000);
+    (B => Y) = (273530000.000, 57126900.000);
   endspecify
 endmodule
 `endcelldefine

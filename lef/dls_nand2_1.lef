@@ -83,7 +83,7 @@ MACRO dls_nand2_1
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.590 0.085 ;
+        RECT 0.000 -0.085 2.445 0.085 ;
         RECT 0.335 0.085 0.505 0.255 ;
         RECT 0.335 0.255 0.505 0.415 ;
         RECT 2.845 0.255 3.595 0.415 ;

@@ -51,13 +51,28 @@ fn on_grid(value: Coord, grid: Coord) -> Coord {
     (value + grid - 1).div_euclid(grid) * grid
 }
 
-/// Draws the cell. The footer and the pull-up island (Y | B | n_hdr | A | Y) sit in the
-/// n-well half, the pull-down island (p_ftr | B | n_mid | A | Y) and the header in the
-/// p-well half. The pull-ups lie right of the pull-downs, so the A and B gates step across
-/// in two poly bars under the Y line, and p_ftr, Y and n_hdr each stay one li1 path.
+/// Where the latch joins one NAND2 half to the other: B's li1, the li1 track column of
+/// the Y landings left of the Y line, and the met1 tracks below and above B that they cross.
+pub struct Ports {
+    pub b_pin: Rect,
+    pub y_column: Coord,
+    pub under_b: Coord,
+    pub over_b: Coord,
+}
+
+pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, SizeError> {
+    let (row, _) = draw(tech, name, sizes)?;
+    Ok(row.finish(tech))
+}
+
+/// Draws the cell, short of what `RowCell::finish` writes. The footer and the pull-up
+/// island (Y | B | n_hdr | A | Y) sit in the n-well half, the pull-down island
+/// (p_ftr | B | n_mid | A | Y) and the header in the p-well half. The pull-ups lie right of
+/// the pull-downs, so the A and B gates step across in two poly bars under the Y line, and
+/// p_ftr, Y and n_hdr each stay one li1 path.
 /// The footer gate runs across the row, with p_ftr below it and VGND above, so its width
 /// grows along the row and the row height only has to hold its length.
-pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, SizeError> {
+pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Ports), SizeError> {
     check(sizes, tech)?;
     let grid = tech.grid;
     let half = tech.rule("licon.1") / 2;
@@ -396,15 +411,11 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     // VPWR up the right edge, clear of the neighbours' rails
     row.header_drain_to_vpwr(tech, source_x, (drain_y0, drain_y1), width - tech.li1_rail_half);
 
-    // The facing row's rail can start again at any site edge, so we end the VGND rail
-    // either on a site edge or at least li.3 before one.
-    let site = tech.site_width;
-    let rail_end = source_x - half - li_cover - li_space;
-    let into_site = rail_end.rem_euclid(site);
-    if into_site > site - li_space {
-        let kept = Rect::new(0, -height, rail_end - into_site + site - li_space, height);
-        row.li_rail_vgnd = row.li_rail_vgnd.intersection(&Region::from_rect(kept));
-    }
-
-    Ok(row.finish(tech))
+    let ports = Ports {
+        b_pin,
+        y_column: column,
+        under_b,
+        over_b,
+    };
+    Ok((row, ports))
 }

@@ -4,6 +4,7 @@ pub mod device;
 pub mod dls_inv;
 pub mod dls_nand2;
 pub mod dls_nor2;
+pub mod dls_srlatch;
 pub mod lint;
 pub mod template;
 pub mod views;
@@ -28,7 +29,7 @@ pub fn library(tech: &Tech) -> Result<Vec<Generated>, Box<dyn std::error::Error>
         ("B", Direction::Input),
         ("Y", Direction::Output),
     ];
-    let cells: [(Cell, &[(&str, Direction)]); 3] = [
+    let cells: [(Cell, &[(&str, Direction)]); 4] = [
         (
             dls_inv::generate(tech, "dls_inv_1", &dls_inv::DEFAULT_SIZES)?,
             &[("A", Direction::Input), ("Y", Direction::Output)],
@@ -40,6 +41,15 @@ pub fn library(tech: &Tech) -> Result<Vec<Generated>, Box<dyn std::error::Error>
         (
             dls_nor2::generate(tech, "dls_nor2_1", &dls_nor2::DEFAULT_SIZES)?,
             two_inputs,
+        ),
+        (
+            dls_srlatch::generate(tech, "dls_srlatch_1", &dls_srlatch::DEFAULT_SIZES)?,
+            &[
+                ("SET_B", Direction::Input),
+                ("RESET_B", Direction::Input),
+                ("Q", Direction::Output),
+                ("Q_N", Direction::Output),
+            ],
         ),
     ];
     let mut out = Vec::new();

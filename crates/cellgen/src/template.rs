@@ -1,4 +1,4 @@
-use geom::{Cell, Coord, Layer, Rect, Region};
+use geom::{Cell, Coord, Layer, Point, Polygon, Rect, Region};
 
 use crate::tech::Tech;
 
@@ -58,29 +58,9 @@ impl RowCell {
         let width = sites * tech.site_width;
         let height = tech.row_height;
         let profile = tech.logic;
-        let mut cell = Cell::new(name);
-
-        // outline
-        let outline = Rect::new(0, 0, width, height);
-        cell.add_rect(layer("areaid.sc"), outline);
-        cell.add_rect(layer("prBoundary"), outline);
-
-        // wells
-        let (nwell_y0, nwell_y1) = profile.nwell_y;
-        let overhang = profile.nwell_overhang;
-        cell.add_rect(
-            layer("nwell"),
-            Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1),
-        );
-
-        // met1 rails
-        let half = tech.met1_rail_half;
-        cell.add_rect(layer("met1"), Rect::new(0, -half, width, half));
-        cell.add_rect(layer("met1"), Rect::new(0, height - half, width, height + half));
-
         let li_half = tech.li1_rail_half;
         RowCell {
-            cell,
+            cell: Cell::new(name),
             width,
             height,
             nsdm: Region::from_rect(Rect::new(0, profile.nsdm_y.0, width, profile.nsdm_y.1)),
@@ -159,13 +139,83 @@ impl RowCell {
             ),
         );
 
-        let vgnd_end = column - half - li_cover - tech.rule("li.3");
+        // A cell turned over in the facing row starts its rail as far before a site edge as
+        // ours ends after one, so we end ours at most half of a site less li.3 past a site
+        // edge, which keeps li.3 between the two.
+        let site = tech.site_width;
+        let mut vgnd_end = column - half - li_cover - tech.rule("li.3");
+        vgnd_end -= (vgnd_end.rem_euclid(site) - (site - tech.rule("li.3")) / 2).max(0);
         let kept = Rect::new(0, -self.height, vgnd_end, self.height);
         self.li_rail_vgnd = self.li_rail_vgnd.intersection(&Region::from_rect(kept));
     }
 
-    /// Writes the regions, rail contacts and supply pins, and returns the cell.
+    /// Copies a part drawn as a row cell of its own, moved right by `dx`, into this cell.
+    /// The part's implants, hvtp and li1 rails replace this cell's over the part's span.
+    /// Its labels take the names that `names` gives them, and unnamed labels are dropped.
+    pub fn place(&mut self, part: RowCell, dx: Coord, names: &[(&str, &str)]) {
+        for (layer, polygons) in part.cell.shapes {
+            for polygon in polygons {
+                let points = polygon.points.iter().map(|p| Point::new(p.x + dx, p.y)).collect();
+                self.cell.add_polygon(layer, Polygon::new(points));
+            }
+        }
+        for label in part.cell.labels {
+            if let Some((_, name)) = names.iter().find(|(old, _)| *old == label.text) {
+                self.cell.add_label(label.layer, name, label.at.x + dx, label.at.y);
+            }
+        }
+
+        let span = Region::from_rect(Rect::new(dx, -2 * self.height, dx + part.width, 2 * self.height));
+        let regions = [
+            (&mut self.nsdm, part.nsdm),
+            (&mut self.psdm, part.psdm),
+            (&mut self.hvtp, part.hvtp),
+            (&mut self.li_rail_vgnd, part.li_rail_vgnd),
+            (&mut self.li_rail_vpwr, part.li_rail_vpwr),
+        ];
+        for (mine, theirs) in regions {
+            let moved = theirs.translated(dx, 0).intersection(&span);
+            *mine = mine.difference(&span).union(&moved);
+        }
+    }
+
+    /// Joins two li1 nets on met1: an mcon on each, a wire along the met1 track of `from`
+    /// to the column of `to`, and up or down that column. The wire keeps to m1.1 so that
+    /// pads on the neighbouring tracks keep m1.2 from it.
+    pub fn met1_link(&mut self, tech: &Tech, from: Point, to: Point) {
+        let size = tech.rule("ct.1");
+        let (near, far) = (tech.rule("m1.4"), tech.rule("m1.5"));
+        let half = tech.rule("m1.1") / 2;
+        let start = Rect::centred(from.x, from.y, size, size);
+        let end = Rect::centred(to.x, to.y, size, size);
+        self.add("mcon", start);
+        self.add("mcon", end);
+        self.add("met1", start.sized(far, near));
+        self.add("met1", end.sized(near, far));
+        self.add("met1", Rect::new(from.x, from.y - half, to.x, from.y + half).sized(half, 0));
+        self.add("met1", Rect::new(to.x - half, from.y, to.x + half, to.y));
+    }
+
+    /// Writes the outline, well, rails, regions, rail contacts and supply pins, and returns
+    /// the cell.
     pub fn finish(mut self, tech: &Tech) -> Cell {
+        let (width, height) = (self.width, self.height);
+
+        // outline
+        let outline = Rect::new(0, 0, width, height);
+        self.add("areaid.sc", outline);
+        self.add("prBoundary", outline);
+
+        // wells
+        let (nwell_y0, nwell_y1) = tech.logic.nwell_y;
+        let overhang = tech.logic.nwell_overhang;
+        self.add("nwell", Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1));
+
+        // met1 rails
+        let half = tech.met1_rail_half;
+        self.add("met1", Rect::new(0, -half, width, half));
+        self.add("met1", Rect::new(0, height - half, width, height + half));
+
         let layers = [
             ("nsdm", &self.nsdm),
             ("psdm", &self.psdm),

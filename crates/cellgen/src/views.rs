@@ -105,11 +105,14 @@ pub fn net_areas(cell: &Cell, start: &Region) -> (i64, i64) {
     (square_nm(gate_area), square_nm(diff_area))
 }
 
-/// Draws li1.pin over every labelled signal piece.
+/// Draws li1.pin over every labelled signal piece, and puts the signal labels first in
+/// the order of `signals`, which the .mag writer keeps for the ports.
 pub fn mark_pins(cell: &mut Cell, signals: Signals) {
     for (_, _, piece) in signal_pieces(cell, signals) {
         cell.add_region(layer("li1.pin"), &piece);
     }
+    let rank = |text: &str| signals.iter().position(|(name, _)| *name == text).unwrap_or(signals.len());
+    cell.labels.sort_by_key(|label| rank(&label.text));
 }
 
 /// The LEF abstract of a generated row cell.

@@ -31,6 +31,15 @@ fn inputs(generated: &Generated) -> usize {
         .count()
 }
 
+/// DLS gates in a cell and their hvt pull-ups. The latch is two NAND2, each with one input
+/// from outside and one from the other half.
+fn gates_and_pull_ups(generated: &Generated) -> (usize, usize) {
+    match generated.cell.name.as_str() {
+        "dls_srlatch_1" => (2, 4),
+        _ => (1, inputs(generated)),
+    }
+}
+
 #[test]
 fn every_vertex_is_on_the_grid() {
     let (tech, cells) = cells();
@@ -59,7 +68,8 @@ fn header_sits_in_lvtn_clear_of_both_rails() {
 fn hvtp_keeps_the_profile_and_the_rail_edge_whole() {
     let (tech, cells) = cells();
     for generated in &cells {
-        hvtp_profile(&tech, &generated.cell, inputs(generated));
+        let (gates, pull_ups) = gates_and_pull_ups(generated);
+        hvtp_profile(&tech, &generated.cell, pull_ups, gates);
     }
 }
 

@@ -62,7 +62,7 @@ fn every_footer_passes_the_cell_checks() {
             checks::vertices_on_grid(&tech, &cell);
             checks::whole_sites(&tech, &cell);
             checks::header_in_lvtn(&tech, &cell);
-            checks::hvtp_profile(&tech, &cell, 1);
+            checks::hvtp_profile(&tech, &cell, 1, 1);
             checks::landings_per_pin(&tech, &cell, &[("A", 2), ("Y", 6)]);
         }
     }

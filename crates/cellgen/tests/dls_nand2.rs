@@ -117,6 +117,6 @@ fn widest_sizes_pass_the_cell_checks() {
     checks::vertices_on_grid(&tech, &cell);
     checks::whole_sites(&tech, &cell);
     checks::header_in_lvtn(&tech, &cell);
-    checks::hvtp_profile(&tech, &cell, 2);
+    checks::hvtp_profile(&tech, &cell, 2, 1);
     checks::landings_per_pin(&tech, &cell, &[("A", 2), ("B", 2), ("Y", 2)]);
 }

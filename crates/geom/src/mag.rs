@@ -390,8 +390,13 @@ impl<'a> Drawn<'a> {
             .filter(|l| self.is_power(l))
             .map(|l| l.text.as_str())
             .collect();
+        // signals in the order of their first labels, supplies by name
+        let first = |text: &str| self.cell.labels.iter().position(|l| l.text == text).unwrap_or(0);
         let mut order: Vec<(Direction, &str)> = directions.iter().map(|(text, d)| (*d, *text)).collect();
-        order.sort();
+        order.sort_by_key(|&(direction, text)| match direction {
+            Direction::Supply => (direction, 0, text),
+            _ => (direction, first(text), text),
+        });
         let index = |text: &str| order.iter().position(|(_, t)| *t == text).unwrap_or(0) + 1;
 
         let mut entries: Vec<_> = entries.into_iter().collect();

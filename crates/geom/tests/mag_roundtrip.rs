@@ -151,8 +151,8 @@ fn inverter() -> Cell {
     let pins = [
         ("li1", "A", (400, 1020, 570, 1350)),
         ("li1", "B", (1395, 1020, 1565, 1350)),
-        ("li1", "Y", (610, 785, 780, 955)),
         ("li1", "X", (1620, 785, 1790, 955)),
+        ("li1", "Y", (610, 785, 780, 955)),
         ("met1", "VGND", (0, -240, WIDTH, 240)),
         ("met1", "VPWR", (0, 2480, WIDTH, 2960)),
         ("pwell", "VNB", (145, -85, 315, 85)),
@@ -186,7 +186,7 @@ fn magic_gives_back_our_layout() {
     let trip = magic::round_trip(&inverter(), &folder).unwrap();
     let mut mismatches: Vec<String> = trip.mismatches().iter().map(|m| m.to_string()).collect();
 
-    // ports in kit order
+    // signals in the order of their labels, supplies between inputs and outputs
     if trip.ports() != ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X", "Y"] {
         mismatches.push(format!("port order {:?}", trip.ports()));
     }

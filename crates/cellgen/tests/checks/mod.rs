@@ -33,14 +33,17 @@ pub fn whole_sites(tech: &Tech, cell: &Cell) {
 pub fn header_in_lvtn(tech: &Tech, cell: &Cell) {
     let name = &cell.name;
     let lvtn = cell.region(layer("lvtn"));
-    let header = gates(cell).intersection(&lvtn);
-    assert_eq!(header.pieces().len(), 1, "{name}: one header gate under lvtn");
+    let headers = gates(cell).intersection(&lvtn).pieces();
+    assert!(!headers.is_empty(), "{name}: no header gate under lvtn");
+    assert_eq!(headers.len(), lvtn.pieces().len(), "{name}: one header gate under each lvtn");
 
     // enclosure, finger width
     let cover = tech.rule("lvtn.4b");
-    let finger = header.bbox().unwrap();
-    assert!(lvtn.contains_rect(&finger.sized(cover, cover)), "{name}");
-    assert!(finger.width().max(finger.height()) <= 450, "{name}: finger {finger:?}");
+    for header in &headers {
+        let finger = header.bbox().unwrap();
+        assert!(lvtn.contains_rect(&finger.sized(cover, cover)), "{name}");
+        assert!(finger.width().max(finger.height()) <= 450, "{name}: finger {finger:?}");
+    }
 
     // half of lvtn.2 from every edge, so mirrored rows and neighbours keep their spacing
     let half = tech.rule("lvtn.2") / 2;
@@ -66,8 +69,9 @@ pub fn header_in_lvtn(tech: &Tech, cell: &Cell) {
     assert!(lvtn.sized(reach, reach).intersection(&others).is_empty(), "{name}");
 }
 
-/// `pull_ups` is the number of hvt pull-up gates, one for each signal input.
-pub fn hvtp_profile(tech: &Tech, cell: &Cell, pull_ups: usize) {
+/// `pull_ups` is the number of hvt pull-up gates and `footers` that of the standard-threshold
+/// footers, one for each DLS gate in the cell.
+pub fn hvtp_profile(tech: &Tech, cell: &Cell, pull_ups: usize, footers: usize) {
     let name = &cell.name;
     let frame = outline(cell);
     let hvtp = cell.region(layer("hvtp"));
@@ -93,28 +97,33 @@ pub fn hvtp_profile(tech: &Tech, cell: &Cell, pull_ups: usize) {
     let cover = tech.rule("hvtp.3");
     let space = tech.rule("hvtp.4");
     let (inside, outside): (Vec<_>, Vec<_>) = pieces.iter().partition(|g| g.interacts(&hvtp));
-    assert_eq!((inside.len(), outside.len()), (pull_ups, 1), "{name}");
+    assert_eq!((inside.len(), outside.len()), (pull_ups, footers), "{name}");
     for gate in inside {
         assert!(hvtp.contains_rect(&gate.bbox().unwrap().sized(cover, cover)), "{name}");
     }
-    assert!(
-        outside[0]
-            .sized(space - tech.grid, space - tech.grid)
-            .intersection(&hvtp)
-            .is_empty(),
-        "{name}"
-    );
+    for footer in &outside {
+        assert!(
+            footer
+                .sized(space - tech.grid, space - tech.grid)
+                .intersection(&hvtp)
+                .is_empty(),
+            "{name}"
+        );
+    }
 
-    // the notch opens towards the middle of the row, never at the VPWR edge
-    let notch = Region::from_rect(frame).difference(&hvtp);
-    let top = notch
-        .intersection(&Region::from_rect(Rect::new(frame.x0, y0, frame.x1, y1)))
-        .bbox()
-        .unwrap();
-    assert_eq!(top.y0, y0, "{name}");
-    assert!(top.y1 <= y1 - strip, "{name}: {top:?}");
-    let notch_top = outside[0].bbox().unwrap().y1 + space;
-    assert!(notch_top <= y1 - strip, "{name}");
+    // each notch opens towards the middle of the row, never at the VPWR edge
+    let notches = Region::from_rect(frame)
+        .difference(&hvtp)
+        .intersection(&Region::from_rect(Rect::new(frame.x0, y0, frame.x1, y1)));
+    for notch in notches.pieces() {
+        let top = notch.bbox().unwrap();
+        assert_eq!(top.y0, y0, "{name}");
+        assert!(top.y1 <= y1 - strip, "{name}: {top:?}");
+    }
+    for footer in &outside {
+        let notch_top = footer.bbox().unwrap().y1 + space;
+        assert!(notch_top <= y1 - strip, "{name}");
+    }
 }
 
 /// The li1 spot under a signal label.

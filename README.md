@@ -18,6 +18,7 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 | dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | drc, abutment, lvs, pex, lef, original, rebuilt and logic pass at both corners. liberty and arcs are pending until dlschar characterises the latch, and the spec rows until dc_srlatch_1 is written |
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
@@ -27,6 +28,18 @@ needs. Sizes and figures are in reports/sizing_inv_1.md and reports/sizing_nand2
 reports/inv_1_reference.md sets the three cells beside the kit's sky130_fd_sc_hd__inv_1. Two
 dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both corners and no longer do at
 1.4 V, so the supported supply range is 0.3 to 1.0 V.
+
+dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half
+(output Q) on the left and the RESET_B half (output Q_N) on the right, each with the other's
+output on its B gates. Q runs on met1 along the 1.87 um track from its Y column to the middle
+of the right half's B, and Q_N along the 0.85 um track to the left half's B, so the tracks of
+SET_B and RESET_B stay free. Two identical halves resolve from a supply ramp at ss only by the
+simulator's rounding, so the SET_B half's two pull-downs are 0.44 um wide against 0.42 um
+elsewhere, which splits the latch in 0.6 to 1.0 s. The sizes of both halves are
+`dls_srlatch::DEFAULT_SIZES`. The latch's Verilog model is written by hand, two cross-coupled
+`nand` primitives, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since
+both inputs must never be low together. The cell stays in `signoff/pending` as
+`library:dls_srlatch_1` until its DC and power-up bench and its Liberty are in.
 
 Every other cell of the plan is a row in `signoff/pending`.
 
@@ -109,14 +122,17 @@ bench`, which is not a test, does the same for the whole kit and prints the rati
 tools' times and rowqa's peak memory.
 
 In that run the kit's inv_1 has 16 valid access points on A and 6 on Y in both orientations.
-Our outputs reach at least the 6, and our inputs fall short of the 16. Each input's shortfall
-stands in `signoff/pending` as `rowqa:access:CELL/PIN`.
+The outputs of the gates reach at least the 6, and every input falls short of the 16. The
+latch's outputs reach 4, because its cross-coupling runs on met1 along the 0.85 and 1.87 um
+tracks over its Y columns. Each shortfall stands in `signoff/pending` as
+`rowqa:access:CELL/PIN`.
 
 | pin | OpenROAD R0 and MX | kit's inv_1, same role |
 | --- | --- | --- |
 | dls_inv_1 A, Y | 4, 6 | 16, 6 |
 | dls_nand2_1 A, B, Y | 5, 5, 7 | 16, 16, 6 |
 | dls_nor2_1 A, B, Y | 7, 5, 9 | 16, 16, 6 |
+| dls_srlatch_1 SET_B, RESET_B, Q, Q_N | 5, 5, 4, 4 | 16, 16, 6, 6 |
 
 OpenROAD stops at the first cost tier that brings a pin to three points, so the count says how far it
 had to search as much as how many landings there are. The on-track tier takes li1 points at
@@ -310,6 +326,7 @@ from the pin's li1 through licon and mcon, and counts diffusion without the gate
 | dls_inv_1 | A 0.126 | 0.231 |
 | dls_nand2_1 | A 0.126, B 0.126 | 0.3507 |
 | dls_nor2_1 | A 0.1722, B 0.1722 | 0.4389 |
+| dls_srlatch_1 | SET_B 0.129, RESET_B 0.126 | Q 0.356, Q_N 0.3507 |
 
 dls_inv_1's A is its two 0.42/0.15 um gates, and its Y the pull-up drain (0.42 by 0.285 um) and the
 pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks by hand.
@@ -323,7 +340,7 @@ pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks
 | tech/sky130hd.toml | site, tracks, edge profile and rule values, under the kit's rule names |
 | crates/dlschar | the characteriser: decks, measurements, Liberty, Verilog and the Liberty report |
 | char/dlschar.toml | the cells that dlschar characterises, their logic and the table plan |
-| cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar |
+| cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar but for the latch's |
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | lib/ | generated Liberty of both corners, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |

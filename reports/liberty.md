@@ -10,7 +10,7 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
 | dls_inv_1 | 7.51 | 1.50 | 14.5 to 1350 | 5.10 to 401 | 0.122 to 0.813 | 0.992 to 1.04 | 2.54 to 681 | 1.45 to 31.5 |
-| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 17.3 to 1330 | 8.03 to 411 | 0.161 to 0.779 | 1.08 to 1.15 | 2.54 to 681 | 1.45 to 31.5 |
+| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 17.3 to 1330 | 8.03 to 411 | 0.168 to 0.772 | 1.08 to 1.15 | 2.54 to 681 | 1.45 to 31.5 |
 | dls_nor2_1 | 10.0 | 1.68 to 1.93 | 20.1 to 1450 | 6.78 to 454 | 0.113 to 1.24 | 1.10 to 1.22 | 2.54 to 681 | 1.45 to 31.5 |
 | sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -121 to 129 | 0.387 to 58.6 | 0.121 to 96.1 | 0.659 to 8.41 | 2.54 to 681 | 1.45 to 31.5 |
 
@@ -21,7 +21,7 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
 | dls_inv_1 | 7.51 | 1.48 | 161 to 14900 | 63.5 to 6170 | -0.233 to 0.306 | 0.892 to 0.911 | 31.5 to 9260 | 1.40 to 31.1 |
-| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 185 to 12500 | 108 to 5860 | -1.16 to 0.901 | 0.906 to 1.03 | 31.5 to 9260 | 1.40 to 31.1 |
+| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 185 to 12500 | 108 to 5860 | -1.09 to 0.904 | 0.906 to 1.03 | 31.5 to 9260 | 1.40 to 31.1 |
 | dls_nor2_1 | 10.0 | 1.64 to 1.90 | 236 to 11300 | 103 to 5530 | -0.328 to 1.59 | 0.932 to 1.08 | 31.5 to 9260 | 1.40 to 31.1 |
 | sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2620 to 2710 | 4.36 to 676 | 0.165 to 123 | 0.273 to 2.19 | 31.5 to 9260 | 1.40 to 31.1 |
 
