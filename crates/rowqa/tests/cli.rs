@@ -188,10 +188,10 @@ fn clean_generated_library_exits_0() {
     let output = rowqa(&args);
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert_eq!(output.status.code(), Some(0), "{stdout}");
-    assert!(stdout.ends_with("no findings in 3 cells\n"), "{stdout}");
+    assert!(stdout.ends_with(&format!("no findings in {} cells\n", lefs.len())), "{stdout}");
 
     let (value, counts) = json_counts(&json);
-    assert_eq!(value["cells"], 3);
+    assert_eq!(value["cells"], lefs.len());
     assert!(counts.is_empty());
     let (declared, items) = lyrdb_counts(&marks);
     assert!(declared.is_empty() && items.is_empty());
@@ -209,11 +209,11 @@ fn report_on_a_faulty_library_exits_0() {
         *rect = Rect::new(rect.x0, rect.y0 + 340, rect.x1, rect.y1 + 340);
     }
     lef::write(&lefs[0], &macros).unwrap();
-    let lefs = &lefs[..2];
+    let lefs: Vec<_> = lefs.into_iter().filter(|p| !p.ends_with("dls_nor2_1.lef")).collect();
 
     let (json, marks) = (out.join("faulty.json"), out.join("faulty.lyrdb"));
     let mut args = vec!["report"];
-    args.extend(views_args(lefs, &gdss));
+    args.extend(views_args(&lefs, &gdss));
     args.extend(["--json", text(&json), "--lyrdb", text(&marks)]);
     let output = rowqa(&args);
     let stdout = String::from_utf8_lossy(&output.stdout);

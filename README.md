@@ -237,11 +237,14 @@ them in OpenROAD.
 
 ## The routed block
 
-block/dls_block.v places every drawn cell in a dense block, so that signoff's routed check sees our
+block/dls_block.v places every drawn gate in a dense block, so that signoff's routed check sees our
 cells routed among the kit's. It holds the gate network of the wake-up oscillator (A pW-Power
 Hz-Range Oscillator Operating With a 0.3-1.8-V Unregulated Supply, Section II, Fig. 2) with the
 capacitor nodes on pins, and an inverter, a NAND2 and a NOR2 chain of 30 stages each, 100 DLS cells
-in all. The netlist says which cells stand in for the ones not drawn yet.
+in all. The netlist says which cells stand in for the ones not drawn yet. The latch is drawn but
+not placed yet, because the flow reads every cell's Liberty and dlschar does not characterise the
+latch, so the oscillator's latch is still two dls_nand2_1 (g3a and g3b) and the routed check's
+`uses/dls_srlatch_1` item stands in `signoff/pending`.
 
 | port | direction | what |
 | --- | --- | --- |
