@@ -36,6 +36,16 @@ def library_cells(config_path):
     return cells
 
 
+def unfinished_cells(pending_path):
+    """Cells that signoff/pending still lists as `library:CELL`, whose DC bench may not exist yet."""
+    cells = set()
+    for line in Path(pending_path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("library:"):
+            cells.add(words[0].removeprefix("library:"))
+    return cells
+
+
 def locked_rows(limits_path):
     """Binding spec rows of the DC benches: name, bench, figure, bounds and the corners they hold at."""
     rows = []
@@ -256,9 +266,14 @@ def main(argv=None):
         cells = library_cells(args.config)
         found = corners(args.limits)
         rows = locked_rows(args.limits)
-        for cell in cells:
-            if not (ROOT / "benches" / f"{bench_of(cell)}.sp").is_file():
+        unfinished = unfinished_cells(args.pending)
+        for cell in list(cells):
+            if (ROOT / "benches" / f"{bench_of(cell)}.sp").is_file():
+                continue
+            if cell not in unfinished:
                 raise MeasureError(f"{cell} has no bench benches/{bench_of(cell)}.sp")
+            print(f"modelsets: {cell} is left out, since it has no bench yet and signoff/pending lists library:{cell}")
+            cells.remove(cell)
         out = Path(args.out).resolve()
         results, swapped, devices = measure_all(cells, found, rows, options, root, out, args.workers)
         text, found_misses = report(cells, found, rows, results, swapped, devices, out)

@@ -100,6 +100,14 @@ class Misses(unittest.TestCase):
         stale = modelsets.PENDING_PREFIX + "inv_1_window"
         self.assertEqual(len(modelsets.pending_problems(found, {key, stale})), 1)
 
+    def test_only_cells_pending_as_library_rows_are_unfinished(self):
+        pending = Path(tempfile.mkdtemp()) / "pending"
+        pending.write_text("library:dls_srlatch_1   not drawn yet\n"
+                           "library:model_sets:inv_1_ion_ss   a miss\n"
+                           "dls:spec:nand2_1_window   a figure\n")
+        self.assertIn("dls_srlatch_1", modelsets.unfinished_cells(pending))
+        self.assertNotIn("dls_nand2_1", modelsets.unfinished_cells(pending))
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -22,10 +22,10 @@ Every column is one `ngspice -b` run of the cell's DC bench, benches/dc_CELL.sp,
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nand2_1_window | at least 50 | 230.8 | 216.9 | 123.2 | 134.7 |
-| nand2_1_vdls_l | at least 20 | 32.23 | 43.77 | 72.43 | 80.98 |
+| nand2_1_window | at least 50 | 230.7 | 216.8 | 123.2 | 134.8 |
+| nand2_1_vdls_l | at least 20 | 32.35 | 43.55 | 72.43 | 80.98 |
 | nand2_1_vdls_h_margin | at least 20 | 132.4 | 133.8 | 145.8 | 116.1 |
-| nand2_1_nm_low | at least 15 | 31.95 | 43.64 | 71.09 | 51.41 |
+| nand2_1_nm_low | at least 15 | 32.08 | 43.42 | 71.08 | 51.41 |
 | nand2_1_nm_high | at least 50 | 129.8 | 131.1 | 130.7 | 106 |
 | nand2_1_ioff | at most 50 | 2.867 | 2.897 | 2.878 | 2.969 |
 | nand2_1_ion_tt | at least 10 | 31.46 | 37.69 |  |  |
