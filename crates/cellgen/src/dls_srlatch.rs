@@ -41,8 +41,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &LatchSizes) -> Result<Cell, Siz
     let (reset, reset_ports) = dls_nand2::draw(tech, name, &sizes.reset)?;
     let dx = set.width;
     let mut row = RowCell::fitting(tech, name, set.width + reset.width);
-    row.place(set, 0, &[("A", "SET_B"), ("Y", "Q")]);
-    row.place(reset, dx, &[("A", "RESET_B"), ("Y", "Q_N")]);
+    row.place(tech, set, 0, &[("A", "SET_B"), ("Y", "Q")]);
+    row.place(tech, reset, dx, &[("A", "RESET_B"), ("Y", "Q_N")]);
 
     // cross-coupling
     let reset_b = centre(reset_ports.b_pin, tech.grid);

@@ -58,9 +58,29 @@ impl RowCell {
         let width = sites * tech.site_width;
         let height = tech.row_height;
         let profile = tech.logic;
+        let mut cell = Cell::new(name);
+
+        // outline
+        let outline = Rect::new(0, 0, width, height);
+        cell.add_rect(layer("areaid.sc"), outline);
+        cell.add_rect(layer("prBoundary"), outline);
+
+        // wells
+        let (nwell_y0, nwell_y1) = profile.nwell_y;
+        let overhang = profile.nwell_overhang;
+        cell.add_rect(
+            layer("nwell"),
+            Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1),
+        );
+
+        // met1 rails
+        let half = tech.met1_rail_half;
+        cell.add_rect(layer("met1"), Rect::new(0, -half, width, half));
+        cell.add_rect(layer("met1"), Rect::new(0, height - half, width, height + half));
+
         let li_half = tech.li1_rail_half;
         RowCell {
-            cell: Cell::new(name),
+            cell,
             width,
             height,
             nsdm: Region::from_rect(Rect::new(0, profile.nsdm_y.0, width, profile.nsdm_y.1)),
@@ -149,12 +169,18 @@ impl RowCell {
         self.li_rail_vgnd = self.li_rail_vgnd.intersection(&Region::from_rect(kept));
     }
 
-    /// Copies a part drawn as a row cell of its own, moved right by `dx`, into this cell.
-    /// The part's implants, hvtp and li1 rails replace this cell's over the part's span.
-    /// Its labels take the names that `names` gives them, and unnamed labels are dropped.
-    pub fn place(&mut self, part: RowCell, dx: Coord, names: &[(&str, &str)]) {
+    /// Copies a part drawn as a row cell of its own, moved right by `dx`, into this cell,
+    /// without the outline, well and met1 rails that `new` drew for it. The part's implants,
+    /// hvtp and li1 rails replace this cell's over the part's span. Its labels take the names
+    /// that `names` gives them, and unnamed labels are dropped.
+    pub fn place(&mut self, tech: &Tech, part: RowCell, dx: Coord, names: &[(&str, &str)]) {
+        let frame = RowCell::new(tech, &part.cell.name, part.width / tech.site_width).cell;
         for (layer, polygons) in part.cell.shapes {
+            let drawn = frame.shapes.get(&layer);
             for polygon in polygons {
+                if drawn.is_some_and(|shapes| shapes.contains(&polygon)) {
+                    continue;
+                }
                 let points = polygon.points.iter().map(|p| Point::new(p.x + dx, p.y)).collect();
                 self.cell.add_polygon(layer, Polygon::new(points));
             }
@@ -196,26 +222,8 @@ impl RowCell {
         self.add("met1", Rect::new(to.x - half, from.y, to.x + half, to.y));
     }
 
-    /// Writes the outline, well, rails, regions, rail contacts and supply pins, and returns
-    /// the cell.
+    /// Writes the regions, rail contacts and supply pins, and returns the cell.
     pub fn finish(mut self, tech: &Tech) -> Cell {
-        let (width, height) = (self.width, self.height);
-
-        // outline
-        let outline = Rect::new(0, 0, width, height);
-        self.add("areaid.sc", outline);
-        self.add("prBoundary", outline);
-
-        // wells
-        let (nwell_y0, nwell_y1) = tech.logic.nwell_y;
-        let overhang = tech.logic.nwell_overhang;
-        self.add("nwell", Rect::new(-overhang, nwell_y0, width + overhang, nwell_y1));
-
-        // met1 rails
-        let half = tech.met1_rail_half;
-        self.add("met1", Rect::new(0, -half, width, half));
-        self.add("met1", Rect::new(0, height - half, width, height + half));
-
         let layers = [
             ("nsdm", &self.nsdm),
             ("psdm", &self.psdm),
