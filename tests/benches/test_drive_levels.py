@@ -1,4 +1,4 @@
-"""Runs benches/drive_levels.sp on behavioural stand-ins for the three cells."""
+"""Runs benches/drive_levels.sp on behavioural stand-ins for the four cells."""
 
 import tomllib
 import unittest
@@ -7,7 +7,9 @@ from standin import ROOT, run as run_deck
 
 # Each stand-in pulls Y to a share of VPWR chosen by its input state. An input counts as
 # high above its rise threshold while Y is high and above its fall threshold while Y is
-# low, so every input has a window.
+# low, so every input has a window. The latch's halves pull Q and Q_N to the share of
+# their own value, and their feedback thresholds differ, so that the two outputs never
+# rise from zero in step and chatter.
 STAND_INS = """
 .func above(x, y, supply, rise, fall) {x > supply*(y > supply/2 ? rise : fall)}
 
@@ -25,18 +27,26 @@ cy Y VGND 1f
 bout Y VGND I = 1e-14*(v(Y,VGND) - v(VPWR,VGND)*(above(v(A,VGND), v(Y,VGND), v(VPWR,VGND), %(nor2_a_rise)s, %(nor2_a_fall)s) ? (above(v(B,VGND), v(Y,VGND), v(VPWR,VGND), %(nor2_b_rise)s, %(nor2_b_fall)s) ? %(nor2_11)s : %(nor2_10)s) : (above(v(B,VGND), v(Y,VGND), v(VPWR,VGND), %(nor2_b_rise)s, %(nor2_b_fall)s) ? %(nor2_01)s : %(nor2_00)s)))
 cy Y VGND 1f
 .ends
+
+.subckt dls_srlatch_1 SET_B RESET_B VGND VNB VPB VPWR Q Q_N
+bq Q VGND I = 1e-14*(v(Q,VGND) - v(VPWR,VGND)*(above(v(SET_B,VGND), v(Q,VGND), v(VPWR,VGND), %(srlatch_s_rise)s, %(srlatch_s_fall)s) && above(v(Q_N,VGND), v(Q,VGND), v(VPWR,VGND), 0.55, 0.35) ? %(srlatch_q_0)s : %(srlatch_q_1)s))
+bqn Q_N VGND I = 1e-14*(v(Q_N,VGND) - v(VPWR,VGND)*(above(v(RESET_B,VGND), v(Q_N,VGND), v(VPWR,VGND), %(srlatch_r_rise)s, %(srlatch_r_fall)s) && above(v(Q,VGND), v(Q_N,VGND), v(VPWR,VGND), 0.65, 0.45) ? %(srlatch_qn_0)s : %(srlatch_qn_1)s))
+cq Q VGND 1f
+cqn Q_N VGND 1f
+.ends
 """
 
 VDD = 0.4
 
 # output level of each cell and input state, as a share of VDD
-LOWS = ("inv_1", "nand2_11", "nor2_01", "nor2_10", "nor2_11")
-HIGHS = ("inv_0", "nand2_00", "nand2_01", "nand2_10", "nor2_00")
-INPUTS = ("inv", "nand2_a", "nand2_b", "nor2_a", "nor2_b")
+# (the latch's by output and value)
+LOWS = ("inv_1", "nand2_11", "nor2_01", "nor2_10", "nor2_11", "srlatch_q_0", "srlatch_qn_0")
+HIGHS = ("inv_0", "nand2_00", "nand2_01", "nand2_10", "nor2_00", "srlatch_q_1", "srlatch_qn_1")
+INPUTS = ("inv", "nand2_a", "nand2_b", "nor2_a", "nor2_b", "srlatch_s", "srlatch_r")
 
-# the states that the switched instances settle in
-SWITCHED_LOWS = ("inv_1", "nand2_11", "nor2_10", "nor2_01")
-SWITCHED_HIGHS = ("inv_0", "nand2_01", "nand2_10", "nor2_00")
+# the states that the switched and held instances settle in
+SWITCHED_LOWS = ("inv_1", "nand2_11", "nor2_10", "nor2_01", "srlatch_q_0", "srlatch_qn_0")
+SWITCHED_HIGHS = ("inv_0", "nand2_01", "nand2_10", "nor2_00", "srlatch_q_1", "srlatch_qn_1")
 
 
 def run(**values):
@@ -106,6 +116,15 @@ class Switching(unittest.TestCase):
         self.assertAlmostEqual(figures["high_pct"], 1.0, delta=0.05)
         self.assertLess(figures["worst_swing_pct"], 10.0)
 
+    def test_a_latch_input_that_misses_the_worst_high_shows_the_failure(self):
+        # RESET_B needs 96% of VDD while the inverter's high sits at 95%: Q_N never falls
+        # on its own sweep, and a set latch is reset while both inputs sit at the worst high
+        figures = run(inv_0=0.95, srlatch_r_rise=0.96)
+        self.assertGreater(figures["low_srlatch_r"], 0.9*VDD, "RESET_B switched, SET_B at the worst low")
+        self.assertLess(figures["high_set_held"], 0.1*VDD, "set, then both inputs at the worst high")
+        self.assertGreater(figures["low_pct"], 90.0)
+        self.assertLess(figures["high_pct"], 10.0)
+
 
 class Bounds(unittest.TestCase):
     def test_a_low_just_past_its_bound(self):
@@ -114,6 +133,18 @@ class Bounds(unittest.TestCase):
         self.assertAlmostEqual(figures["low_pct"], limit + 0.5, delta=0.05)
         self.assertGreater(figures["low_pct"], limit)
         self.assertLessEqual(run(nand2_11=(limit - 0.5)/100)["low_pct"], limit)
+
+    def test_a_latch_low_just_past_its_bound(self):
+        limit = bound("drive_levels_low", "max")
+        figures = run(srlatch_qn_0=(limit + 0.5)/100)
+        self.assertAlmostEqual(figures["low_pct"], limit + 0.5, delta=0.05)
+        self.assertLessEqual(run(srlatch_qn_0=(limit - 0.5)/100)["low_pct"], limit)
+
+    def test_a_latch_high_just_past_its_bound(self):
+        limit = bound("drive_levels_high", "min")
+        figures = run(srlatch_q_1=(limit - 0.5)/100)
+        self.assertAlmostEqual(figures["high_pct"], limit - 0.5, delta=0.05)
+        self.assertGreaterEqual(run(srlatch_q_1=(limit + 0.5)/100)["high_pct"], limit)
 
     def test_a_high_just_past_its_bound(self):
         limit = bound("drive_levels_high", "min")

@@ -19,6 +19,28 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 | dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
 
+dls_srlatch_1 (Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q)) is not drawn yet. Until its own
+schematic lands, cells/dls_srlatch_1.spice is a bench copy made of dls_nand2_1's devices twice
+over, with the external input in A's place and the SET_B half's pull-downs at 0.44 um.
+`dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
+RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
+both-low state on purpose. Each starts from a reset or set edge in a run that begins at zero,
+and the levels and OFF current are taken over every state the two latches pass through, the
+held ones with both inputs high too. On the bench copy every srlatch_1 row holds at both corners
+with `signoff sim signoff/dls.toml dc_srlatch_1 --schematic`:
+
+| figure | tt_025C_0v40 | ss_025C_0v36 |
+| --- | --- | --- |
+| vdls_h_mv, vdls_l_mv | 265.0, 27.5 | 223.4, 65.1 |
+| window_mv | 232.3 | 133.8 |
+| vdls_h_margin_mv | 135.0 | 136.6 |
+| nm_low_mv, nm_high_mv | 27.2, 132.9 | 63.8, 119.5 |
+| voh_pct, vol_pct | 99.46, 0.07 | 95.27, 0.38 |
+| ion_fa, ioff_fa | 31.4, 5.44 | 1.86, 5.39 |
+| powerup_split_pct | 99.41 | 94.98 |
+
+The latch powers up with Q low at both corners, with a maximum step of 0.01 s or 0.001 s.
+
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
 kit's micro-binned set (libs.tech/ngspice), with thinner margins at ss. reports/model_sets.md
