@@ -40,6 +40,10 @@ with `signoff sim signoff/dls.toml dc_srlatch_1 --schematic`:
 | powerup_split_pct | 99.41 | 94.98 |
 
 The latch powers up with Q low at both corners, with a maximum step of 0.01 s or 0.001 s.
+Halving the ramp rate moves no threshold by more than 0.1 mV at tt and 0.55 mV at ss.
+`drive_levels` drives and holds the latch from the library's worst levels as well, and its
+rows hold on the schematics (lowest high 99.26% at tt and 93.97% at ss, highest low 0.07% and
+0.39%).
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
