@@ -101,15 +101,14 @@ First review
      - Each latch input is ramped with the other low, from an explicit set or reset.
      - ``dc_srlatch_1`` in the signoff run, which ramps SET_B against Q with RESET_B low and
        RESET_B against Q_N with SET_B low, each after a reset or set edge from a run started
-       at zero (uic). It holds every srlatch_1 row at both corners on the schematic, until
-       the drawn cell's extracted netlist replaces it (M6)
+       at zero (uic). It holds every srlatch_1 row at both corners on the extracted layout
    * - R10
      - At ss the NAND latch has a third stable state with both outputs near 52 mV.
      - high
      - The latch is sized to resolve from power-up, and a locked row requires it.
      - ``srlatch_1_powerup``, which ``dc_srlatch_1`` prints in the signoff run from a 1 s
-       supply ramp with both inputs high. On the schematic the latch powers up with Q low,
-       and the SET_B half's 0.44 um pull-downs decide it, not the time step (M6)
+       supply ramp with both inputs high. The extracted latch powers up with Q low (split 99.3%
+       at tt, 94.1% at ss), and the SET_B half's 0.44 um pull-downs decide it, not the time step
    * - R11
      - Above about 1.4 V at tt a DLS inverter's low output is 0.55 V and the next gate cannot
        switch, while a threshold row still read met.

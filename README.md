@@ -18,33 +18,29 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 | dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
-| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | drc, abutment, lvs, pex, lef, original, rebuilt and logic pass at both corners. liberty and arcs are pending until dlschar characterises the latch, and the spec rows until dc_srlatch_1 is written |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | drc, abutment, lvs, pex, lef, original, rebuilt, logic and its spec rows pass at both corners, and it powers up with Q low. liberty and arcs are pending until dlschar characterises the latch |
 
-dls_srlatch_1 (Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q)) is not drawn yet. Until its own
-schematic lands, cells/dls_srlatch_1.spice is a bench copy made of dls_nand2_1's devices twice
-over, with the external input in A's place and the SET_B half's pull-downs at 0.44 um.
 `dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
 RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
 both-low state on purpose. Each starts from a reset or set edge in a run that begins at zero,
 and the levels and OFF current are taken over every state the two latches pass through, the
-held ones with both inputs high too. On the bench copy every srlatch_1 row holds at both corners
-with `signoff sim signoff/dls.toml dc_srlatch_1 --schematic`:
+held ones with both inputs high too. Halving the ramp rate moves no threshold by more than
+0.1 mV at tt and 0.55 mV at ss. `signoff sim signoff/dls.toml dc_srlatch_1` on the extracted
+layout gives, each figure the worse input's:
 
 | figure | tt_025C_0v40 | ss_025C_0v36 |
 | --- | --- | --- |
-| vdls_h_mv, vdls_l_mv | 265.0, 27.5 | 223.4, 65.1 |
-| window_mv | 232.3 | 133.8 |
-| vdls_h_margin_mv | 135.0 | 136.6 |
-| nm_low_mv, nm_high_mv | 27.2, 132.9 | 63.8, 119.5 |
-| voh_pct, vol_pct | 99.46, 0.07 | 95.27, 0.38 |
-| ion_fa, ioff_fa | 31.4, 5.44 | 1.86, 5.39 |
-| powerup_split_pct | 99.41 | 94.98 |
+| vdls_h_mv, vdls_l_mv | 264.6, 28.1 | 214.9, 66.7 |
+| window_mv | 231.0 | 124.6 |
+| vdls_h_margin_mv | 135.4 | 145.1 |
+| nm_low_mv, nm_high_mv | 27.9, 132.7 | 65.3, 124.6 |
+| ion_fa, ioff_fa | 31.3, 5.75 | 1.74, 5.64 |
+| powerup_split_pct | 99.29 | 94.09 |
 
-The latch powers up with Q low at both corners, with a maximum step of 0.01 s or 0.001 s.
-Halving the ramp rate moves no threshold by more than 0.1 mV at tt and 0.55 mV at ss.
-`drive_levels` drives and holds the latch from the library's worst levels as well, and its
-rows hold on the schematics (lowest high 99.26% at tt and 93.97% at ss, highest low 0.07% and
-0.39%).
+The latch powers up with Q low at both corners, and the split was the same to 0.001% with a
+maximum step of 0.01 s and of 0.001 s on the bench copy of its schematic. `drive_levels` drives
+and holds the latch from the library's worst levels as well (lowest high 93.96% and highest low
+0.39%, both at ss).
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
 signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
@@ -65,7 +61,8 @@ elsewhere, which splits the latch in 0.6 to 1.0 s. The sizes of both halves are
 `dls_srlatch::DEFAULT_SIZES`. The latch's Verilog model is written by hand, two cross-coupled
 `nand` primitives, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since
 both inputs must never be low together. The cell stays in `signoff/pending` as
-`library:dls_srlatch_1` until its DC and power-up bench and its Liberty are in.
+`library:dls_srlatch_1` until its Liberty is in, and the routed block uses two cross-coupled
+dls_nand2_1 in its place until then, since the flow reads every cell's Liberty.
 
 Every other cell of the plan is a row in `signoff/pending`.
 

@@ -48,6 +48,22 @@ Every column is one `ngspice -b` run of the cell's DC bench, benches/dc_CELL.sp,
 | voh_pct |  | 99.26 | 99.24 | 93.97 | 96.09 |
 | vol_pct |  | 0.07129 | 0.03539 | 0.3837 | 8.13 |
 
+## dls_srlatch_1
+
+| figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
+| --- | --- | --- | --- | --- | --- |
+| srlatch_1_window | at least 50 | 231 | 216.6 | 124.6 | 131.2 |
+| srlatch_1_vdls_l | at least 20 | 28.12 | 35.77 | 66.66 | 106.3 |
+| srlatch_1_vdls_h_margin | at least 20 | 135.4 | 138.5 | 145.1 | 114.9 |
+| srlatch_1_nm_low | at least 15 | 27.85 | 35.64 | 65.3 | 76.71 |
+| srlatch_1_nm_high | at least 50 | 132.7 | 135.7 | 124.6 | 101.7 |
+| srlatch_1_ioff | at most 50 | 5.752 | 5.778 | 5.641 | 5.915 |
+| srlatch_1_ion_tt | at least 10 | 31.28 | 37.29 |  |  |
+| srlatch_1_ion_ss | at least 1 |  |  | 1.735 | 1.144 |
+| srlatch_1_powerup | at least 80 | 99.29 | 99.3 | 94.09 | 88.11 |
+| voh_pct |  | 99.33 | 99.3 | 94.33 | 96.32 |
+| vol_pct |  | 0.06771 | 0.03298 | 0.3768 | 8.214 |
+
 ## Misses on the micro-binned set
 
 Every locked figure holds on the micro-binned set.
