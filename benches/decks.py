@@ -12,22 +12,11 @@ CONTINUOUS = "continuous"
 MICRO_BINNED = "micro-binned"
 MODEL_SETS = (CONTINUOUS, MICRO_BINNED)
 
-# the files of libs.tech/combined/sky130.lib.spice's corner sections, included directly
-# because .lib takes seconds longer to read
+# the continuous set's files, shared with dlschar
 CONTINUOUS_FILES = [
-    "continuous/parameters_fet_{process}.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{process}.spice",
-    "corners/{process}/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
+    line.strip()
+    for line in (ROOT / "tech" / "continuous_models.txt").read_text().splitlines()
+    if line.strip() and not line.startswith("#")
 ]
 
 # renamed copies of micro-binned devices carry this prefix

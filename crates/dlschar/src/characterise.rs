@@ -602,7 +602,7 @@ mod tests {
         assert!(worst_table(&[], |figure| figure.delay, 1.0).is_err());
     }
 
-    fn inverter(axes: &Axes, transition: f64) -> Result<model::Cell, String> {
+    fn inverter_subject() -> Subject {
         let plan = CellPlan {
             name: "x".into(),
             inputs: vec!["A".into()],
@@ -611,7 +611,7 @@ mod tests {
             function_text: "!A".into(),
         };
         let arcs = crate::logic::sensitised(&plan.function, &plan.inputs).unwrap();
-        let subject = Subject {
+        Subject {
             plan,
             corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.4, temp: 25.0 },
             netlist: PathBuf::new(),
@@ -620,7 +620,11 @@ mod tests {
             arcs,
             folder: PathBuf::new(),
             header: String::new(),
-        };
+        }
+    }
+
+    fn inverter(axes: &Axes, transition: f64) -> Result<model::Cell, String> {
+        let subject = inverter_subject();
         let probe = Probe { leakage: vec![Leakage { when: "!A".into(), power: 1e-15 }], edges: Vec::new() };
         let mut grids = Vec::new();
         for input_rises in [true, false] {
@@ -665,23 +669,7 @@ mod tests {
 
     #[test]
     fn a_missing_or_wrong_leakage_print_fails() {
-        let plan = CellPlan {
-            name: "x".into(),
-            inputs: vec!["A".into()],
-            output: "Y".into(),
-            function: crate::logic::Function::parse("!A").unwrap(),
-            function_text: "!A".into(),
-        };
-        let subject = Subject {
-            plan,
-            corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.4, temp: 25.0 },
-            netlist: PathBuf::new(),
-            ports: Vec::new(),
-            internal: Vec::new(),
-            arcs: Vec::new(),
-            folder: PathBuf::new(),
-            header: String::new(),
-        };
+        let subject = inverter_subject();
         let (_, labels) = leakage_steps(&subject);
         let good = "leak0_supply = -2.5e-15\nleak0_out = 0.399\nleak0_a = 0\n\
                     leak1_supply = -2.4e-15\nleak1_out = 0.001\nleak1_a = -1e-20\n";

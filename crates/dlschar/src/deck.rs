@@ -4,23 +4,8 @@ use std::path::{Path, PathBuf};
 
 use crate::model::Corner;
 
-// the files of libs.tech/combined/sky130.lib.spice's corner sections, included directly
-// because .lib takes seconds longer to read
-const CONTINUOUS_FILES: [&str; 13] = [
-    "continuous/parameters_fet_{process}.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{process}.spice",
-    "corners/{process}/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-];
+// the continuous set's files, shared with benches/decks.py
+const CONTINUOUS_FILES: &str = include_str!("../../../tech/continuous_models.txt");
 
 /// Model lines of the continuous set, options, temperature and seed of one corner.
 pub fn header(corner: &Corner, options: &str, pdk_root: &Path) -> Result<String, String> {
@@ -30,7 +15,7 @@ pub fn header(corner: &Corner, options: &str, pdk_root: &Path) -> Result<String,
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1".to_string(),
         ".param process_mc_factor=1 mismatch_factor=1".to_string(),
     ];
-    for pattern in CONTINUOUS_FILES {
+    for pattern in CONTINUOUS_FILES.lines().filter(|line| !line.starts_with('#') && !line.trim().is_empty()) {
         let path = models.join(pattern.replace("{process}", &corner.process));
         if !path.is_file() {
             return Err(format!("model file {} is missing", path.display()));

@@ -366,6 +366,7 @@ pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks
 | crates/geom | layers, rectangles, polygons, regions; GDS, LEF and .mag; the Magic round trip |
 | crates/cellgen | the row template, the cell generators, the schematic lint |
 | tech/sky130hd.toml | site, tracks, edge profile and rule values, under the kit's rule names |
+| tech/continuous_models.txt | the continuous model set's files, which benches/decks.py and dlschar include |
 | crates/dlschar | the characteriser: decks, measurements, Liberty, Verilog and the Liberty report |
 | char/dlschar.toml | the cells that dlschar characterises, their logic and the table plan |
 | cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar but for the latch's |
