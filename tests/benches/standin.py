@@ -33,3 +33,16 @@ def run(deck, stand_in, vdd=0.4):
         if found:
             figures[found.group(1)] = float(found.group(2))
     return figures
+
+
+class WorstThresholds:
+    """A test mixin: figures of a two-input stand-in with one wide and one narrow input."""
+
+    def check_thresholds(self, figures):
+        # highest vdls_h, lowest vdls_l, narrowest window of one input, not of the pair
+        self.assertAlmostEqual(figures["vdls_h_mv"], 280.0, delta=2.0)
+        self.assertAlmostEqual(figures["vdls_l_mv"], 80.0, delta=2.0)
+        self.assertAlmostEqual(figures["window_mv"], 80.0, delta=4.0)
+        self.assertAlmostEqual(figures["vdls_h_margin_mv"], 120.0, delta=2.0)
+        self.assertAlmostEqual(figures["nm_low_mv"], 80.0, delta=3.0)
+        self.assertAlmostEqual(figures["nm_high_mv"], 120.0, delta=3.0)

@@ -2,7 +2,7 @@
 
 import unittest
 
-from standin import THRESHOLD_FIGURES, run as run_deck
+from standin import THRESHOLD_FIGURES, WorstThresholds, run as run_deck
 
 # Each input switches at its own high threshold while Y is high and its own low threshold
 # while Y is low, so every input has a window. Conductances and supply currents are per
@@ -52,16 +52,7 @@ def nor2(a=WIDE, b=NARROW, up=1e-14, down_a=1e-14, down_b=1e-14, **leak):
     return run_deck("dc_nor2_1.sp", stand_in(NOR2, a, b, up=up, down_a=down_a, down_b=down_b, **leak))
 
 
-class WorstInput(unittest.TestCase):
-    def check_thresholds(self, figures):
-        # highest vdls_h, lowest vdls_l, narrowest window of one input, not of the pair
-        self.assertAlmostEqual(figures["vdls_h_mv"], 280.0, delta=2.0)
-        self.assertAlmostEqual(figures["vdls_l_mv"], 80.0, delta=2.0)
-        self.assertAlmostEqual(figures["window_mv"], 80.0, delta=4.0)
-        self.assertAlmostEqual(figures["vdls_h_margin_mv"], 120.0, delta=2.0)
-        self.assertAlmostEqual(figures["nm_low_mv"], 80.0, delta=3.0)
-        self.assertAlmostEqual(figures["nm_high_mv"], 120.0, delta=3.0)
-
+class WorstInput(WorstThresholds, unittest.TestCase):
     def test_nand2_thresholds_in_either_order(self):
         self.check_thresholds(nand2(a=WIDE, b=NARROW))
         self.check_thresholds(nand2(a=NARROW, b=WIDE))

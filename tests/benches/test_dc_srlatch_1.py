@@ -3,7 +3,7 @@
 import tomllib
 import unittest
 
-from standin import ROOT, THRESHOLD_FIGURES, run as run_deck
+from standin import ROOT, THRESHOLD_FIGURES, WorstThresholds, run as run_deck
 
 # Two cross-coupled NAND2 halves. Each input switches at its own high threshold while its
 # output is high and at its own low threshold while it is low, the feedback inputs too.
@@ -57,16 +57,7 @@ def limit(row):
     return spec.get("min", spec.get("max"))
 
 
-class WorstInput(unittest.TestCase):
-    def check_thresholds(self, figures):
-        # highest vdls_h, lowest vdls_l, narrowest window of one input, not of the pair
-        self.assertAlmostEqual(figures["vdls_h_mv"], 280.0, delta=2.0)
-        self.assertAlmostEqual(figures["vdls_l_mv"], 80.0, delta=2.0)
-        self.assertAlmostEqual(figures["window_mv"], 80.0, delta=4.0)
-        self.assertAlmostEqual(figures["vdls_h_margin_mv"], 120.0, delta=2.0)
-        self.assertAlmostEqual(figures["nm_low_mv"], 80.0, delta=3.0)
-        self.assertAlmostEqual(figures["nm_high_mv"], 120.0, delta=3.0)
-
+class WorstInput(WorstThresholds, unittest.TestCase):
     def test_thresholds_in_either_order(self):
         self.check_thresholds(run(set_b=WIDE, reset_b=NARROW))
         self.check_thresholds(run(set_b=NARROW, reset_b=WIDE))
