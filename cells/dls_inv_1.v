@@ -11,9 +11,9 @@ module dls_inv_1 (Y, A, VPWR, VGND, VPB, VNB);
 
   assign Y = ~A;
 
-  // tt_025C_0v40 tables at input slew 23800000 ns and load 6.76 fF
+  // tt_025C_0v40 tables at input slew 23500000 ns and load 6.56 fF
   specify
-    (A => Y) = (259516000.000, 40604500.000);
+    (A => Y) = (254051000.000, 39884900.000);
   endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A & B);
 
-  // tt_025C_0v40 tables at input slew 23800000 ns and load 6.76 fF
+  // tt_025C_0v40 tables at input slew 23500000 ns and load 6.56 fF
   specify
-    (A => Y) = (255229000.000, 50613600.000);
-    (B => Y) = (273530000.000, 57126900.000);
+    (A => Y) = (250105000.000, 49639100.000);
+    (B => Y) = (268276000.000, 56147300.000);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::config::{CellPlan, Tables};
+use crate::config::{CellPlan, Logic, Tables};
 use crate::deck::{self, Step};
 use crate::logic::{self, Sensitised};
 use crate::measure::{self, Edge, Measured};
@@ -45,7 +45,12 @@ impl Subject {
         let netlist = netlist.canonicalize().map_err(|error| format!("{}: {error}", netlist.display()))?;
         let ports = deck::subckt_ports(&text, &plan.name)?;
         let internal = deck::internal_nodes(&text, &plan.name, &ports);
-        let arcs = logic::sensitised(&plan.function, &plan.inputs).map_err(|error| format!("{}: {error}", plan.name))?;
+        let arcs = match &plan.logic {
+            Logic::Gate { function, .. } => {
+                logic::sensitised(function, &plan.inputs).map_err(|error| format!("{}: {error}", plan.name))?
+            }
+            Logic::Latch { .. } => Vec::new(),
+        };
         Ok(Subject {
             plan: plan.clone(),
             corner: corner.clone(),
@@ -59,22 +64,60 @@ impl Subject {
     }
 
     fn fixture(&self) -> Result<String, String> {
-        deck::fixture(&self.plan.name, &self.ports, &self.plan.inputs, &self.plan.output, self.corner.vdd)
+        deck::fixture(&self.plan.name, &self.ports, &self.plan.inputs, &self.plan.outputs, self.corner.vdd)
     }
 
-    fn deck(&self, steps: &[Step]) -> Result<String, String> {
+    pub fn deck(&self, steps: &[Step]) -> Result<String, String> {
         let title = format!("dlschar: {} at {}", self.plan.name, self.corner.name);
-        Ok(deck::deck(&title, &self.header, &self.netlist, &self.fixture()?, &self.plan.inputs, &self.internal, steps))
+        Ok(deck::deck(
+            &title,
+            &self.header,
+            &self.netlist,
+            &self.fixture()?,
+            &self.plan.inputs,
+            &self.plan.outputs,
+            &self.internal,
+            steps,
+        ))
     }
 
-    /// Every edge that the tables need: each input, each side state that it switches the
-    /// output in, both directions.
+    pub fn vectors(&self) -> Vec<String> {
+        deck::vectors(&self.plan.inputs, &self.plan.outputs, &self.internal)
+    }
+
+    /// Every edge that the tables need. A gate's: each input, each side state that it
+    /// switches the output in, both directions. A latch's: set and reset falling from the
+    /// other state, measured on each output.
     pub fn kinds(&self) -> Vec<Kind> {
         let mut kinds = Vec::new();
-        for arc in self.arcs.iter().flatten() {
-            for input_rises in [true, false] {
-                let output_rises = input_rises == (arc.sense == Sense::Positive);
-                kinds.push(Kind { input: arc.input.clone(), side: arc.side.clone(), input_rises, output_rises });
+        match &self.plan.logic {
+            Logic::Gate { .. } => {
+                for arc in self.arcs.iter().flatten() {
+                    for input_rises in [true, false] {
+                        kinds.push(Kind {
+                            input: arc.input.clone(),
+                            side: arc.side.clone(),
+                            prepare: None,
+                            input_rises,
+                            output: self.plan.outputs[0].clone(),
+                            output_rises: input_rises == (arc.sense == Sense::Positive),
+                        });
+                    }
+                }
+            }
+            Logic::Latch { set, reset } => {
+                for (input, prepare) in [(set, reset), (reset, set)] {
+                    for (index, output) in self.plan.outputs.iter().enumerate() {
+                        kinds.push(Kind {
+                            input: input.clone(),
+                            side: BTreeMap::new(),
+                            prepare: Some(prepare.clone()),
+                            input_rises: false,
+                            output: output.clone(),
+                            output_rises: (input == set) == (index == 0),
+                        });
+                    }
+                }
             }
         }
         kinds
@@ -85,28 +128,49 @@ impl Subject {
 pub struct Kind {
     pub input: String,
     pub side: BTreeMap<String, bool>,
+    pub prepare: Option<String>,
     pub input_rises: bool,
+    pub output: String,
     pub output_rises: bool,
 }
 
+/// A point's times, in s.
+#[derive(Clone, Copy, Debug)]
+pub struct Timing {
+    pub hold: f64,
+    pub window: f64,
+    pub tail: f64,
+    pub max_step: f64,
+}
+
 impl Kind {
-    fn edge(&self, slew: f64, load: f64, hold: f64, window: f64, tail: f64, max_step: f64) -> Edge {
+    /// An edge with the measured output at `load` and every other output at `rest`.
+    pub fn edge(&self, outputs: &[String], slew: f64, load: f64, rest: f64, timing: Timing) -> Edge {
+        let loads = outputs
+            .iter()
+            .map(|output| (output.clone(), if *output == self.output { load } else { rest }))
+            .collect();
         Edge {
             input: self.input.clone(),
             side: self.side.clone(),
+            prepare: self.prepare.clone(),
             input_rises: self.input_rises,
+            output: self.output.clone(),
             output_rises: self.output_rises,
             slew,
-            load,
-            hold,
-            window,
-            tail,
-            max_step,
+            loads,
+            hold: timing.hold,
+            window: timing.window,
+            tail: timing.tail,
+            max_step: timing.max_step,
         }
     }
 
     fn is_reverse_of(&self, other: &Kind) -> bool {
-        self.input == other.input && self.side == other.side && self.input_rises != other.input_rises
+        self.input == other.input
+            && self.side == other.side
+            && self.output == other.output
+            && self.input_rises != other.input_rises
     }
 }
 
@@ -140,10 +204,15 @@ pub struct Probe {
     pub edges: Vec<Probed>,
 }
 
+/// An operating point for every state whose outputs the inputs fix; a latch's held states
+/// are measured on its edges instead.
 fn leakage_steps(subject: &Subject) -> (Vec<Step>, Vec<(String, BTreeMap<String, bool>)>) {
     let mut steps = Vec::new();
     let mut labels = Vec::new();
     for (number, state) in logic::states(&subject.plan.inputs).into_iter().enumerate() {
+        if subject.plan.outputs_in(&state).is_none() {
+            continue;
+        }
         let label = format!("leak{number}");
         let levels = state
             .iter()
@@ -168,15 +237,18 @@ fn read_leakage(
         let supply = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
 
         // a hysteretic cell's operating point might settle in the other state
-        let name = format!("{label}_out");
-        let output = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
-        let expected = if subject.plan.function.eval(state) { vdd } else { 0.0 };
-        if (output - expected).abs() > measure::START_BAND * vdd {
-            return Err(format!(
-                "{}: in the state {} the operating point put the output at {output:.4} V, not near {expected} V",
-                subject.plan.name,
-                logic::condition(state, &subject.plan.inputs)
-            ));
+        let levels = subject.plan.outputs_in(state).ok_or_else(|| format!("{}: a held state has no operating point", subject.plan.name))?;
+        for (pin, high) in subject.plan.outputs.iter().zip(levels) {
+            let name = format!("{label}_{}", deck::output_node(pin));
+            let output = *printed.get(&name).ok_or_else(|| format!("{}: ngspice printed no {name}", subject.plan.name))?;
+            let expected = if high { vdd } else { 0.0 };
+            if (output - expected).abs() > measure::START_BAND * vdd {
+                return Err(format!(
+                    "{}: in the state {} the operating point put {pin} at {output:.4} V, not near {expected} V",
+                    subject.plan.name,
+                    logic::condition(state, &subject.plan.inputs)
+                ));
+            }
         }
         // each source delivers minus its level times its current
         let mut power = -vdd * supply;
@@ -202,14 +274,14 @@ fn run_edges(subject: &Subject, folder: &Path, leakage: bool, edges: &[Edge]) ->
         steps.push(Step::Transient {
             file: PathBuf::from(format!("edge{number}.txt")),
             waves: edge.waves(&subject.plan.inputs, subject.corner.vdd),
-            load: edge.load,
+            loads: edge.loads.clone(),
             stop: edge.stop(),
             max_step: edge.max_step,
         });
     }
     let log = run::ngspice(folder, &subject.deck(&steps)?)?;
     let leakage = if leakage { Some(read_leakage(subject, &log, &labels)?) } else { None };
-    let vectors = deck::vectors(&subject.plan.inputs, &subject.internal);
+    let vectors = subject.vectors();
     let vectors: Vec<&str> = vectors.iter().map(String::as_str).collect();
     let mut measured = Vec::new();
     for (number, edge) in edges.iter().enumerate() {
@@ -229,9 +301,10 @@ pub fn probe(subject: &Subject) -> Result<Probe, String> {
     for attempt in 0..PROBE_TRIES {
         let time = PROBE_TIME * 4f64.powi(attempt as i32);
         let mut edges = Vec::new();
+        let timing = Timing { hold: time, window: time, tail: time / 4.0, max_step: time / 2000.0 };
         for kind in &kinds {
             for load in PROBE_LOADS {
-                edges.push(kind.edge(PROBE_SLEW, load, time, time, time / 4.0, time / 2000.0));
+                edges.push(kind.edge(&subject.plan.outputs, PROBE_SLEW, load, PROBE_LOADS[0], timing));
             }
         }
         let folder = subject.folder.join(format!("probe{attempt}"));
@@ -278,6 +351,14 @@ fn round_to(value: f64, digits: i32, direction: f64) -> f64 {
         scaled.round()
     };
     rounded / scale
+}
+
+/// A figure rounded up to six significant digits, for a bound that must not shrink.
+pub fn significant_up(value: f64) -> f64 {
+    if value <= 0.0 || !value.is_finite() {
+        return value;
+    }
+    round_to(value, 6, 1.0)
 }
 
 /// Points spaced evenly on a log scale, to three digits, the ends rounded outwards.
@@ -345,26 +426,49 @@ pub struct Grid {
 pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64, hold_scale: f64) -> Result<Vec<Edge>, String> {
     let mut edges = Vec::new();
     for probed in &probe.edges {
-        let reverse = probe
-            .edges
-            .iter()
-            .find(|other| other.kind.is_reverse_of(&probed.kind))
-            .ok_or_else(|| format!("{}: an edge has no reverse", subject.plan.name))?;
         for slew in &axes.slews {
             for load in &axes.loads {
-                let settling = probed.at(*load, |measured| measured.settling);
-                let hold = hold_scale * HOLD_FACTOR * reverse.at(*load, |measured| measured.settling);
-                let ramp = slew / 0.6;
-                let window = ramp + WINDOW_FACTOR * settling;
-                // a slow ramp sets the scale for a cell whose own edge is far faster, such as
-                // the kit's inverter, which would otherwise take millions of steps
-                let own = probed.at(*load, |measured| measured.delay) + probed.at(*load, |measured| measured.transition);
-                let scale = own.max(ramp / RAMP_SHARE);
-                edges.push(probed.kind.edge(*slew, *load, hold, window, settling, scale / divisions));
+                let timing = point_timing(subject, probe, probed, *slew, *load, divisions, hold_scale)?;
+                edges.push(probed.kind.edge(&subject.plan.outputs, *slew, *load, axes.loads[0], timing));
             }
         }
     }
     Ok(edges)
+}
+
+/// A point's hold comes from the settling of the edge that set up its state. A latch's state
+/// comes from an operating point and its prepare input's rise instead, so it is held for
+/// the longest settling of any of its edges.
+pub fn point_timing(
+    subject: &Subject,
+    probe: &Probe,
+    probed: &Probed,
+    slew: f64,
+    load: f64,
+    divisions: f64,
+    hold_scale: f64,
+) -> Result<Timing, String> {
+    let settling = probed.at(load, |measured| measured.settling);
+    let before = match probed.kind.prepare {
+        Some(_) => probe.edges.iter().map(|other| other.at(load, |measured| measured.settling)).fold(0.0, f64::max),
+        None => probe
+            .edges
+            .iter()
+            .find(|other| other.kind.is_reverse_of(&probed.kind))
+            .ok_or_else(|| format!("{}: an edge has no reverse", subject.plan.name))?
+            .at(load, |measured| measured.settling),
+    };
+    let ramp = slew / 0.6;
+    // a slow ramp sets the scale for a cell whose own edge is far faster, such as the kit's
+    // inverter, which would otherwise take millions of steps
+    let own = probed.at(load, |measured| measured.delay) + probed.at(load, |measured| measured.transition);
+    let scale = own.max(ramp / RAMP_SHARE);
+    Ok(Timing {
+        hold: hold_scale * HOLD_FACTOR * before,
+        window: ramp + WINDOW_FACTOR * settling,
+        tail: settling,
+        max_step: scale / divisions,
+    })
 }
 
 pub fn grids(
@@ -401,7 +505,7 @@ fn write_figures(path: &Path, edges: &[Edge], measured: &[Measured]) -> Result<(
             edge.input_rises,
             edge.output_rises,
             edge.slew,
-            edge.load,
+            edge.load(),
             edge.hold,
             edge.window,
             edge.max_step,
@@ -432,9 +536,54 @@ fn worst_table(grids: &[&Grid], figure: fn(&Measured) -> f64, scale: f64) -> Res
     Ok(model::Table { values })
 }
 
-/// A cell's Liberty figures, in ns, fF, fJ and pW.
-pub fn cell(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area: f64) -> Result<model::Cell, String> {
-    let name = &subject.plan.name;
+/// A cell's Liberty figures, in ns, fF, fJ and pW. A latch also needs each input's least
+/// low pulse, in s.
+pub fn cell(
+    subject: &Subject,
+    probe: &Probe,
+    grids: &[Grid],
+    axes: &Axes,
+    area: f64,
+    pulses: &BTreeMap<String, f64>,
+) -> Result<model::Cell, String> {
+    let cell = match &subject.plan.logic {
+        Logic::Gate { text, .. } => gate(subject, probe, grids, axes, area, text)?,
+        Logic::Latch { set, reset } => latch(subject, probe, grids, axes, area, set, reset, pulses)?,
+    };
+    let top = significant(axes.slews[axes.slews.len() - 1] * 1e9);
+    for output in &cell.outputs {
+        let gate_tables = output.arcs.iter().flat_map(|arc| [(&arc.related_pin, &arc.rise_transition), (&arc.related_pin, &arc.fall_transition)]);
+        let latch_tables = output.asynchronous.iter().map(|arc| (&arc.related_pin, &arc.transition));
+        for (related_pin, table) in gate_tables.chain(latch_tables) {
+            let largest = table.values.iter().flatten().copied().fold(0.0, f64::max);
+            if largest > top {
+                return Err(format!(
+                    "{}: an output slew of {largest:e} ns from {related_pin} lies past the input axis, which ends at {top:e} ns",
+                    cell.name
+                ));
+            }
+        }
+    }
+    Ok(cell)
+}
+
+fn capacitance(values: &[f64]) -> Result<f64, String> {
+    Ok(significant(measure::worst(values)? * 1e15))
+}
+
+fn leakage_states(probe: &Probe) -> Vec<model::LeakageState> {
+    probe
+        .leakage
+        .iter()
+        .map(|state| model::LeakageState { when: state.when.clone(), power: significant(state.power * 1e12) })
+        .collect()
+}
+
+fn mean_leakage(states: &[model::LeakageState]) -> f64 {
+    significant(states.iter().map(|state| state.power).sum::<f64>() / states.len() as f64)
+}
+
+fn gate(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area: f64, function: &str) -> Result<model::Cell, String> {
     let mut inputs = Vec::new();
     let mut arcs = Vec::new();
     for (input, sensitised) in subject.plan.inputs.iter().zip(&subject.arcs) {
@@ -448,17 +597,15 @@ pub fn cell(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area:
                 })
                 .collect()
         };
-        let capacitance = |grids: Vec<&Grid>| -> Result<f64, String> {
-            let values: Vec<f64> = grids.iter().map(|grid| grid.points[0][0].capacitance).collect();
-            Ok(significant(measure::worst(&values)? * 1e15))
-        };
-        let rise_capacitance = capacitance(of(Some(true), None))?;
-        let fall_capacitance = capacitance(of(Some(false), None))?;
+        let first = |grids: Vec<&Grid>| -> Vec<f64> { grids.iter().map(|grid| grid.points[0][0].capacitance).collect() };
+        let rise_capacitance = capacitance(&first(of(Some(true), None)))?;
+        let fall_capacitance = capacitance(&first(of(Some(false), None)))?;
         inputs.push(model::InputPin {
             name: input.clone(),
             capacitance: rise_capacitance.max(fall_capacitance),
             rise_capacitance,
             fall_capacitance,
+            min_pulse_width_low: None,
         });
         let (rising, falling) = (of(None, Some(true)), of(None, Some(false)));
         arcs.push(model::Arc {
@@ -473,37 +620,128 @@ pub fn cell(subject: &Subject, probe: &Probe, grids: &[Grid], axes: &Axes, area:
             fall_energy: worst_table(&falling, |measured| measured.energy, 1e15)?,
         });
     }
-    let top = significant(axes.slews[axes.slews.len() - 1] * 1e9);
-    for arc in &arcs {
-        for table in [&arc.rise_transition, &arc.fall_transition] {
-            let largest = table.values.iter().flatten().copied().fold(0.0, f64::max);
-            if largest > top {
-                return Err(format!(
-                    "{name}: an output slew of {largest:e} ns from {} lies past the input axis, which ends at {top:e} ns",
-                    arc.related_pin
-                ));
-            }
+    let leakage_states = leakage_states(probe);
+    Ok(model::Cell {
+        name: subject.plan.name.clone(),
+        area,
+        leakage: mean_leakage(&leakage_states),
+        leakage_states,
+        latch: None,
+        inputs,
+        outputs: vec![model::OutputPin {
+            name: subject.plan.outputs[0].clone(),
+            function: function.to_string(),
+            max_capacitance: significant(axes.loads[axes.loads.len() - 1] * 1e15),
+            max_transition: significant(axes.slews[axes.slews.len() - 1] * 1e9),
+            arcs,
+            asynchronous: Vec::new(),
+        }],
+    })
+}
+
+/// The latch's state variables, as Liberty names them in functions and conditions.
+pub const STATE: &str = "IQ";
+pub const INVERSE: &str = "IQN";
+
+#[allow(clippy::too_many_arguments)]
+fn latch(
+    subject: &Subject,
+    probe: &Probe,
+    grids: &[Grid],
+    axes: &Axes,
+    area: f64,
+    set: &str,
+    reset: &str,
+    pulses: &BTreeMap<String, f64>,
+) -> Result<model::Cell, String> {
+    let name = &subject.plan.name;
+    let of = |input: &str, output: &str| -> Result<&Grid, String> {
+        grids
+            .iter()
+            .find(|grid| grid.kind.input == input && grid.kind.output == output)
+            .ok_or_else(|| format!("{name}: no edge from {input} to {output} was measured"))
+    };
+
+    // each input falls in its own edges and rises as the other's prepare input
+    let mut inputs = Vec::new();
+    for input in [set, reset] {
+        let falling: Vec<f64> = grids
+            .iter()
+            .filter(|grid| grid.kind.input == input)
+            .map(|grid| grid.points[0][0].capacitance)
+            .collect();
+        let rising = grids
+            .iter()
+            .filter(|grid| grid.kind.prepare.as_deref() == Some(input))
+            .map(|grid| grid.points[0][0].prepare_capacitance.ok_or_else(|| format!("{name}: {input} has no rising charge")))
+            .collect::<Result<Vec<f64>, String>>()?;
+        let (rise_capacitance, fall_capacitance) = (capacitance(&rising)?, capacitance(&falling)?);
+        let pulse = pulses.get(input).ok_or_else(|| format!("{name}: {input} has no pulse width"))?;
+        inputs.push(model::InputPin {
+            name: input.to_string(),
+            capacitance: rise_capacitance.max(fall_capacitance),
+            rise_capacitance,
+            fall_capacitance,
+            min_pulse_width_low: Some(significant_up(pulse * 1e9)),
+        });
+    }
+
+    // the output that an input drives directly carries the event's energy
+    let mut outputs = Vec::new();
+    for (index, output) in subject.plan.outputs.iter().enumerate() {
+        let mut asynchronous = Vec::new();
+        for (input, kind) in [(set, model::Asynchronous::Preset), (reset, model::Asynchronous::Clear)] {
+            let grid = of(input, output)?;
+            let direct = grid.kind.output_rises;
+            let energy = if direct { Some(worst_table(&[grid], |measured| measured.energy, 1e15)?) } else { None };
+            asynchronous.push(model::AsynchronousArc {
+                related_pin: input.to_string(),
+                kind,
+                sense: if grid.kind.output_rises { Sense::Negative } else { Sense::Positive },
+                output_rises: grid.kind.output_rises,
+                delay: worst_table(&[grid], |measured| measured.delay, 1e9)?,
+                transition: worst_table(&[grid], |measured| measured.transition, 1e9)?,
+                energy,
+            });
+        }
+        outputs.push(model::OutputPin {
+            name: output.clone(),
+            function: if index == 0 { STATE } else { INVERSE }.to_string(),
+            max_capacitance: significant(axes.loads[axes.loads.len() - 1] * 1e15),
+            max_transition: significant(axes.slews[axes.slews.len() - 1] * 1e9),
+            arcs: Vec::new(),
+            asynchronous,
+        });
+    }
+
+    // the held states leak as they were before each edge, at the least load and fastest slew
+    let mut states = leakage_states(probe);
+    for (input, state) in [(set, format!("!{STATE}")), (reset, STATE.to_string())] {
+        let grid = of(input, &subject.plan.outputs[0])?;
+        states.push(model::LeakageState {
+            when: format!("{set}&{reset}&{state}"),
+            power: significant(grid.points[0][0].power_before * 1e12),
+        });
+    }
+    for state in &states {
+        if !(state.power > 0.0) {
+            return Err(format!("{name}: the state {} draws {} pW", state.when, state.power));
         }
     }
-    let leakage_states: Vec<model::LeakageState> = probe
-        .leakage
-        .iter()
-        .map(|state| model::LeakageState { when: state.when.clone(), power: significant(state.power * 1e12) })
-        .collect();
-    let leakage = significant(leakage_states.iter().map(|state| state.power).sum::<f64>() / leakage_states.len() as f64);
     Ok(model::Cell {
         name: name.clone(),
         area,
-        leakage,
-        leakage_states,
+        leakage: mean_leakage(&states),
+        leakage_states: states,
+        latch: Some(model::Latch {
+            state: STATE.into(),
+            inverse: INVERSE.into(),
+            preset: format!("!{set}"),
+            clear: format!("!{reset}"),
+            both_active: (true, true),
+        }),
         inputs,
-        outputs: vec![model::OutputPin {
-            name: subject.plan.output.clone(),
-            function: subject.plan.function_text.clone(),
-            max_capacitance: significant(axes.loads[axes.loads.len() - 1] * 1e15),
-            max_transition: top,
-            arcs,
-        }],
+        outputs,
     })
 }
 
@@ -576,13 +814,15 @@ mod tests {
             capacitance: 1.5e-15,
             leakage_before: 1e-15,
             leakage_after: 1e-15,
+            power_before: 1e-15,
+            prepare_capacitance: None,
         }
     }
 
     fn kind(input: &str, side: bool, input_rises: bool) -> Kind {
         let mut sides = BTreeMap::new();
         sides.insert("B".to_string(), side);
-        Kind { input: input.into(), side: sides, input_rises, output_rises: !input_rises }
+        Kind { input: input.into(), side: sides, prepare: None, input_rises, output: "Y".into(), output_rises: !input_rises }
     }
 
     fn grid(kind: Kind, delay: f64, transition: f64) -> Grid {
@@ -603,14 +843,8 @@ mod tests {
     }
 
     fn inverter_subject() -> Subject {
-        let plan = CellPlan {
-            name: "x".into(),
-            inputs: vec!["A".into()],
-            output: "Y".into(),
-            function: crate::logic::Function::parse("!A").unwrap(),
-            function_text: "!A".into(),
-        };
-        let arcs = crate::logic::sensitised(&plan.function, &plan.inputs).unwrap();
+        let plan = CellPlan::gate("x", &["A"], "Y", "!A").unwrap();
+        let arcs = crate::logic::sensitised(&crate::logic::Function::parse("!A").unwrap(), &plan.inputs).unwrap();
         Subject {
             plan,
             corner: Corner { name: "tt".into(), process: "tt".into(), vdd: 0.4, temp: 25.0 },
@@ -632,7 +866,7 @@ mod tests {
             kind.side.clear();
             grids.push(Grid { kind, points: vec![vec![measured(0.1, transition); 2]; 2] });
         }
-        cell(&subject, &probe, &grids, axes, 1.0)
+        cell(&subject, &probe, &grids, axes, 1.0, &BTreeMap::new())
     }
 
     #[test]
@@ -671,14 +905,115 @@ mod tests {
     fn a_missing_or_wrong_leakage_print_fails() {
         let subject = inverter_subject();
         let (_, labels) = leakage_steps(&subject);
-        let good = "leak0_supply = -2.5e-15\nleak0_out = 0.399\nleak0_a = 0\n\
-                    leak1_supply = -2.4e-15\nleak1_out = 0.001\nleak1_a = -1e-20\n";
+        let good = "leak0_supply = -2.5e-15\nleak0_out_y = 0.399\nleak0_a = 0\n\
+                    leak1_supply = -2.4e-15\nleak1_out_y = 0.001\nleak1_a = -1e-20\n";
         let found = read_leakage(&subject, good, &labels).unwrap();
         assert!((found[0].power - 1e-15).abs() < 1e-21);
         assert!(read_leakage(&subject, &good.replace("leak1_supply", "leak1_other"), &labels).is_err());
-        let error = read_leakage(&subject, &good.replace("leak0_out = 0.399", "leak0_out = 0.05"), &labels).unwrap_err();
+        let error = read_leakage(&subject, &good.replace("leak0_out_y = 0.399", "leak0_out_y = 0.05"), &labels).unwrap_err();
         assert!(error.contains("operating point"), "{error}");
         assert!(read_leakage(&subject, &good.replace("-2.4e-15", "2.4e-15"), &labels).is_err());
+    }
+
+    fn latch_subject() -> Subject {
+        let mut subject = inverter_subject();
+        subject.plan = CellPlan {
+            name: "l".into(),
+            inputs: vec!["SET_B".into(), "RESET_B".into()],
+            outputs: vec!["Q".into(), "Q_N".into()],
+            logic: Logic::Latch { set: "SET_B".into(), reset: "RESET_B".into() },
+        };
+        subject.arcs = Vec::new();
+        subject
+    }
+
+    #[test]
+    fn a_latch_falls_on_each_input_from_the_other_state_and_is_measured_on_each_output() {
+        let kinds = latch_subject().kinds();
+        let found: Vec<(&str, &str, &str, bool)> = kinds
+            .iter()
+            .map(|kind| (kind.input.as_str(), kind.prepare.as_deref().unwrap(), kind.output.as_str(), kind.output_rises))
+            .collect();
+        assert_eq!(
+            found,
+            [("SET_B", "RESET_B", "Q", true), ("SET_B", "RESET_B", "Q_N", false), ("RESET_B", "SET_B", "Q", false), ("RESET_B", "SET_B", "Q_N", true)]
+        );
+        assert!(kinds.iter().all(|kind| !kind.input_rises));
+        let edge = kinds[1].edge(&latch_subject().plan.outputs, 0.6, 5e-15, 1e-15, Timing { hold: 3.0, window: 9.0, tail: 2.0, max_step: 0.01 });
+        assert_eq!(edge.loads, BTreeMap::from([("Q".to_string(), 1e-15), ("Q_N".to_string(), 5e-15)]));
+        let waves = edge.waves(&latch_subject().plan.inputs, 0.4);
+        assert_eq!(waves["RESET_B"][..2], [(0.0, 0.0), (1.0, 0.4)]);
+        assert_eq!(waves["SET_B"][..3], [(0.0, 0.4), (4.0, 0.4), (5.0, 0.0)]);
+    }
+
+    fn latch_probe(settlings: [f64; 2]) -> Probe {
+        let kinds = latch_subject().kinds();
+        let edges = settlings
+            .iter()
+            .zip(&kinds)
+            .map(|(settling, kind)| {
+                let mut light = measured(0.1, 0.1);
+                light.settling = *settling;
+                Probed { kind: kind.clone(), light: light.clone(), heavy: light }
+            })
+            .collect();
+        Probe { leakage: Vec::new(), edges }
+    }
+
+    #[test]
+    fn a_latch_is_held_for_its_longest_settling_in_either_order() {
+        for settlings in [[2.0, 5.0], [5.0, 2.0]] {
+            let probe = latch_probe(settlings);
+            for probed in &probe.edges {
+                let timing = point_timing(&latch_subject(), &probe, probed, 0.06, 1e-15, STEP_DIVISIONS, 1.0).unwrap();
+                assert_eq!(timing.hold, HOLD_FACTOR * 5.0);
+            }
+        }
+    }
+
+    fn latch_grids(energy: f64) -> Vec<Grid> {
+        latch_subject()
+            .kinds()
+            .into_iter()
+            .enumerate()
+            .map(|(index, kind)| {
+                let mut figures = measured(1.0 + index as f64, 0.5);
+                figures.energy = energy;
+                figures.capacitance = 1.3e-15 + index as f64 * 0.01e-15;
+                figures.prepare_capacitance = Some(1.1e-15 + index as f64 * 0.01e-15);
+                figures.power_before = 2e-15 + index as f64 * 0.1e-15;
+                Grid { kind, points: vec![vec![figures; 2]; 2] }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_latch_has_preset_and_clear_arcs_and_its_held_states() {
+        let axes = Axes { slews: vec![0.01, 1.0], loads: vec![1e-15, 2e-15] };
+        let probe = Probe { leakage: vec![Leakage { when: "!SET_B&RESET_B".into(), power: 2.2e-15 }], edges: Vec::new() };
+        let pulses = BTreeMap::from([("SET_B".to_string(), 1.23456789), ("RESET_B".to_string(), 2.0)]);
+        let cell = cell(&latch_subject(), &probe, &latch_grids(1e-16), &axes, 20.0, &pulses).unwrap();
+
+        let q = &cell.outputs[0];
+        assert_eq!((q.name.as_str(), q.function.as_str()), ("Q", STATE));
+        let set = &q.asynchronous[0];
+        assert_eq!((set.kind, set.sense, set.output_rises), (model::Asynchronous::Preset, Sense::Negative, true));
+        assert!(set.energy.is_some() && q.asynchronous[1].energy.is_none());
+        assert_eq!(q.asynchronous[1].delay.values[0][0], 3.0e9);
+        let q_n = &cell.outputs[1];
+        assert_eq!((q_n.asynchronous[1].kind, q_n.asynchronous[1].sense), (model::Asynchronous::Clear, Sense::Negative));
+
+        // SET_B falls in the first two edges and rises in the last two
+        assert_eq!(cell.inputs[0].fall_capacitance, 1.31);
+        assert_eq!(cell.inputs[0].rise_capacitance, 1.13);
+        assert_eq!(cell.inputs[0].min_pulse_width_low, Some(1.23457e9));
+        let whens: Vec<&str> = cell.leakage_states.iter().map(|state| state.when.as_str()).collect();
+        assert_eq!(whens, ["!SET_B&RESET_B", "SET_B&RESET_B&!IQ", "SET_B&RESET_B&IQ"]);
+        assert_eq!(cell.leakage_states[2].power, 2.2e-3);
+        assert!(cell.latch.is_some());
+
+        let missing = BTreeMap::from([("SET_B".to_string(), 1.0)]);
+        assert!(super::cell(&latch_subject(), &probe, &latch_grids(1e-16), &axes, 20.0, &missing).is_err());
     }
 
     #[test]

@@ -40,12 +40,50 @@ pub struct Tables {
 }
 
 #[derive(Clone, Debug)]
+pub enum Logic {
+    Gate { function: Function, text: String },
+    /// a set-reset latch with active-low inputs; the first output is the state, the second
+    /// its inverse
+    Latch { set: String, reset: String },
+}
+
+#[derive(Clone, Debug)]
 pub struct CellPlan {
     pub name: String,
     pub inputs: Vec<String>,
-    pub output: String,
-    pub function: Function,
-    pub function_text: String,
+    pub outputs: Vec<String>,
+    pub logic: Logic,
+}
+
+impl CellPlan {
+    pub fn gate(name: &str, inputs: &[&str], output: &str, function: &str) -> Result<CellPlan, ConfigError> {
+        cell_plan(
+            CellFile {
+                name: name.into(),
+                inputs: inputs.iter().map(|input| input.to_string()).collect(),
+                output: output.into(),
+                function: function.into(),
+            },
+            "plan",
+        )
+    }
+
+    pub fn is_latch(&self) -> bool {
+        matches!(self.logic, Logic::Latch { .. })
+    }
+
+    /// The level of every output in a static state of the inputs, or None where a latch
+    /// holds its state.
+    pub fn outputs_in(&self, state: &BTreeMap<String, bool>) -> Option<Vec<bool>> {
+        match &self.logic {
+            Logic::Gate { function, .. } => Some(vec![function.eval(state)]),
+            Logic::Latch { set, reset } => match (state[set], state[reset]) {
+                (false, true) => Some(vec![true, false]),
+                (true, false) => Some(vec![false, true]),
+                _ => None,
+            },
+        }
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -66,9 +104,21 @@ struct CellFile {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct LatchFile {
+    name: String,
+    set: String,
+    reset: String,
+    q: String,
+    q_n: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct PlanFile {
     tables: Tables,
     cell: Vec<CellFile>,
+    #[serde(default)]
+    latch: Vec<LatchFile>,
     #[serde(default)]
     reference: Vec<CellFile>,
 }
@@ -178,7 +228,25 @@ fn cell_plan(file: CellFile, source: &str) -> Result<CellPlan, ConfigError> {
     if file.inputs.is_empty() {
         return fail(format!("{source}: {} has no input", file.name));
     }
-    Ok(CellPlan { name: file.name, inputs: file.inputs, output: file.output, function, function_text: file.function })
+    Ok(CellPlan {
+        name: file.name,
+        inputs: file.inputs,
+        outputs: vec![file.output],
+        logic: Logic::Gate { function, text: file.function },
+    })
+}
+
+fn latch_plan(file: LatchFile, source: &str) -> Result<CellPlan, ConfigError> {
+    let pins = [&file.set, &file.reset, &file.q, &file.q_n];
+    if pins.iter().enumerate().any(|(index, pin)| pins[..index].contains(pin)) {
+        return fail(format!("{source}: {} names a pin twice", file.name));
+    }
+    Ok(CellPlan {
+        name: file.name,
+        inputs: vec![file.set.clone(), file.reset.clone()],
+        outputs: vec![file.q, file.q_n],
+        logic: Logic::Latch { set: file.set, reset: file.reset },
+    })
 }
 
 pub fn read_plan(path: &Path) -> Result<Plan, ConfigError> {
@@ -192,7 +260,10 @@ pub fn read_plan(path: &Path) -> Result<Plan, ConfigError> {
     if !(tables.fanout >= 1.0 && tables.wire_ff >= 0.0 && tables.slew_margin >= 1.0) {
         return fail(format!("{source}: fanout, wire_ff or slew_margin is out of range"));
     }
-    let cells = file.cell.into_iter().map(|cell| cell_plan(cell, &source)).collect::<Result<Vec<_>, _>>()?;
+    let mut cells = file.cell.into_iter().map(|cell| cell_plan(cell, &source)).collect::<Result<Vec<_>, _>>()?;
+    for latch in file.latch {
+        cells.push(latch_plan(latch, &source)?);
+    }
     let references =
         file.reference.into_iter().map(|cell| cell_plan(cell, &source)).collect::<Result<Vec<_>, _>>()?;
     if cells.is_empty() {
@@ -255,5 +326,26 @@ mod tests {
         )]);
         let error = read_plan(&root.join("plan.toml")).unwrap_err();
         assert!(error.0.contains("reads B"), "{error}");
+    }
+
+    #[test]
+    fn a_latch_holds_where_neither_input_is_low() {
+        let root = project(&[(
+            "latch.toml",
+            "[tables]\nslews = 3\nloads = 3\nfanout = 8\nwire_ff = 2\nslew_margin = 1.5\n\
+             [[cell]]\nname = \"x\"\ninputs = [\"A\"]\noutput = \"Y\"\nfunction = \"!A\"\n\
+             [[latch]]\nname = \"l\"\nset = \"S_B\"\nreset = \"R_B\"\nq = \"Q\"\nq_n = \"Q_N\"\n",
+        )]);
+        let plan = read_plan(&root.join("latch.toml")).unwrap();
+        let latch = &plan.cells[1];
+        assert!(latch.is_latch());
+        let state = |set: bool, reset: bool| BTreeMap::from([("S_B".to_string(), set), ("R_B".to_string(), reset)]);
+        assert_eq!(latch.outputs_in(&state(false, true)), Some(vec![true, false]));
+        assert_eq!(latch.outputs_in(&state(true, false)), Some(vec![false, true]));
+        assert_eq!(latch.outputs_in(&state(true, true)), None);
+
+        let twice = std::fs::read_to_string(root.join("latch.toml")).unwrap().replace("q_n = \"Q_N\"", "q_n = \"Q\"");
+        let root = project(&[("twice.toml", &twice)]);
+        assert!(read_plan(&root.join("twice.toml")).unwrap_err().0.contains("twice"));
     }
 }

@@ -101,24 +101,31 @@ pub fn input_source(pin: &str) -> String {
     format!("vin_{}", pin.to_lowercase())
 }
 
-pub const OUTPUT_NODE: &str = "out";
+pub fn output_node(pin: &str) -> String {
+    format!("out_{}", pin.to_lowercase())
+}
+
+fn load_capacitor(pin: &str) -> String {
+    format!("cload_{}", pin.to_lowercase())
+}
+
 pub const SUPPLY_SOURCE: &str = "vsupply";
 
 /// The cell under test with VPWR and VPB on one source, VGND and VNB at ground, a source
-/// on each input and a capacitor on the output.
-pub fn fixture(cell: &str, ports: &[String], inputs: &[String], output: &str, vdd: f64) -> Result<String, String> {
+/// on each input and a capacitor on each output.
+pub fn fixture(cell: &str, ports: &[String], inputs: &[String], outputs: &[String], vdd: f64) -> Result<String, String> {
     let mut nodes = Vec::new();
     for port in ports {
         let node = match port.as_str() {
             "VPWR" | "VPB" => "vpwr".to_string(),
             "VGND" | "VNB" => "0".to_string(),
-            name if name == output => OUTPUT_NODE.to_string(),
+            name if outputs.iter().any(|output| output == name) => output_node(name),
             name if inputs.iter().any(|input| input == name) => input_node(name),
             name => return Err(format!("{cell}: port {name} is neither a supply nor a listed pin")),
         };
         nodes.push(node);
     }
-    for pin in inputs.iter().chain(std::iter::once(&output.to_string())) {
+    for pin in inputs.iter().chain(outputs) {
         if !ports.contains(pin) {
             return Err(format!("{cell}: the netlist has no port {pin}"));
         }
@@ -128,14 +135,16 @@ pub fn fixture(cell: &str, ports: &[String], inputs: &[String], output: &str, vd
     for input in inputs {
         writeln!(text, "{} {} 0 pwl(0 0 1 0)", input_source(input), input_node(input)).unwrap();
     }
-    writeln!(text, "cload {OUTPUT_NODE} 0 1e-15").unwrap();
+    for output in outputs {
+        writeln!(text, "{} {} 0 1e-15", load_capacitor(output), output_node(output)).unwrap();
+    }
     Ok(text)
 }
 
 /// The vectors written for every transient, after time.
-pub fn vectors(inputs: &[String], internal: &[String]) -> Vec<String> {
+pub fn vectors(inputs: &[String], outputs: &[String], internal: &[String]) -> Vec<String> {
     let mut list: Vec<String> = inputs.iter().map(|input| format!("v({})", input_node(input))).collect();
-    list.push(format!("v({OUTPUT_NODE})"));
+    list.extend(outputs.iter().map(|output| format!("v({})", output_node(output))));
     list.push(format!("i({SUPPLY_SOURCE})"));
     list.extend(inputs.iter().map(|input| format!("i({})", input_source(input))));
     list.extend(internal.iter().map(|node| internal_vector(node)));
@@ -151,10 +160,10 @@ fn pwl(points: &Waveform) -> String {
 
 /// A step of the control section.
 pub enum Step {
-    /// an operating point whose supply and input currents and output are printed under `label`
+    /// an operating point whose supply and input currents and outputs are printed under `label`
     Leakage { label: String, levels: BTreeMap<String, f64> },
-    /// a transient written to `file`
-    Transient { file: PathBuf, waves: BTreeMap<String, Waveform>, load: f64, stop: f64, max_step: f64 },
+    /// a transient written to `file`, with a load on each output
+    Transient { file: PathBuf, waves: BTreeMap<String, Waveform>, loads: BTreeMap<String, f64>, stop: f64, max_step: f64 },
 }
 
 /// A whole deck: the models load once and every step runs in one control section.
@@ -164,12 +173,13 @@ pub fn deck(
     netlist: &Path,
     fixture: &str,
     inputs: &[String],
+    outputs: &[String],
     internal: &[String],
     steps: &[Step],
 ) -> String {
     let mut text = format!("{title}\n{header}\n.include {}\n{fixture}\n.control\n", netlist.display());
     text.push_str("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
-    let vectors = vectors(inputs, internal).join(" ");
+    let vectors = vectors(inputs, outputs, internal).join(" ");
     writeln!(text, "save {vectors}").unwrap();
     for step in steps {
         match step {
@@ -180,19 +190,24 @@ pub fn deck(
                 text.push_str("op\n");
                 writeln!(text, "let {label}_supply = i({SUPPLY_SOURCE})").unwrap();
                 writeln!(text, "print {label}_supply").unwrap();
-                writeln!(text, "let {label}_out = v({OUTPUT_NODE})").unwrap();
-                writeln!(text, "print {label}_out").unwrap();
+                for output in outputs {
+                    let name = output_node(output);
+                    writeln!(text, "let {label}_{name} = v({name})").unwrap();
+                    writeln!(text, "print {label}_{name}").unwrap();
+                }
                 for input in inputs {
                     writeln!(text, "let {label}_{} = i({})", input.to_lowercase(), input_source(input)).unwrap();
                     writeln!(text, "print {label}_{}", input.to_lowercase()).unwrap();
                 }
                 text.push_str("destroy all\n");
             }
-            Step::Transient { file, waves, load, stop, max_step } => {
+            Step::Transient { file, waves, loads, stop, max_step } => {
                 for (input, wave) in waves {
                     writeln!(text, "alter @{}[pwl] = [ {} ]", input_source(input), pwl(wave)).unwrap();
                 }
-                writeln!(text, "alter cload = {load:.12e}").unwrap();
+                for (output, load) in loads {
+                    writeln!(text, "alter {} = {load:.12e}", load_capacitor(output)).unwrap();
+                }
                 writeln!(text, "tran {max_step:.12e} {stop:.12e} 0 {max_step:.12e}").unwrap();
                 writeln!(text, "wrdata {} {vectors}", file.display()).unwrap();
                 text.push_str("destroy all\n");
@@ -241,12 +256,15 @@ mod tests {
 
     #[test]
     fn an_unknown_port_fails_the_fixture() {
+        let outputs = ["Y".to_string()];
         let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y", "EN"].map(String::from).to_vec();
-        assert!(fixture("x", &ports, &["A".into()], "Y", 0.4).is_err());
+        assert!(fixture("x", &ports, &["A".into()], &outputs, 0.4).is_err());
         let ports: Vec<String> = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
-        let text = fixture("x", &ports, &["A".into()], "Y", 0.4).unwrap();
-        assert!(text.starts_with("xdut in_a 0 0 vpwr vpwr out x\n"), "{text}");
-        assert!(fixture("x", &ports, &["B".into()], "Y", 0.4).is_err());
+        let text = fixture("x", &ports, &["A".into()], &outputs, 0.4).unwrap();
+        assert!(text.starts_with("xdut in_a 0 0 vpwr vpwr out_y x\n"), "{text}");
+        assert!(text.contains("cload_y out_y 0 1e-15"), "{text}");
+        assert!(fixture("x", &ports, &["B".into()], &outputs, 0.4).is_err());
+        assert!(fixture("x", &ports, &["A".into()], &["Q".into()], 0.4).is_err());
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod model;
+pub mod pulse;
 pub mod report;
 pub mod run;
 pub mod verilog;

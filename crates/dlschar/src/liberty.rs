@@ -6,7 +6,7 @@ use std::fmt;
 use liberty_db::biodivine_lib_bdd::boolean_expression::BooleanExpression as Expr;
 use liberty_db::biodivine_lib_bdd::BddVariableSet;
 use liberty_db::cell::{LeakagePower, PgPin, PgType};
-use liberty_db::expression::{BddBooleanExpression, BooleanExpression, LogicBooleanExpression};
+use liberty_db::expression::{BddBooleanExpression, BooleanExpression, ClearPresetState, Latch, LogicBooleanExpression};
 use liberty_db::library::{DelayModel, OperatingConditions, Technology, VoltageMap};
 use liberty_db::pin::Direction;
 use liberty_db::table::{TableLookUp, TableTemple, Values, Variable};
@@ -16,7 +16,9 @@ use liberty_db::units::{
 };
 use liberty_db::{DefaultCtx, InternalPower, Pin, Timing};
 
-use crate::model::{Arc, Cell, Corner, InputPin, LeakageState, Library, OutputPin, Sense, Table};
+use crate::model::{
+    Arc, Asynchronous, AsynchronousArc, Cell, Corner, InputPin, LeakageState, Library, OutputPin, Sense, Table,
+};
 
 const DELAY_TEMPLATE: &str = "dls_delay";
 const ENERGY_TEMPLATE: &str = "dls_energy";
@@ -104,6 +106,9 @@ fn validate(library: &Library) -> Result<(), LibertyError> {
             positive(&at("capacitance"), pin.capacitance)?;
             positive(&at("rise_capacitance"), pin.rise_capacitance)?;
             positive(&at("fall_capacitance"), pin.fall_capacitance)?;
+            if let Some(width) = pin.min_pulse_width_low {
+                positive(&at("min_pulse_width_low"), width)?;
+            }
         }
         for pin in &cell.outputs {
             let at = |what: &str| at(&format!("pin {} {what}", pin.name));
@@ -128,6 +133,26 @@ fn validate(library: &Library) -> Result<(), LibertyError> {
                     shape(&at(name), table, library)?;
                     for value in table.values.iter().flatten() {
                         finite(&at(name), *value)?;
+                    }
+                }
+            }
+            if !pin.asynchronous.is_empty() && cell.latch.is_none() {
+                return Err(invalid(at("has preset or clear arcs but no latch")));
+            }
+            for arc in &pin.asynchronous {
+                let at = |what: &str| at(&format!("arc from {} {what}", arc.related_pin));
+                shape(&at("delay"), &arc.delay, library)?;
+                shape(&at("transition"), &arc.transition, library)?;
+                for value in arc.delay.values.iter().flatten() {
+                    finite(&at("delay"), *value)?;
+                }
+                for value in arc.transition.values.iter().flatten() {
+                    positive(&at("transition"), *value)?;
+                }
+                if let Some(energy) = &arc.energy {
+                    shape(&at("energy"), energy, library)?;
+                    for value in energy.values.iter().flatten() {
+                        finite(&at("energy"), *value)?;
                     }
                 }
             }
@@ -242,15 +267,22 @@ fn header(out: &mut Lib, library: &Library) {
 // cells
 
 fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
+    let states: Vec<&str> = match &cell.latch {
+        Some(latch) => vec![latch.state.as_str(), latch.inverse.as_str()],
+        None => Vec::new(),
+    };
     let names: BTreeSet<&str> = cell
         .inputs
         .iter()
         .map(|pin| pin.name.as_str())
         .chain(cell.outputs.iter().map(|pin| pin.name.as_str()))
+        .chain(states.iter().copied())
         .collect();
     let variables = BddVariableSet::new(&names.iter().copied().collect::<Vec<_>>());
     let inputs: BTreeSet<&str> = cell.inputs.iter().map(|pin| pin.name.as_str()).collect();
-    let logic = |what: &str, text: &str| expression(&cell.name, what, text, &inputs, &variables);
+    let readable: BTreeSet<&str> = inputs.iter().copied().chain(states.iter().copied()).collect();
+    let logic = |what: &str, text: &str| expression(&cell.name, what, text, &readable, &variables);
+    let input_logic = |what: &str, text: &str| expression(&cell.name, what, text, &inputs, &variables);
     let duplicate = |what: String| invalid(format!("cell {} has {what} twice", cell.name));
 
     let mut out = LibCell::default();
@@ -283,11 +315,24 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
         _ = out.pg_pin.insert(supply);
     }
 
+    if let Some(latch) = &cell.latch {
+        let level = |high: bool| if high { ClearPresetState::H } else { ClearPresetState::L };
+        let mut group = Latch::default();
+        group.variable1 = latch.state.clone();
+        group.variable2 = latch.inverse.clone();
+        group.preset = Some(input_logic("preset", &latch.preset)?);
+        group.clear = Some(input_logic("clear", &latch.clear)?);
+        group.clear_preset_var1 = Some(level(latch.both_active.0));
+        group.clear_preset_var2 = Some(level(latch.both_active.1));
+        _ = out.latch.insert(group);
+    }
+
     for pin in &cell.inputs {
         let mut input = supplied_pin(&pin.name, Direction::Input);
         input.capacitance = Some(pin.capacitance);
         input.rise_capacitance = Some(pin.rise_capacitance);
         input.fall_capacitance = Some(pin.fall_capacitance);
+        input.min_pulse_width_low = pin.min_pulse_width_low;
         if !out.pin.insert(input) {
             return Err(duplicate(format!("pin {}", pin.name)));
         }
@@ -306,7 +351,7 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
                 )));
             }
             let when = match &arc.when {
-                Some(text) => Some(logic("arc when", text)?),
+                Some(text) => Some(input_logic("arc when", text)?),
                 None => None,
             };
             let twice = || duplicate(format!("arc from {} when {:?}", arc.related_pin, arc.when));
@@ -335,6 +380,44 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
             power.fall_power = Some(energy_table(&arc.fall_energy, library));
             if !output.internal_power.insert(power) {
                 return Err(twice());
+            }
+        }
+        for arc in &pin.asynchronous {
+            if !inputs.contains(arc.related_pin.as_str()) {
+                return Err(invalid(format!("cell {} arc from {} names no input", cell.name, arc.related_pin)));
+            }
+            let twice = || duplicate(format!("preset or clear arc from {}", arc.related_pin));
+            let mut timing = Timing::default();
+            timing.related_pin = arc.related_pin.clone().into();
+            timing.timing_sense = Some(match arc.sense {
+                Sense::Positive => TimingSenseType::PositiveUnate,
+                Sense::Negative => TimingSenseType::NegativeUnate,
+            });
+            timing.timing_type = Some(match arc.kind {
+                Asynchronous::Preset => TimingType::PRESET,
+                Asynchronous::Clear => TimingType::CLEAR,
+            });
+            if arc.output_rises {
+                timing.cell_rise = Some(delay_table(&arc.delay, library));
+                timing.rise_transition = Some(delay_table(&arc.transition, library));
+            } else {
+                timing.cell_fall = Some(delay_table(&arc.delay, library));
+                timing.fall_transition = Some(delay_table(&arc.transition, library));
+            }
+            if !output.timing.insert(timing) {
+                return Err(twice());
+            }
+            if let Some(energy) = &arc.energy {
+                let mut power = InternalPower::default();
+                power.related_pin = arc.related_pin.clone().into();
+                if arc.output_rises {
+                    power.rise_power = Some(energy_table(energy, library));
+                } else {
+                    power.fall_power = Some(energy_table(energy, library));
+                }
+                if !output.internal_power.insert(power) {
+                    return Err(twice());
+                }
             }
         }
         if !out.pin.insert(output) {
@@ -589,41 +672,75 @@ fn read_cell(cell: &LibCell, library: &Library) -> Result<Cell, LibertyError> {
                 capacitance: value(pin.capacitance, "capacitance")?,
                 rise_capacitance: value(pin.rise_capacitance, "rise_capacitance")?,
                 fall_capacitance: value(pin.fall_capacitance, "fall_capacitance")?,
+                min_pulse_width_low: pin.min_pulse_width_low,
             }),
             Some(Direction::Output) => {
                 let function = pin
                     .function
                     .as_ref()
                     .ok_or_else(|| unmapped(format!("{} is missing", at("function"))))?;
+                let (arcs, asynchronous) = read_arcs(pin, library, &at("arc"))?;
                 outputs.push(OutputPin {
                     name: pin.name.clone(),
                     function: spelling(function, &at("function"))?,
                     max_capacitance: value(pin.max_capacitance, "max_capacitance")?,
                     max_transition: value(pin.max_transition, "max_transition")?,
-                    arcs: read_arcs(pin, library, &at("arc"))?,
+                    arcs,
+                    asynchronous,
                 });
             }
             other => return Err(unmapped(format!("{} is {other:?}", at("direction")))),
         }
     }
 
+    let mut latches = cell.latch.iter();
+    let latch = match (latches.next(), latches.next()) {
+        (None, _) => None,
+        (Some(group), None) => {
+            let expression = |found: &Option<LogicBooleanExpression>, what: &str| {
+                let found = found.as_ref().ok_or_else(|| missing(&format!("latch {what}")))?;
+                spelling(found, &at(&format!("latch {what}")))
+            };
+            let level = |found: &Option<ClearPresetState>, what: &str| match found {
+                Some(ClearPresetState::H) => Ok(true),
+                Some(ClearPresetState::L) => Ok(false),
+                other => Err(unmapped(format!("{} is {other:?}, the model takes L or H", at(what)))),
+            };
+            if group.enable.is_some() || group.data_in.is_some() {
+                return Err(unmapped(at("latch has an enable or data_in, which the model lacks")));
+            }
+            Some(model_latch(
+                group.variable1.clone(),
+                group.variable2.clone(),
+                expression(&group.preset, "preset")?,
+                expression(&group.clear, "clear")?,
+                (level(&group.clear_preset_var1, "clear_preset_var1")?, level(&group.clear_preset_var2, "clear_preset_var2")?),
+            ))
+        }
+        _ => return Err(unmapped(at("has more than one latch group"))),
+    };
+
     Ok(Cell {
         name: cell.name.clone(),
         area: cell.area.ok_or_else(|| missing("area"))?,
         leakage: cell.cell_leakage_power.ok_or_else(|| missing("cell_leakage_power"))?,
         leakage_states,
+        latch,
         inputs,
         outputs,
     })
 }
 
-fn read_arcs(pin: &Pin<DefaultCtx>, library: &Library, at: &str) -> Result<Vec<Arc>, LibertyError> {
-    if pin.timing.len() != pin.internal_power.len() {
-        return Err(unmapped(format!(
-            "{at}s: timing and internal_power groups do not pair up"
-        )));
-    }
+fn model_latch(state: String, inverse: String, preset: String, clear: String, both_active: (bool, bool)) -> crate::model::Latch {
+    crate::model::Latch { state, inverse, preset, clear, both_active }
+}
+
+type Arcs = (Vec<Arc>, Vec<AsynchronousArc>);
+
+fn read_arcs(pin: &Pin<DefaultCtx>, library: &Library, at: &str) -> Result<Arcs, LibertyError> {
     let mut arcs = Vec::new();
+    let mut asynchronous = Vec::new();
+    let mut powers_used = 0;
     for timing in &pin.timing {
         let mut words = timing.related_pin.inner.iter();
         let related_pin = match (words.next(), words.next()) {
@@ -634,19 +751,11 @@ fn read_arcs(pin: &Pin<DefaultCtx>, library: &Library, at: &str) -> Result<Vec<A
         let power = pin
             .internal_power
             .iter()
-            .find(|power| power.related_pin == timing.related_pin && power.when == timing.when)
-            .ok_or_else(|| unmapped(format!("{at} has no internal_power")))?;
+            .find(|power| power.related_pin == timing.related_pin && power.when == timing.when);
         let sense = match timing.timing_sense {
             Some(TimingSenseType::PositiveUnate) => Sense::Positive,
             Some(TimingSenseType::NegativeUnate) => Sense::Negative,
             other => return Err(unmapped(format!("{at} timing_sense is {other:?}"))),
-        };
-        if timing.timing_type != Some(TimingType::COMBINATIONAL) {
-            return Err(unmapped(format!("{at} is not combinational")));
-        }
-        let when = match &timing.when {
-            Some(when) => Some(spelling(when, &format!("{at} when"))?),
-            None => None,
         };
         let delay = |table: &Option<TimingTableLookUp<DefaultCtx>>, what: &str| {
             let table = table
@@ -676,19 +785,87 @@ fn read_arcs(pin: &Pin<DefaultCtx>, library: &Library, at: &str) -> Result<Vec<A
             )
             .map_err(|why| unmapped(format!("{at} {what} {why}")))
         };
-        arcs.push(Arc {
-            related_pin,
-            sense,
-            when,
-            cell_rise: delay(&timing.cell_rise, "cell_rise")?,
-            cell_fall: delay(&timing.cell_fall, "cell_fall")?,
-            rise_transition: delay(&timing.rise_transition, "rise_transition")?,
-            fall_transition: delay(&timing.fall_transition, "fall_transition")?,
-            rise_energy: energy(&power.rise_power, "rise_power")?,
-            fall_energy: energy(&power.fall_power, "fall_power")?,
-        });
+        let kind = match timing.timing_type {
+            Some(TimingType::COMBINATIONAL) => None,
+            Some(TimingType::PRESET) => Some(Asynchronous::Preset),
+            Some(TimingType::CLEAR) => Some(Asynchronous::Clear),
+            other => return Err(unmapped(format!("{at} is {other:?}, neither combinational nor preset nor clear"))),
+        };
+        match kind {
+            None => {
+                let power = power.ok_or_else(|| unmapped(format!("{at} has no internal_power")))?;
+                powers_used += 1;
+                let when = match &timing.when {
+                    Some(when) => Some(spelling(when, &format!("{at} when"))?),
+                    None => None,
+                };
+                arcs.push(Arc {
+                    related_pin,
+                    sense,
+                    when,
+                    cell_rise: delay(&timing.cell_rise, "cell_rise")?,
+                    cell_fall: delay(&timing.cell_fall, "cell_fall")?,
+                    rise_transition: delay(&timing.rise_transition, "rise_transition")?,
+                    fall_transition: delay(&timing.fall_transition, "fall_transition")?,
+                    rise_energy: energy(&power.rise_power, "rise_power")?,
+                    fall_energy: energy(&power.fall_power, "fall_power")?,
+                });
+            }
+            Some(kind) => {
+                if timing.when.is_some() {
+                    return Err(unmapped(format!("{at} has a when, which the model's preset and clear arcs lack")));
+                }
+                let output_rises = match (&timing.cell_rise, &timing.cell_fall) {
+                    (Some(_), None) => true,
+                    (None, Some(_)) => false,
+                    _ => return Err(unmapped(format!("{at} needs exactly one of cell_rise and cell_fall"))),
+                };
+                let (delay_table, transition_table, other_transition, power_table, names) = if output_rises {
+                    (
+                        &timing.cell_rise,
+                        &timing.rise_transition,
+                        &timing.fall_transition,
+                        power.map(|power| (&power.rise_power, &power.fall_power)),
+                        ("cell_rise", "rise_transition", "rise_power"),
+                    )
+                } else {
+                    (
+                        &timing.cell_fall,
+                        &timing.fall_transition,
+                        &timing.rise_transition,
+                        power.map(|power| (&power.fall_power, &power.rise_power)),
+                        ("cell_fall", "fall_transition", "fall_power"),
+                    )
+                };
+                if other_transition.is_some() {
+                    return Err(unmapped(format!("{at} has a transition for the edge that it never makes")));
+                }
+                let energy = match power_table {
+                    Some((found, other)) => {
+                        powers_used += 1;
+                        if other.is_some() {
+                            return Err(unmapped(format!("{at} has energy for the edge that it never makes")));
+                        }
+                        Some(energy(found, names.2)?)
+                    }
+                    None => None,
+                };
+                asynchronous.push(AsynchronousArc {
+                    related_pin,
+                    kind,
+                    sense,
+                    output_rises,
+                    delay: delay(delay_table, names.0)?,
+                    transition: delay(transition_table, names.1)?,
+                    energy,
+                });
+            }
+        }
     }
-    Ok(arcs)
+    if powers_used != pin.internal_power.len() {
+        return Err(unmapped(format!("{at}s: an internal_power group belongs to no timing group")));
+    }
+    Ok((arcs, asynchronous))
 }
 
 fn read_table(

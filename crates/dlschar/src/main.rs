@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
@@ -5,7 +6,7 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 use dlschar::characterise::{self, Axes, Probe, Subject, STEP_DIVISIONS};
 use dlschar::config::{self, CellPlan, Plan, Signoff};
-use dlschar::{deck, liberty, model, report, verilog};
+use dlschar::{deck, liberty, model, pulse, report, verilog};
 
 /// Characterises DLS cells on their extracted netlists and writes Liberty and Verilog timing
 #[derive(Parser)]
@@ -174,6 +175,7 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
         })
         .collect();
     let grids: Vec<_> = dlschar::run::parallel(tasks, setup.jobs).into_iter().collect::<Result<_, _>>()?;
+    let pulses = pulse_widths(&setup, &subjects, &grids, &axes, corner_index)?;
 
     std::fs::create_dir_all(out).map_err(|error| format!("{}: {error}", out.display()))?;
     for (index, corner) in setup.signoff.corners.iter().enumerate() {
@@ -183,7 +185,8 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
             if subject.corner != *corner {
                 continue;
             }
-            let cell = characterise::cell(subject, probe, grid, &axes[index], area(inputs, &setup, &subject.plan.name)?)?;
+            let area = area(inputs, &setup, &subject.plan.name)?;
+            let cell = characterise::cell(subject, probe, grid, &axes[index], area, &pulses[&subject.folder])?;
             if setup.plan.cells.iter().any(|plan| plan.name == subject.plan.name) {
                 ours.push(cell);
             } else {
@@ -213,6 +216,48 @@ fn run(inputs: &Inputs, out: &Path) -> Result<(), String> {
         clock.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+/// Each latch's least low pulses, searched at every point at once, keyed by its run folder.
+fn pulse_widths(
+    setup: &Setup,
+    subjects: &[Subject],
+    grids: &[Vec<characterise::Grid>],
+    axes: &[Axes],
+    corner_index: impl Fn(&Subject) -> usize,
+) -> Result<BTreeMap<PathBuf, BTreeMap<String, f64>>, String> {
+    let mut points = Vec::new();
+    for (subject, grid) in subjects.iter().zip(grids) {
+        if subject.plan.is_latch() {
+            let axes = &axes[corner_index(subject)];
+            for (number, point) in pulse::points(subject, grid, &axes.slews, &axes.loads)?.into_iter().enumerate() {
+                points.push((subject, point, subject.folder.join("pulse").join(format!("point{number}"))));
+            }
+        }
+    }
+    let tasks: Vec<_> = points
+        .iter()
+        .map(|(subject, point, folder)| move || pulse::threshold(subject, point, folder).map(|found| (point.clone(), found)))
+        .collect();
+    let found: Vec<(pulse::Point, f64)> = dlschar::run::parallel(tasks, setup.jobs).into_iter().collect::<Result<_, _>>()?;
+
+    let mut widths = BTreeMap::new();
+    for subject in subjects {
+        let own: Vec<(pulse::Point, f64)> = points
+            .iter()
+            .zip(&found)
+            .filter(|((owner, _, _), _)| owner.folder == subject.folder)
+            .map(|(_, entry)| entry.clone())
+            .collect();
+        if own.is_empty() {
+            widths.insert(subject.folder.clone(), BTreeMap::new());
+            continue;
+        }
+        let folder = subject.folder.join("pulse");
+        pulse::write_points(&subject.folder.join("pulse_width.csv"), &own)?;
+        widths.insert(subject.folder.clone(), pulse::widths(subject, &own, &folder)?);
+    }
+    Ok(widths)
 }
 
 fn write_verilog(lib: &Path, plan: &Path, out: &Path) -> Result<(), String> {

@@ -1,20 +1,24 @@
 use std::collections::BTreeMap;
 
-use crate::deck::{input_node, input_source, internal_vector, OUTPUT_NODE, SUPPLY_SOURCE};
+use crate::deck::{input_node, input_source, internal_vector, output_node, SUPPLY_SOURCE};
 use crate::wave::{Wave, WaveError};
 
 /// One measured edge: the switching input ramps from the final level to the other at
 /// time 0, is held there, then ramps back; everything is measured on the second ramp.
+/// A latch's edge starts instead from an operating point in which its other input, the
+/// prepare input, is low, and that input ramps up at time 0.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Edge {
     pub input: String,
     pub side: BTreeMap<String, bool>,
+    pub prepare: Option<String>,
     pub input_rises: bool,
+    pub output: String,
     pub output_rises: bool,
     /// 20% to 80% of the input ramp, in s
     pub slew: f64,
-    /// F
-    pub load: f64,
+    /// each output's load, in F
+    pub loads: BTreeMap<String, f64>,
     /// from the end of the first ramp to the start of the second, in s
     pub hold: f64,
     /// from the start of the second ramp to the end of the run, in s
@@ -38,12 +42,21 @@ impl Edge {
         self.start() + self.window
     }
 
+    /// The load on the measured output, in F.
+    pub fn load(&self) -> f64 {
+        self.loads.get(&self.output).copied().unwrap_or(f64::NAN)
+    }
+
     /// Every input's waveform, in V over s.
     pub fn waves(&self, inputs: &[String], vdd: f64) -> BTreeMap<String, Vec<(f64, f64)>> {
         let mut waves = BTreeMap::new();
+        let (from, to) = if self.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
         for input in inputs {
-            let wave = if *input == self.input {
-                let (from, to) = if self.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+            let wave = if *input == self.input && self.prepare.is_some() {
+                vec![(0.0, from), (self.start(), from), (self.start() + self.ramp(), to), (self.stop(), to)]
+            } else if Some(input) == self.prepare.as_ref() {
+                vec![(0.0, 0.0), (self.ramp(), vdd), (self.stop(), vdd)]
+            } else if *input == self.input {
                 vec![
                     (0.0, to),
                     (self.ramp(), from),
@@ -73,6 +86,10 @@ pub struct Measured {
     pub capacitance: f64,
     pub leakage_before: f64,
     pub leakage_after: f64,
+    /// the static power before the edge, from the supply and every high input
+    pub power_before: f64,
+    /// the prepare input's charge over its swing while it rose and settled
+    pub prepare_capacitance: Option<f64>,
 }
 
 /// Output within this share of the supply of its final level counts as settled.
@@ -90,7 +107,10 @@ fn wave_error(edge: &Edge) -> impl Fn(WaveError) -> String + '_ {
 
 pub fn measure(wave: &Wave, edge: &Edge, vdd: f64, internal: &[String]) -> Result<Measured, String> {
     let named = wave_error(edge);
-    let output = format!("v({OUTPUT_NODE})");
+    let output = format!("v({})", output_node(&edge.output));
+    if !edge.loads.contains_key(&edge.output) {
+        return Err(format!("{}: the output {} has no load", edge.input, edge.output));
+    }
     let supply = format!("i({SUPPLY_SOURCE})");
     let input_current = format!("i({})", input_source(&edge.input));
     let input_voltage = format!("v({})", input_node(&edge.input));
@@ -143,15 +163,42 @@ pub fn measure(wave: &Wave, edge: &Edge, vdd: f64, internal: &[String]) -> Resul
 
     // inner nodes of a DLS cell drift on leakage for long after the output has switched,
     // and the next edge's delay depends on where they are
-    for node in internal {
-        let vector = internal_vector(node);
+    let others = edge.loads.keys().filter(|pin| **pin != edge.output).map(|pin| format!("v({})", output_node(pin)));
+    for vector in internal.iter().map(|node| internal_vector(node)).chain(others) {
         let end = wave.at(&vector, stop).map_err(&named)?;
         settled = settled.max(wave.settled(&vector, end, SETTLING_BAND * vdd, start).map_err(&named)?);
     }
     let drawn = -wave.integral(&supply, start, stop).map_err(&named)? * vdd;
     let baseline = leakage_before * (half - start) + leakage_after * (stop - half);
-    let load_energy = if rises { edge.load * vdd * vdd } else { 0.0 };
+    let mut load_energy = 0.0;
+    for (pin, load) in &edge.loads {
+        let vector = format!("v({})", output_node(pin));
+        let (first, last) = (wave.at(&vector, start).map_err(&named)?, wave.at(&vector, stop).map_err(&named)?);
+        if first < vdd / 2.0 && last > vdd / 2.0 {
+            load_energy += load * vdd * vdd;
+        }
+    }
     let energy = drawn - baseline - load_energy;
+
+    // every input that is high draws its gate leakage from its source
+    let held = start - edge.hold / 3.0;
+    let mut power_before = leakage_before;
+    for pin in edge.side.keys().chain([&edge.input]).chain(edge.prepare.as_ref()) {
+        if wave.at(&format!("v({})", input_node(pin)), start).map_err(&named)? > vdd / 2.0 {
+            power_before -= wave.mean(&format!("i({})", input_source(pin)), held, start).map_err(&named)? * vdd;
+        }
+    }
+
+    // the prepare input rose at time 0 from an operating point
+    let prepare_capacitance = match &edge.prepare {
+        Some(pin) => {
+            let current = format!("i({})", input_source(pin));
+            let after = -wave.mean(&current, held, start).map_err(&named)?;
+            let charge = -wave.integral(&current, 0.0, start).map_err(&named)? - after * start;
+            Some(charge / vdd)
+        }
+        None => None,
+    };
 
     // the input's charge counts until the output has settled, since the output's swing
     // pulls charge back through the cell's own overlap and wiring capacitance
@@ -167,6 +214,8 @@ pub fn measure(wave: &Wave, edge: &Edge, vdd: f64, internal: &[String]) -> Resul
         capacitance: charge / swing,
         leakage_before,
         leakage_after,
+        power_before,
+        prepare_capacitance,
     })
 }
 
@@ -193,10 +242,12 @@ mod tests {
         Edge {
             input: "A".into(),
             side: BTreeMap::new(),
+            prepare: None,
             input_rises: true,
+            output: "Y".into(),
             output_rises: false,
             slew: 0.6,
-            load: 1e-15,
+            loads: BTreeMap::from([("Y".to_string(), 1e-15)]),
             hold: 10.0,
             window: 20.0,
             tail: 5.0,
@@ -207,7 +258,7 @@ mod tests {
     // an input ramp over [11, 12] s and an output that falls linearly from 13 s to 14 s,
     // with 1 fA of leakage and 2 fA more while the output moves, and a fixed input charge
     fn waveform(edge: &Edge, output_fall: (f64, f64), stop: f64) -> String {
-        let mut text = String::from(" time v(in_a) v(out) i(vsupply) i(vin_a)\n");
+        let mut text = String::from(" time v(in_a) v(out_y) i(vsupply) i(vin_a)\n");
         let samples = (stop / 0.05).round() as usize;
         for index in 0..=samples {
             let time = index as f64 * 0.05;
@@ -237,7 +288,7 @@ mod tests {
     }
 
     fn vectors() -> [&'static str; 4] {
-        ["v(in_a)", "v(out)", "i(vsupply)", "i(vin_a)"]
+        ["v(in_a)", "v(out_y)", "i(vsupply)", "i(vin_a)"]
     }
 
     #[test]
@@ -252,6 +303,27 @@ mod tests {
         assert!((measured.leakage_before - 0.4e-15).abs() < 1e-21);
         // 2 fA more for 1 s at 0.4 V
         assert!((measured.energy - 0.8e-15).abs() < 0.05e-15, "{}", measured.energy);
+    }
+
+    #[test]
+    fn every_output_that_rises_gives_back_its_load_energy() {
+        let mut edge = edge();
+        let text = waveform(&edge, (13.0, 14.0), 31.0);
+        let single = measure(&Wave::parse(&text, &vectors(), 31.0).unwrap(), &edge, VDD, &[]).unwrap();
+
+        // a second output that rises with the first one's fall, and one that stays low
+        let mut lines = text.lines();
+        let mut both = format!("{} v(out_z) v(out_w)\n", lines.next().unwrap());
+        for line in lines {
+            let fields: Vec<f64> = line.split_whitespace().map(|field| field.parse().unwrap()).collect();
+            both.push_str(&format!("{line} {:e} 0\n", VDD - fields[2]));
+        }
+        edge.loads.insert("Z".into(), 2e-15);
+        edge.loads.insert("W".into(), 3e-15);
+        let mut names = vectors().to_vec();
+        names.extend(["v(out_z)", "v(out_w)"]);
+        let measured = measure(&Wave::parse(&both, &names, 31.0).unwrap(), &edge, VDD, &[]).unwrap();
+        assert!((single.energy - measured.energy - 2e-15 * VDD * VDD).abs() < 1e-21, "{} {}", single.energy, measured.energy);
     }
 
     #[test]

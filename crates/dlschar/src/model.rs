@@ -35,12 +35,34 @@ pub struct Arc {
     pub fall_energy: Table,
 }
 
+/// Whether an asynchronous arc sets or clears the state.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Asynchronous {
+    Preset,
+    Clear,
+}
+
+/// A latch's arc from an active-low set or reset to one output, which moves one way only.
+#[derive(Clone, Debug, PartialEq)]
+pub struct AsynchronousArc {
+    pub related_pin: String,
+    pub kind: Asynchronous,
+    pub sense: Sense,
+    pub output_rises: bool,
+    pub delay: Table,
+    pub transition: Table,
+    /// internal energy of the whole event, written on one output's arc only
+    pub energy: Option<Table>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct InputPin {
     pub name: String,
     pub capacitance: f64,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    /// least width of a low pulse that the cell takes, in ns
+    pub min_pulse_width_low: Option<f64>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -50,6 +72,7 @@ pub struct OutputPin {
     pub max_capacitance: f64,
     pub max_transition: f64,
     pub arcs: Vec<Arc>,
+    pub asynchronous: Vec<AsynchronousArc>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -59,6 +82,17 @@ pub struct LeakageState {
     pub power: f64,
 }
 
+/// The state of a set-reset latch: outputs read `state` and `inverse`, which `preset` and
+/// `clear` drive; both active leave the two values given.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Latch {
+    pub state: String,
+    pub inverse: String,
+    pub preset: String,
+    pub clear: String,
+    pub both_active: (bool, bool),
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Cell {
     pub name: String,
@@ -66,6 +100,7 @@ pub struct Cell {
     /// the mean over every input state
     pub leakage: f64,
     pub leakage_states: Vec<LeakageState>,
+    pub latch: Option<Latch>,
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
 }

@@ -2,7 +2,7 @@ use std::fmt::Write;
 use std::path::PathBuf;
 
 use crate::liberty;
-use crate::model::{Arc, Cell, Library, Table};
+use crate::model::{Cell, Library, Table};
 
 /// Smallest and largest of a set of values.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -43,9 +43,21 @@ const MS_PER_NS: f64 = 1e-6;
 const FW_PER_PW: f64 = 1e3;
 
 pub fn row(cell: &Cell, library: &Library, kit: bool) -> Result<Row, String> {
-    let arcs: Vec<_> = cell.outputs.iter().flat_map(|pin| &pin.arcs).collect();
-    let spread = |tables: &dyn Fn(&Arc) -> [&Table; 2]| {
-        Range::of(arcs.iter().flat_map(|arc| tables(arc)).flat_map(|table| table.values.iter().flatten().copied()))
+    let (mut delays, mut slews, mut energies): (Vec<&Table>, Vec<&Table>, Vec<&Table>) = Default::default();
+    for pin in &cell.outputs {
+        for arc in &pin.arcs {
+            delays.extend([&arc.cell_rise, &arc.cell_fall]);
+            slews.extend([&arc.rise_transition, &arc.fall_transition]);
+            energies.extend([&arc.rise_energy, &arc.fall_energy]);
+        }
+        for arc in &pin.asynchronous {
+            delays.push(&arc.delay);
+            slews.push(&arc.transition);
+            energies.extend(&arc.energy);
+        }
+    }
+    let spread = |tables: &[&Table]| {
+        Range::of(tables.iter().flat_map(|table| table.values.iter().flatten().copied()))
             .ok_or_else(|| format!("{} has no timing arc", cell.name))
     };
     let leakage = if cell.leakage_states.is_empty() {
@@ -59,9 +71,9 @@ pub fn row(cell: &Cell, library: &Library, kit: bool) -> Result<Row, String> {
         area: cell.area,
         capacitance: Range::of(cell.inputs.iter().map(|pin| pin.capacitance))
             .ok_or_else(|| format!("{} has no input", cell.name))?,
-        delay: spread(&|arc| [&arc.cell_rise, &arc.cell_fall])?.scaled(MS_PER_NS),
-        slew: spread(&|arc| [&arc.rise_transition, &arc.fall_transition])?.scaled(MS_PER_NS),
-        energy: spread(&|arc| [&arc.rise_energy, &arc.fall_energy])?,
+        delay: spread(&delays)?.scaled(MS_PER_NS),
+        slew: spread(&slews)?.scaled(MS_PER_NS),
+        energy: spread(&energies)?,
         leakage: leakage.scaled(FW_PER_PW),
         slew_axis: Range::of(library.slew_axis.iter().copied()).unwrap().scaled(MS_PER_NS),
         load_axis: Range::of(library.load_axis.iter().copied()).unwrap(),
@@ -96,6 +108,12 @@ output load, measured by dlschar with ngspice on the extracted netlists and the 
 with a straight input ramp. The energies are the internal energy of each output edge, less the same run's \
 leakage and, on a rising output, the C·VDD² that the supply delivers while charging the load. Leakage is \
 given for every input state, with VPWR and VPB on one source.
+
+dls_srlatch_1 has preset and clear arcs from SET_B and RESET_B to both outputs, each measured with the \
+other output at the least load of the axis. The energy of a whole set or reset event is written on the \
+output that the input drives directly (Q from SET_B, Q_N from RESET_B). Its held states leak as measured \
+after each edge's hold. Its least low pulse on each input is the shortest pulse, between 50% points, \
+that flips the latch at the slowest of the table's four corners with both outputs loaded, times 1.2.
 
 The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar characterises on its own \
 extracted netlist at the same corner and axes. It is kept out of our Liberty and stands there only for \
@@ -154,6 +172,16 @@ pub fn render(ours: &[(String, String)], references: &[(String, String)]) -> Res
                 span(row.load_axis),
             )
             .unwrap();
+        }
+        for cell in &library.cells {
+            let widths: Vec<String> = cell
+                .inputs
+                .iter()
+                .filter_map(|pin| pin.min_pulse_width_low.map(|width| format!("{} ms on {}", significant(width * MS_PER_NS), pin.name)))
+                .collect();
+            if !widths.is_empty() {
+                writeln!(text, "\n{} takes low pulses of at least {}.", cell.name, widths.join(" and ")).unwrap();
+            }
         }
         writeln!(
             text,

@@ -2,7 +2,9 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use dlschar::liberty::{read, write, LibertyError};
-use dlschar::model::{Arc, Cell, Corner, InputPin, LeakageState, Library, OutputPin, Sense, Table};
+use dlschar::model::{
+    Arc, Asynchronous, AsynchronousArc, Cell, Corner, InputPin, LeakageState, Latch, Library, OutputPin, Sense, Table,
+};
 
 // sample library
 
@@ -48,6 +50,66 @@ fn input(name: &str, capacitance: f64) -> InputPin {
         capacitance,
         rise_capacitance: capacitance * 1.0123456,
         fall_capacitance: capacitance * 0.9876543,
+        min_pulse_width_low: None,
+    }
+}
+
+fn asynchronous(related_pin: &str, kind: Asynchronous, output_rises: bool, seed: f64) -> AsynchronousArc {
+    AsynchronousArc {
+        related_pin: related_pin.into(),
+        kind,
+        sense: if output_rises { Sense::Negative } else { Sense::Positive },
+        output_rises,
+        delay: table(seed),
+        transition: table(seed + 0.2),
+        energy: output_rises.then(|| table(seed + 0.5)),
+    }
+}
+
+fn latch() -> Cell {
+    let mut set = input("SET_B", 0.55);
+    set.min_pulse_width_low = Some(1.23456e8);
+    let mut reset = input("RESET_B", 0.56);
+    reset.min_pulse_width_low = Some(2.34567e8);
+    let output = |name: &str, function: &str, arcs: Vec<AsynchronousArc>| OutputPin {
+        name: name.into(),
+        function: function.into(),
+        max_capacitance: 11.9,
+        max_transition: 1.3e9,
+        arcs: Vec::new(),
+        asynchronous: arcs,
+    };
+    let state = |when: &str, power: f64| LeakageState { when: when.into(), power };
+    Cell {
+        name: "dls_srlatch_1".into(),
+        area: 20.0192,
+        leakage: 2.5e-3,
+        leakage_states: vec![
+            state("!SET_B&RESET_B", 2.1e-3),
+            state("SET_B&!RESET_B", 2.2e-3),
+            state("SET_B&RESET_B&!IQ", 2.3e-3),
+            state("SET_B&RESET_B&IQ", 2.4e-3),
+        ],
+        latch: Some(Latch {
+            state: "IQ".into(),
+            inverse: "IQN".into(),
+            preset: "!SET_B".into(),
+            clear: "!RESET_B".into(),
+            both_active: (true, true),
+        }),
+        inputs: vec![set, reset],
+        outputs: vec![
+            output(
+                "Q",
+                "IQ",
+                vec![asynchronous("SET_B", Asynchronous::Preset, true, 3.0), asynchronous("RESET_B", Asynchronous::Clear, false, 4.0)],
+            ),
+            output(
+                "Q_N",
+                "IQN",
+                vec![asynchronous("RESET_B", Asynchronous::Clear, true, 5.0), asynchronous("SET_B", Asynchronous::Preset, false, 6.0)],
+            ),
+        ],
     }
 }
 
@@ -66,6 +128,7 @@ fn sample() -> Library {
                 power: 5.67890123e-4,
             },
         ],
+        latch: None,
         inputs: vec![input("A", 0.612345678)],
         outputs: vec![OutputPin {
             name: "Y".into(),
@@ -73,6 +136,7 @@ fn sample() -> Library {
             max_capacitance: 11.9,
             max_transition: 1.3e9,
             arcs: vec![arc("A", None, 0.0)],
+            asynchronous: Vec::new(),
         }],
     };
     let nand = Cell {
@@ -97,6 +161,7 @@ fn sample() -> Library {
                 power: 4.44444444e-1,
             },
         ],
+        latch: None,
         inputs: vec![input("A", 0.712345678), input("B", 0.698765432)],
         outputs: vec![OutputPin {
             name: "Y".into(),
@@ -104,6 +169,7 @@ fn sample() -> Library {
             max_capacitance: 11.9,
             max_transition: 1.3e9,
             arcs: vec![arc("A", Some("B"), 1.0), arc("B", Some("A"), 2.0)],
+            asynchronous: Vec::new(),
         }],
     };
     Library {
@@ -117,7 +183,7 @@ fn sample() -> Library {
         },
         slew_axis: SLEWS.to_vec(),
         load_axis: LOADS.to_vec(),
-        cells: vec![inverter, nand],
+        cells: vec![inverter, nand, latch()],
     }
 }
 
@@ -179,7 +245,9 @@ fn assert_same(wrote: &Library, read: &Library) {
             close(&what, pin.capacitance, found.capacitance);
             close(&what, pin.rise_capacitance, found.rise_capacitance);
             close(&what, pin.fall_capacitance, found.fall_capacitance);
+            assert_eq!(pin.min_pulse_width_low, found.min_pulse_width_low, "{what} min_pulse_width_low");
         }
+        assert_eq!(cell.latch, other.latch, "{} latch", cell.name);
         assert_eq!(cell.outputs.len(), other.outputs.len());
         for pin in &cell.outputs {
             let what = format!("{} pin {}", cell.name, pin.name);
@@ -209,6 +277,18 @@ fn assert_same(wrote: &Library, read: &Library) {
                 close_table(&format!("{what} rise_power"), &arc.rise_energy, &other.rise_energy);
                 close_table(&format!("{what} fall_power"), &arc.fall_energy, &other.fall_energy);
             }
+            assert_eq!(pin.asynchronous.len(), found.asynchronous.len(), "{what} preset and clear arcs");
+            for arc in &pin.asynchronous {
+                let what = format!("{what} arc from {}", arc.related_pin);
+                let other = find(&found.asynchronous, &what, |other| other.related_pin == arc.related_pin);
+                assert_eq!((arc.kind, arc.sense, arc.output_rises), (other.kind, other.sense, other.output_rises), "{what}");
+                close_table(&format!("{what} delay"), &arc.delay, &other.delay);
+                close_table(&format!("{what} transition"), &arc.transition, &other.transition);
+                assert_eq!(arc.energy.is_some(), other.energy.is_some(), "{what} energy");
+                if let (Some(energy), Some(found)) = (&arc.energy, &other.energy) {
+                    close_table(&format!("{what} energy"), energy, found);
+                }
+            }
         }
     }
 }
@@ -216,7 +296,7 @@ fn assert_same(wrote: &Library, read: &Library) {
 // tests
 
 #[test]
-fn two_cells_read_back_as_written() {
+fn every_cell_reads_back_as_written() {
     let library = sample();
     let text = write(&library).unwrap();
     let back = read(&text).unwrap();
@@ -277,6 +357,42 @@ fn a_negative_delay_reads_back() {
     let text = write(&library).unwrap();
     let back = read(&text).unwrap();
     assert_eq!(back.cells.iter().find(|cell| cell.name == library.cells[0].name).unwrap().outputs[0].arcs[0].cell_fall.values[2][0], -8.78e4);
+}
+
+#[test]
+fn a_latch_is_written_with_its_group_and_one_edge_for_each_arc() {
+    let text = write(&sample()).unwrap();
+    let latch = &text[text.find("cell (dls_srlatch_1)").unwrap()..];
+    for wanted in ["latch (IQ, IQN)", "preset : \"!SET_B\"", "clear : \"!RESET_B\"", "clear_preset_var1 : H", "timing_type : preset", "timing_type : clear", "min_pulse_width_low"] {
+        assert!(latch.contains(wanted), "{wanted} is missing");
+    }
+    assert_eq!(latch.matches("cell_rise").count(), 2);
+    assert_eq!(latch.matches("cell_fall").count(), 2);
+    assert_eq!(latch.matches("internal_power").count(), 2);
+}
+
+#[test]
+fn a_preset_arc_without_a_latch_or_with_both_edges_fails() {
+    let mut library = sample();
+    library.cells[2].latch = None;
+    let error = write(&library).unwrap_err();
+    assert!(error.to_string().contains("no latch"), "{error}");
+
+    let text = write(&sample()).unwrap();
+    let at = text.find("timing_type : preset").unwrap();
+    let both = format!("{}timing_type : preset;\n\t\t\t\tcell_fall (dls_delay) {{ values (\"1, 2, 3, 4\", \"1, 2, 3, 4\", \"1, 2, 3, 4\"); }}{}", &text[..at], &text[at + "timing_type : preset;".len()..]);
+    let error = read(&both).unwrap_err();
+    assert!(error.to_string().contains("exactly one of cell_rise and cell_fall"), "{error}");
+}
+
+#[test]
+fn a_leakage_state_of_an_unknown_name_fails_on_write() {
+    let mut library = sample();
+    library.cells[2].leakage_states[2].when = "SET_B&RESET_B&QX".into();
+    assert!(write(&library).unwrap_err().to_string().contains("no input"));
+    let mut library = sample();
+    library.cells[0].leakage_states[0].when = "!A&IQ".into();
+    assert!(write(&library).is_err());
 }
 
 /// OpenROAD's OpenSTA must read the file without a single warning. The test

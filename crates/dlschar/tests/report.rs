@@ -30,7 +30,7 @@ fn arc(related_pin: &str, delays: [[f64; 4]; 2], slews: [[f64; 4]; 2], energies:
 }
 
 fn input(name: &str, capacitance: f64) -> InputPin {
-    InputPin { name: name.into(), capacitance, rise_capacitance: capacitance, fall_capacitance: capacitance }
+    InputPin { name: name.into(), capacitance, rise_capacitance: capacitance, fall_capacitance: capacitance, min_pulse_width_low: None }
 }
 
 fn leakage(when: &str, power: f64) -> LeakageState {
@@ -38,7 +38,7 @@ fn leakage(when: &str, power: f64) -> LeakageState {
 }
 
 fn output(function: &str, arcs: Vec<Arc>) -> Vec<OutputPin> {
-    vec![OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 6.0, max_transition: 8.0e6, arcs }]
+    vec![OutputPin { name: "Y".into(), function: function.into(), max_capacitance: 6.0, max_transition: 8.0e6, arcs, asynchronous: Vec::new() }]
 }
 
 /// The first cell has its smallest values in its first arc or table and its largest in the
@@ -49,6 +49,7 @@ fn sample() -> Library {
         area: 7.5072,
         leakage: 1.5e-3,
         leakage_states: vec![leakage("!A", 1.0e-3), leakage("A", 2.0e-3)],
+        latch: None,
         inputs: vec![input("A", 0.6)],
         outputs: output(
             "!A",
@@ -65,6 +66,7 @@ fn sample() -> Library {
         area: 10.0096,
         leakage: 3.0e-3,
         leakage_states: vec![leakage("!A&!B", 4.0e-3), leakage("!A&B", 3.0e-3), leakage("A&!B", 2.5e-3), leakage("A&B", 1.25e-3)],
+        latch: None,
         inputs: vec![input("A", 0.9), input("B", 0.7)],
         outputs: output(
             "!(A&B)",

@@ -43,9 +43,16 @@ fn cell(name: &str, inputs: &[&str], function: &str, seed: f64) -> Cell {
         area: 7.5072,
         leakage: 1e-3,
         leakage_states: vec![LeakageState { when: inputs[0].into(), power: 1e-3 }],
+        latch: None,
         inputs: inputs
             .iter()
-            .map(|name| InputPin { name: name.to_string(), capacitance: 0.6, rise_capacitance: 0.61, fall_capacitance: 0.59 })
+            .map(|name| InputPin {
+                name: name.to_string(),
+                capacitance: 0.6,
+                rise_capacitance: 0.61,
+                fall_capacitance: 0.59,
+                min_pulse_width_low: None,
+            })
             .collect(),
         outputs: vec![OutputPin {
             name: "Y".into(),
@@ -53,6 +60,7 @@ fn cell(name: &str, inputs: &[&str], function: &str, seed: f64) -> Cell {
             max_capacitance: 14.3,
             max_transition: 2.18e8,
             arcs: inputs.iter().enumerate().map(|(index, name)| arc(name, seed + 10.0 * index as f64)).collect(),
+            asynchronous: Vec::new(),
         }],
     }
 }
@@ -70,13 +78,7 @@ fn sample() -> Library {
 }
 
 fn plan(name: &str, inputs: &[&str], function: &str) -> CellPlan {
-    CellPlan {
-        name: name.into(),
-        inputs: inputs.iter().map(|name| name.to_string()).collect(),
-        output: "Y".into(),
-        function: Function::parse(function).unwrap(),
-        function_text: function.into(),
-    }
+    CellPlan::gate(name, inputs, "Y", function).unwrap()
 }
 
 fn plans() -> Vec<CellPlan> {
@@ -197,4 +199,84 @@ fn committed_models_are_up_to_date() {
         let committed = std::fs::read_to_string(root.join("cells").join(format!("{name}.v"))).unwrap();
         assert_eq!(committed, module, "cells/{name}.v differs from `dlschar verilog`");
     }
+}
+
+fn latch_library(set_width: Option<f64>) -> (Library, CellPlan) {
+    use dlschar::model::{Asynchronous, AsynchronousArc, Latch};
+    let arc = |related_pin: &str, kind, output_rises: bool, seed: f64| AsynchronousArc {
+        related_pin: related_pin.into(),
+        kind,
+        sense: if output_rises { Sense::Negative } else { Sense::Positive },
+        output_rises,
+        delay: table(seed),
+        transition: table(seed + 0.5),
+        energy: None,
+    };
+    let output = |name: &str, function: &str, arcs| OutputPin {
+        name: name.into(),
+        function: function.into(),
+        max_capacitance: 14.3,
+        max_transition: 2.18e8,
+        arcs: Vec::new(),
+        asynchronous: arcs,
+    };
+    let input = |name: &str, width| InputPin {
+        name: name.into(),
+        capacitance: 0.6,
+        rise_capacitance: 0.6,
+        fall_capacitance: 0.6,
+        min_pulse_width_low: width,
+    };
+    let cell = Cell {
+        name: "dls_srlatch_1".into(),
+        area: 20.0192,
+        leakage: 1e-3,
+        leakage_states: vec![LeakageState { when: "SET_B&RESET_B&IQ".into(), power: 1e-3 }],
+        latch: Some(Latch {
+            state: "IQ".into(),
+            inverse: "IQN".into(),
+            preset: "!SET_B".into(),
+            clear: "!RESET_B".into(),
+            both_active: (true, true),
+        }),
+        inputs: vec![input("SET_B", set_width), input("RESET_B", Some(2.5e8))],
+        outputs: vec![
+            output("Q", "IQ", vec![arc("SET_B", Asynchronous::Preset, true, 1.0), arc("RESET_B", Asynchronous::Clear, false, 2.0)]),
+            output("Q_N", "IQN", vec![arc("RESET_B", Asynchronous::Clear, true, 3.0), arc("SET_B", Asynchronous::Preset, false, 4.0)]),
+        ],
+    };
+    let text = "[tables]\nslews = 3\nloads = 3\nfanout = 8\nwire_ff = 2\nslew_margin = 1.5\n\
+                [[cell]]\nname = \"dls_inv_1\"\ninputs = [\"A\"]\noutput = \"Y\"\nfunction = \"!A\"\n\
+                [[latch]]\nname = \"dls_srlatch_1\"\nset = \"SET_B\"\nreset = \"RESET_B\"\nq = \"Q\"\nq_n = \"Q_N\"\n";
+    let folder = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("verilog_latch");
+    std::fs::create_dir_all(&folder).unwrap();
+    let file = folder.join(format!("plan_{}.toml", set_width.is_some()));
+    std::fs::write(&file, text).unwrap();
+    let plan = config::read_plan(&file).unwrap().cells.remove(1);
+    (common::library(&SLEWS, &LOADS, vec![cell]), plan)
+}
+
+#[test]
+fn a_latch_has_cross_coupled_nands_one_delay_a_path_and_its_pulse_widths() {
+    let (library, plan) = latch_library(Some(1.5e8));
+    let text = liberty::write(&library).unwrap();
+    let modules = verilog::generate(&text, "lib/sample.lib", &[plan]).unwrap();
+    let module = &modules[0].1;
+    assert!(module.contains("module dls_srlatch_1 (Q, Q_N, SET_B, RESET_B, VPWR, VGND, VPB, VNB);"), "{module}");
+    assert!(module.contains("  nand (Q, SET_B, Q_N);\n  nand (Q_N, RESET_B, Q);\n"), "{module}");
+    // the middle entry of each table, whose seed sets its leading digits
+    for (path, seed) in [("(negedge SET_B => (Q -: SET_B))", 1.0), ("(negedge RESET_B => (Q +: RESET_B))", 2.0), ("(negedge RESET_B => (Q_N -: RESET_B))", 3.0), ("(negedge SET_B => (Q_N +: SET_B))", 4.0)] {
+        let delay = seed * 1e7 + 2e6 + 1e5 + 0.123;
+        assert!(module.contains(&format!("    {path} = ({delay:.3});")), "{path} {module}");
+    }
+    assert!(module.contains("    $width(negedge SET_B, 150000000.000);"), "{module}");
+    assert!(module.contains("    $width(negedge RESET_B, 250000000.000);"), "{module}");
+}
+
+#[test]
+fn a_latch_without_a_pulse_width_fails() {
+    let (library, plan) = latch_library(None);
+    let text = liberty::write(&library).unwrap();
+    let error = verilog::generate(&text, "lib/sample.lib", &[plan]).unwrap_err();
+    assert!(error.contains("SET_B has no min_pulse_width_low"), "{error}");
 }

@@ -3,16 +3,21 @@
 
 lib/dls_CORNER.lib holds delay, slew and energy tables for every arc of our cells over input slew and output load, measured by dlschar with ngspice on the extracted netlists and the kit's continuous model set (libs.tech/combined). Delays run from 50% of the input to 50% of the output and slews from 20% to 80%, with a straight input ramp. The energies are the internal energy of each output edge, less the same run's leakage and, on a rising output, the C·VDD² that the supply delivers while charging the load. Leakage is given for every input state, with VPWR and VPB on one source.
 
+dls_srlatch_1 has preset and clear arcs from SET_B and RESET_B to both outputs, each measured with the other output at the least load of the axis. The energy of a whole set or reset event is written on the output that the input drives directly (Q from SET_B, Q_N from RESET_B). Its held states leak as measured after each edge's hold. Its least low pulse on each input is the shortest pulse, between 50% points, that flips the latch at the slowest of the table's four corners with both outputs loaded, times 1.2.
+
 The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar characterises on its own extracted netlist at the same corner and axes. It is kept out of our Liberty and stands there only for comparison. Delays and energies can be negative, because an output can cross 50% before a slow input does, and an edge's energy can lie below the spread of leakage over its window.
 
 ## tt_025C_0v40
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.50 | 14.5 to 1350 | 5.10 to 401 | 0.122 to 0.813 | 0.992 to 1.04 | 2.54 to 681 | 1.45 to 31.5 |
-| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 17.3 to 1330 | 8.03 to 411 | 0.168 to 0.772 | 1.08 to 1.15 | 2.54 to 681 | 1.45 to 31.5 |
-| dls_nor2_1 | 10.0 | 1.68 to 1.93 | 20.1 to 1450 | 6.78 to 454 | 0.113 to 1.24 | 1.10 to 1.22 | 2.54 to 681 | 1.45 to 31.5 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -121 to 129 | 0.387 to 58.6 | 0.121 to 96.1 | 0.659 to 8.41 | 2.54 to 681 | 1.45 to 31.5 |
+| dls_inv_1 | 7.51 | 1.50 | 14.2 to 1350 | 4.99 to 401 | 0.134 to 0.813 | 0.992 to 1.04 | 2.48 to 681 | 1.36 to 31.5 |
+| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 16.9 to 1330 | 7.88 to 411 | 0.161 to 0.772 | 1.08 to 1.15 | 2.48 to 681 | 1.36 to 31.5 |
+| dls_nor2_1 | 10.0 | 1.68 to 1.93 | 19.7 to 1450 | 6.65 to 454 | 0.113 to 1.24 | 1.10 to 1.22 | 2.48 to 681 | 1.36 to 31.5 |
+| dls_srlatch_1 | 20.0 | 1.37 to 1.40 | 159 to 1400 | 12.3 to 431 | 0.986 to 1.60 | 2.23 to 2.30 | 2.48 to 681 | 1.36 to 31.5 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -121 to 129 | 0.377 to 58.6 | 0.117 to 96.1 | 0.659 to 8.41 | 2.48 to 681 | 1.36 to 31.5 |
+
+dls_srlatch_1 takes low pulses of at least 2150 ms on RESET_B and 2210 ms on SET_B.
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -20,9 +25,12 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.48 | 161 to 14900 | 63.5 to 6170 | -0.233 to 0.306 | 0.892 to 0.911 | 31.5 to 9260 | 1.40 to 31.1 |
-| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 185 to 12500 | 108 to 5860 | -1.09 to 0.904 | 0.906 to 1.03 | 31.5 to 9260 | 1.40 to 31.1 |
-| dls_nor2_1 | 10.0 | 1.64 to 1.90 | 236 to 11300 | 103 to 5530 | -0.328 to 1.59 | 0.932 to 1.08 | 31.5 to 9260 | 1.40 to 31.1 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2620 to 2710 | 4.36 to 676 | 0.165 to 123 | 0.273 to 2.19 | 31.5 to 9260 | 1.40 to 31.1 |
+| dls_inv_1 | 7.51 | 1.48 | 159 to 14900 | 62.6 to 6170 | -0.233 to 0.307 | 0.892 to 0.911 | 31.0 to 9260 | 1.34 to 31.1 |
+| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 182 to 12500 | 107 to 5860 | -1.09 to 0.905 | 0.906 to 1.03 | 31.0 to 9260 | 1.34 to 31.1 |
+| dls_nor2_1 | 10.0 | 1.64 to 1.90 | 233 to 11300 | 102 to 5530 | -0.328 to 1.62 | 0.932 to 1.08 | 31.0 to 9260 | 1.34 to 31.1 |
+| dls_srlatch_1 | 20.0 | 1.35 to 1.38 | 1160 to 11600 | 162 to 5250 | -0.631 to 0.585 | 1.95 to 2.03 | 31.0 to 9260 | 1.34 to 31.1 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2620 to 2710 | 4.28 to 676 | 0.161 to 123 | 0.273 to 2.19 | 31.0 to 9260 | 1.34 to 31.1 |
+
+dls_srlatch_1 takes low pulses of at least 19500 ms on RESET_B and 21300 ms on SET_B.
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.
