@@ -690,13 +690,15 @@ fn latch(
     let mut outputs = Vec::new();
     for (index, output) in subject.plan.outputs.iter().enumerate() {
         let mut asynchronous = Vec::new();
-        for (input, kind) in [(set, model::Asynchronous::Preset), (reset, model::Asynchronous::Clear)] {
+        for input in [set, reset] {
+            // Liberty names an arc by what it does to its own output, as the kit does: set
+            // clears Q_N
             let grid = of(input, output)?;
             let direct = grid.kind.output_rises;
             let energy = if direct { Some(worst_table(&[grid], |measured| measured.energy, 1e15)?) } else { None };
             asynchronous.push(model::AsynchronousArc {
                 related_pin: input.to_string(),
-                kind,
+                kind: if direct { model::Asynchronous::Preset } else { model::Asynchronous::Clear },
                 sense: if grid.kind.output_rises { Sense::Negative } else { Sense::Positive },
                 output_rises: grid.kind.output_rises,
                 delay: worst_table(&[grid], |measured| measured.delay, 1e9)?,
@@ -1000,8 +1002,10 @@ mod tests {
         assert_eq!((set.kind, set.sense, set.output_rises), (model::Asynchronous::Preset, Sense::Negative, true));
         assert!(set.energy.is_some() && q.asynchronous[1].energy.is_none());
         assert_eq!(q.asynchronous[1].delay.values[0][0], 3.0e9);
+        assert_eq!((q.asynchronous[1].kind, q.asynchronous[1].sense), (model::Asynchronous::Clear, Sense::Positive));
         let q_n = &cell.outputs[1];
-        assert_eq!((q_n.asynchronous[1].kind, q_n.asynchronous[1].sense), (model::Asynchronous::Clear, Sense::Negative));
+        assert_eq!((q_n.asynchronous[0].kind, q_n.asynchronous[0].sense), (model::Asynchronous::Clear, Sense::Positive));
+        assert_eq!((q_n.asynchronous[1].kind, q_n.asynchronous[1].sense), (model::Asynchronous::Preset, Sense::Negative));
 
         // SET_B falls in the first two edges and rises in the last two
         assert_eq!(cell.inputs[0].fall_capacitance, 1.31);

@@ -141,6 +141,10 @@ fn validate(library: &Library) -> Result<(), LibertyError> {
             }
             for arc in &pin.asynchronous {
                 let at = |what: &str| at(&format!("arc from {} {what}", arc.related_pin));
+                // OpenSTA drops a preset arc whose output falls, and a clear arc whose output rises
+                if arc.output_rises != (arc.kind == Asynchronous::Preset) {
+                    return Err(invalid(at("is a preset that does not raise its output, or a clear that does not lower it")));
+                }
                 shape(&at("delay"), &arc.delay, library)?;
                 shape(&at("transition"), &arc.transition, library)?;
                 for value in arc.delay.values.iter().flatten() {

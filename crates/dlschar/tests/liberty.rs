@@ -54,10 +54,10 @@ fn input(name: &str, capacitance: f64) -> InputPin {
     }
 }
 
-fn asynchronous(related_pin: &str, kind: Asynchronous, output_rises: bool, seed: f64) -> AsynchronousArc {
+fn asynchronous(related_pin: &str, output_rises: bool, seed: f64) -> AsynchronousArc {
     AsynchronousArc {
         related_pin: related_pin.into(),
-        kind,
+        kind: if output_rises { Asynchronous::Preset } else { Asynchronous::Clear },
         sense: if output_rises { Sense::Negative } else { Sense::Positive },
         output_rises,
         delay: table(seed),
@@ -102,12 +102,12 @@ fn latch() -> Cell {
             output(
                 "Q",
                 "IQ",
-                vec![asynchronous("SET_B", Asynchronous::Preset, true, 3.0), asynchronous("RESET_B", Asynchronous::Clear, false, 4.0)],
+                vec![asynchronous("SET_B", true, 3.0), asynchronous("RESET_B", false, 4.0)],
             ),
             output(
                 "Q_N",
                 "IQN",
-                vec![asynchronous("RESET_B", Asynchronous::Clear, true, 5.0), asynchronous("SET_B", Asynchronous::Preset, false, 6.0)],
+                vec![asynchronous("RESET_B", true, 5.0), asynchronous("SET_B", false, 6.0)],
             ),
         ],
     }
@@ -377,6 +377,10 @@ fn a_preset_arc_without_a_latch_or_with_both_edges_fails() {
     library.cells[2].latch = None;
     let error = write(&library).unwrap_err();
     assert!(error.to_string().contains("no latch"), "{error}");
+    let mut library = sample();
+    library.cells[2].outputs[1].asynchronous[1].kind = Asynchronous::Preset;
+    let error = write(&library).unwrap_err();
+    assert!(error.to_string().contains("does not lower"), "{error}");
 
     let text = write(&sample()).unwrap();
     let at = text.find("timing_type : preset").unwrap();
@@ -399,12 +403,41 @@ fn a_leakage_state_of_an_unknown_name_fails_on_write() {
 /// fails when openroad is missing, because a silent pass would prove nothing.
 #[test]
 fn openroad_reads_the_file_cleanly() {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("liberty");
+    let log = openroad(&write(&sample()).unwrap(), "");
+    let lower = log.to_lowercase();
+    assert!(
+        !lower.contains("warning") && !lower.contains("error"),
+        "openroad reported:\n{log}"
+    );
+}
+
+/// OpenSTA drops a latch's arc whose timing type does not match its output's edge without a
+/// word, so the arcs it keeps are counted.
+#[test]
+fn openroad_keeps_every_latch_arc() {
+    let report = "report_lib_cell dls_tt_025C_0v40/dls_srlatch_1\n";
+    let log = openroad(&write(&sample()).unwrap(), report);
+    for arc in ["SET_B -> Q\n", "RESET_B -> Q\n", "SET_B -> Q_N\n", "RESET_B -> Q_N\n"] {
+        assert!(log.contains(arc), "{arc} is missing:\n{log}");
+    }
+    assert_eq!(log.matches("Reg Set/Clr").count(), 4, "{log}");
+
+    // the same file with the clear arc of Q_N named a preset
+    let text = write(&sample()).unwrap();
+    let latch = text.find("cell (dls_srlatch_1)").unwrap();
+    let q_n = latch + text[latch..].find("pin (Q_N)").unwrap();
+    let misnamed = format!("{}{}", &text[..q_n], text[q_n..].replacen("timing_type : clear", "timing_type : preset", 1));
+    let log = openroad(&misnamed, report);
+    assert_eq!(log.matches("Reg Set/Clr").count(), 3, "{log}");
+}
+
+fn openroad(text: &str, commands: &str) -> String {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("liberty_{}", commands.len()));
     std::fs::create_dir_all(&folder).unwrap();
-    let liberty = folder.join("dls_tt_025C_0v40.lib");
-    let script = folder.join("read.tcl");
-    std::fs::write(&liberty, write(&sample()).unwrap()).unwrap();
-    std::fs::write(&script, format!("read_liberty {}\n", liberty.display())).unwrap();
+    let liberty = folder.join(format!("dls_tt_025C_0v40_{}.lib", text.len()));
+    let script = folder.join(format!("read_{}.tcl", text.len()));
+    std::fs::write(&liberty, text).unwrap();
+    std::fs::write(&script, format!("read_liberty {}\n{commands}", liberty.display())).unwrap();
 
     let output = Command::new("openroad")
         .args(["-no_init", "-no_splash", "-exit"])
@@ -417,9 +450,5 @@ fn openroad_reads_the_file_cleanly() {
         String::from_utf8_lossy(&output.stderr)
     );
     assert!(output.status.success(), "openroad failed:\n{log}");
-    let lower = log.to_lowercase();
-    assert!(
-        !lower.contains("warning") && !lower.contains("error"),
-        "openroad reported:\n{log}"
-    );
+    log
 }

@@ -203,9 +203,9 @@ fn committed_models_are_up_to_date() {
 
 fn latch_library(set_width: Option<f64>) -> (Library, CellPlan) {
     use dlschar::model::{Asynchronous, AsynchronousArc, Latch};
-    let arc = |related_pin: &str, kind, output_rises: bool, seed: f64| AsynchronousArc {
+    let arc = |related_pin: &str, output_rises: bool, seed: f64| AsynchronousArc {
         related_pin: related_pin.into(),
-        kind,
+        kind: if output_rises { Asynchronous::Preset } else { Asynchronous::Clear },
         sense: if output_rises { Sense::Negative } else { Sense::Positive },
         output_rises,
         delay: table(seed),
@@ -241,8 +241,8 @@ fn latch_library(set_width: Option<f64>) -> (Library, CellPlan) {
         }),
         inputs: vec![input("SET_B", set_width), input("RESET_B", Some(2.5e8))],
         outputs: vec![
-            output("Q", "IQ", vec![arc("SET_B", Asynchronous::Preset, true, 1.0), arc("RESET_B", Asynchronous::Clear, false, 2.0)]),
-            output("Q_N", "IQN", vec![arc("RESET_B", Asynchronous::Clear, true, 3.0), arc("SET_B", Asynchronous::Preset, false, 4.0)]),
+            output("Q", "IQ", vec![arc("SET_B", true, 1.0), arc("RESET_B", false, 2.0)]),
+            output("Q_N", "IQN", vec![arc("RESET_B", true, 3.0), arc("SET_B", false, 4.0)]),
         ],
     };
     let text = "[tables]\nslews = 3\nloads = 3\nfanout = 8\nwire_ff = 2\nslew_margin = 1.5\n\
