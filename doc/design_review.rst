@@ -338,3 +338,40 @@ dls_inv_1 and the next issues.
        as well.
      - rowqa's edge.keepout on the top and bottom edges, and the planted case ``poly_at_rail``,
        which runs dls_nor2_1's pull-up gates to 0.100 um below the top edge
+
+Characterising the latch
+------------------------
+
+C1 and C2 were found while dlschar was extended to dls_srlatch_1 (M6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The first latch Liberty named each arc after its input, so SET_B to Q_N was a ``preset``
+       arc with a falling output. signoff's liberty and arcs checks passed it, but OpenSTA read
+       only the two arcs to Q, with no warning, so a path through Q_N had no delay.
+     - high
+     - An arc is ``preset`` when it raises its own output and ``clear`` when it lowers it, as in
+       the kit's flip-flops, and dlschar refuses to write one named the other way.
+     - ``openroad_keeps_every_latch_arc`` in dlschar's Liberty tests, which counts the four
+       set and reset arcs in OpenROAD's ``report_lib_cell`` and sees one dropped when a Q_N arc
+       is misnamed; ``a_preset_arc_without_a_latch_or_with_both_edges_fails``
+   * - C2
+     - One ``min_pulse_width_low`` must hold for every slew and every load up to max_capacitance.
+       At tt the shortest pulse that flips the latch is 0.21 s on RESET_B and 0.22 s on SET_B at
+       the fastest slew into the least load, and 1.79 and 1.84 s at the slowest slew into 31.5 fF
+       on both outputs, so the Liberty's 2.15 and 2.21 s are ten times what a lightly loaded
+       latch needs.
+     - low
+     - None. A pulse-width constraint table is indexed by transition only, not by load, and a
+       width that is short for some loads would let a real pulse fail. The four points'
+       thresholds are written beside the runs, and reports/liberty.md gives the widths.
+     - ``build/dlschar/CORNER/dls_srlatch_1/pulse_width.csv`` of ``make characterise``;
+       dlschar's own check, which runs the worst point at the Liberty's width and at 70% of it

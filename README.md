@@ -18,7 +18,7 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 | dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
-| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | drc, abutment, lvs, pex, lef, original, rebuilt, logic and its spec rows pass at both corners, and it powers up with Q low. liberty and arcs are pending until dlschar characterises the latch |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | the same as dls_inv_1, and it powers up with Q low |
 
 `dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
 RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
@@ -58,11 +58,10 @@ of the right half's B, and Q_N along the 0.85 um track to the left half's B, so 
 SET_B and RESET_B stay free. Two identical halves resolve from a supply ramp at ss only by the
 simulator's rounding, so the SET_B half's two pull-downs are 0.44 um wide against 0.42 um
 elsewhere, which splits the latch in 0.6 to 1.0 s. The sizes of both halves are
-`dls_srlatch::DEFAULT_SIZES`. The latch's Verilog model is written by hand, two cross-coupled
-`nand` primitives, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since
-both inputs must never be low together. The cell stays in `signoff/pending` as
-`library:dls_srlatch_1` until its Liberty is in, and the routed block uses two cross-coupled
-dls_nand2_1 in its place until then, since the flow reads every cell's Liberty.
+`dls_srlatch::DEFAULT_SIZES`. dlschar writes the latch's Verilog model from its Liberty, two
+cross-coupled `nand` primitives with a path delay for each set and reset edge and a `$width` for
+each input, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since both inputs
+must never be low together.
 
 Every other cell of the plan is a row in `signoff/pending`.
 
@@ -208,8 +207,8 @@ The tables are 6 slews by 5 loads:
 
 | corner | input slew (ms) | load (fF) |
 | --- | --- | --- |
-| tt_025C_0v40 | 2.54 to 681 | 1.45 to 31.5 |
-| ss_025C_0v36 | 31.5 to 9260 | 1.40 to 31.1 |
+| tt_025C_0v40 | 2.48 to 681 | 1.36 to 31.5 |
+| ss_025C_0v36 | 31.0 to 9260 | 1.34 to 31.1 |
 
 Every table point starts in the state after its edge, ramps the input the other way, holds it
 there for three times the reverse edge's measured settling, and then ramps it back for the
@@ -235,6 +234,42 @@ by about 0.3% with the step, so the energy moves by 0.001 to 0.05 fJ. This miss 
 spread. signoff's own energy figure at dls_nand2_1's ss point lies below its resolution for the
 same reason, which its 'tool:' row quotes.
 
+### The latch
+
+dls_srlatch_1's Liberty describes it with a `latch (IQ, IQN)` group, preset by `!SET_B` and
+cleared by `!RESET_B`, with Q's function `IQ` and Q_N's `IQN`. Both inputs low leave both outputs
+high, as the NAND pair does. A `statetable` of the same latch also passed signoff's liberty,
+logic and arcs checks, and OpenSTA and Yosys read both forms without a warning. We use the latch
+group because OpenSTA then reads Q and Q_N with their functions and IQ and IQN as internal
+variables, where the statetable left the outputs without a function and IQ as a pin of unknown
+direction, and because liberty-db writes the group through its own fields.
+
+Each input has two arcs, which only its falling edge drives. SET_B raises Q (`preset`,
+negative_unate) and then lowers Q_N (`clear`, positive_unate), and RESET_B does the mirror image.
+Liberty names a preset or clear arc by what it does to its own output, as the kit's flip-flops do,
+and OpenSTA quietly drops an arc that is named the other way. Every point starts from an operating
+point in which the other input is low, ramps that input up, holds for three times the longest
+settling of any latch edge at that load, and then ramps the measured input down. Each arc's
+output carries the table's load, and the other output the least load of the axis, which lies
+inside the range that signoff's arcs check allows (the other output at 0 or at the least load).
+The energy of a whole set or reset event goes on the output that the input drives directly, Q
+from SET_B and Q_N from RESET_B, and the other two arcs carry none, so that a tool that sums the
+outputs counts it once. A falling input's capacitance comes from these edges, and a rising
+input's from the other input's edges, whose prepare ramp it is. The two states that the inputs
+fix leak as an operating point gives them, and the two held states (both inputs high, with `IQ`
+or `!IQ`) as the supply and the inputs draw over the last third of a hold.
+
+`min_pulse_width_low` of each input is 1.2 times the shortest low pulse, between its 50% points,
+that flips the latch, at the slowest of four points: the first and last slew of the axis, each
+into the least and the greatest load on both outputs. A pulse flips the latch when both outputs
+end within 10% of VDD of their new rails. dlschar sweeps 12 widths from 0.01 to 4 times the
+point's delay and slew, and twice more 8 widths inside the last span, which leaves the threshold
+within 0.7%. It then runs the worst point again at the Liberty's width, which must flip the
+latch, and at 70% of it, which must not, and the run fails otherwise. The four points' thresholds
+go to build/dlschar/CORNER/dls_srlatch_1/pulse_width.csv. One scalar must hold for every load up
+to max_capacitance, so it is conservative for light loads (C2). signoff does not simulate
+pulse widths or the latch's energy, so tests/char checks both by other means.
+
 tests/char compares four figures of dls_inv_1 at tt with hand calculations: the slope of each
 delay with load against C·dV/I from DC currents, the rising edge's internal energy against the
 output's own capacitance times VDD², the greatest leakage state against the DC bench's ioff_fa,
@@ -248,10 +283,11 @@ the Liberty into build/lib and the Verilog into build/verilog, and signoff's reb
 the committed files equal to them.
 
 dlschar prints its wall time, its worker count and the cores it may use. On 2 cores
-(`taskset -c 0,1`) it took 191 s for our three cells and the kit's inverter at both corners, about
-24 s of the two cores for each cell and corner. Nine cells at two corners would then take about
-7 minutes, 5 minutes inside the plan's budget of 12 minutes on 2 cores, and the table sizes leave
-that room.
+(`taskset -c 6,7`, `--jobs 2`, with other runs on the machine's other cores) it took 332 s for our
+four cells and the kit's inverter at both corners. An earlier run without the latch took 191 s,
+about 24 s of the two cores for each gate and corner, so the latch takes about 70 s a corner, most
+of it in the pulse-width search. Eight gates and the latch at two corners would then take about
+9 minutes, inside the plan's budget of 12 minutes on 2 cores.
 
 The Liberty is written through the liberty-db crate. It prints a bare `** Generated by` line
 first, which is no Liberty comment, so dlschar puts its own `/* ... */` line in its place and
@@ -369,7 +405,7 @@ pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks
 | tech/continuous_models.txt | the continuous model set's files, which benches/decks.py and dlschar include |
 | crates/dlschar | the characteriser: decks, measurements, Liberty, Verilog and the Liberty report |
 | char/dlschar.toml | the cells that dlschar characterises, their logic and the table plan |
-| cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar but for the latch's |
+| cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar |
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | lib/ | generated Liberty of both corners, held equal to a rebuild by signoff |
 | benches/ | ngspice decks for the specification rows; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |
