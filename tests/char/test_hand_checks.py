@@ -1,10 +1,12 @@
-"""Hand checks of dls_inv_1's Liberty figures at tt: delay, energy, leakage and pin capacitance."""
+"""Hand checks of Liberty figures at tt: dls_inv_1's delay, energy, leakage and pin capacitance, and
+dls_srlatch_1's set and reset energy."""
 
 import functools
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import unittest
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,10 +19,20 @@ sys.path.insert(0, str(ROOT / "benches"))
 from decks import MeasureError, corners, header, pdk_root, read_figures, run_deck, spice_options  # noqa: E402
 
 CELL = "dls_inv_1"
+LATCH = "dls_srlatch_1"
 CORNER = "tt_025C_0v40"
 LIBERTY = ROOT / "lib" / f"dls_{CORNER}.lib"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+NETLIST = EXTRACTED / f"{CELL}.spice"
 RUNS = ROOT / "build" / "hand_checks"
+
+# input levels of each settled state, as shares of VDD
+STATES = {
+    CELL: {"low": {"A": 0}, "high": {"A": 1}},
+    LATCH: {"reset": {"SET_B": 1, "RESET_B": 0}, "set": {"SET_B": 0, "RESET_B": 1}},
+}
+# supply ports as the characteriser ties them
+SUPPLIES = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
 
 EPSILON_0 = 8.854e-12
 SWEEP_STEP = 1e-3
@@ -34,6 +46,12 @@ ENERGY_RATIO = (0.45, 1.0)
 LEAKAGE_RATIO = (0.85, 1.15)
 # rise and fall pin capacitance differ by 0.1%, so only a factor of 2 (0.47 or 1.9) can be caught
 PIN_CAP_RATIO = (0.6, 1.25)
+# The latch's figure counts the outputs' coupling twice but leaves out gate overlap (about a tenth
+# of it) and the falling input's coupling, so it bounds neither way. Set and reset sit at 0.89
+# and 0.92, a halved figure at 0.45 and 0.46 and a doubled one at 1.8.
+LATCH_ENERGY_RATIO = (0.6, 1.15)
+# outputs of a settled state within this share of VDD of their rails
+RAIL_BAND = 0.1
 
 
 @dataclass
@@ -65,6 +83,10 @@ class Netlist:
         """Extracted capacitance from a net to every other net but those left out, in F."""
         return sum(value for _, first, second, value in self.capacitors
                    if net in (first, second) and not {first, second} & set(leave_out))
+
+    def coupling(self, net, other):
+        """Extracted capacitance between two nets, in F."""
+        return sum(value for _, first, second, value in self.capacitors if {first, second} == {net, other})
 
 
 def read_netlist(path, cell):
@@ -129,13 +151,13 @@ def model_lines():
 
 
 @functools.cache
-def netlist():
-    return read_netlist(NETLIST, CELL)
+def netlist(cell=CELL):
+    return read_netlist(EXTRACTED / f"{cell}.spice", cell)
 
 
 @functools.cache
-def library_cell():
-    return liberty.cell(liberty.load(LIBERTY), CELL)
+def library_cell(cell=CELL):
+    return liberty.cell(liberty.load(LIBERTY), cell)
 
 
 def run_spice(name, text):
@@ -213,43 +235,54 @@ wrdata down.txt v(y_down) i(vy_down)
 
 
 @functools.cache
-def cell_states():
-    """Every net's level with A low and with A high, and the evaluated model parameters of each
+def cell_states(cell=CELL):
+    """Every net's level in each of the cell's STATES, and the evaluated model parameters of each
     device. The models are read through ngspice's showmod, which picks the size bin and
     evaluates the corner expressions of libs.tech/combined as signoff's runs do."""
-    cell = netlist()
-    internal = sorted(cell.nets() - set(cell.ports))
-    lines = [f"cell_states: {CELL} settled in both input states, and its device models", model_lines(),
-             f".include {NETLIST.resolve()}", "vpwr vpwr 0 {vdd}",
-             "va_low a_low 0 0", f"xlow a_low 0 0 vpwr vpwr y_low {CELL}",
-             "va_high a_high 0 {vdd}", f"xhigh a_high 0 0 vpwr vpwr y_high {CELL}",
-             ".control", "set num_threads=1", "op"]
-    for state in ("low", "high"):
-        lines += [f"let {state}_y = v(y_{state})", f"print {state}_y"]
+    circuit = netlist(cell)
+    states = STATES[cell]
+    internal = sorted(circuit.nets() - set(circuit.ports))
+    inputs = {pin for levels in states.values() for pin in levels}
+    outputs = [port for port in circuit.ports if port not in inputs and port not in SUPPLIES]
+    lines = [f"cell_states: {cell} settled in each input state, and its device models", model_lines(),
+             f".include {(EXTRACTED / f'{cell}.spice').resolve()}", "vpwr vpwr 0 {vdd}"]
+    for state, levels in states.items():
+        nodes = [SUPPLIES.get(port, f"{state}_{port}".lower()) for port in circuit.ports]
+        for pin, level in levels.items():
+            node = f"{state}_{pin}".lower()
+            lines.append(f"v{node} {node} 0 {'{vdd}' if level else 0}")
+        lines.append(f"x{state} {' '.join(nodes)} {cell}")
+
+    lines += [".control", "set num_threads=1", "op"]
+    for state in states:
+        for port in outputs:
+            name = f"{state}_{port}".lower()
+            lines += [f"let {name} = v({name})", f"print {name}"]
         for net in internal:
-            lines += [f"let {state}_{net} = v(x{state}.{net})", f"print {state}_{net}"]
-    for device in cell.devices:
-        lines.append(f"showmod m.xlow.{device.name.lower()}.msky130_fd_pr__{device.model} : "
+            name = f"{state}_{net}".lower()
+            lines += [f"let {name} = v(x{state}.{net})", f"print {name}"]
+    first = next(iter(states))
+    for device in circuit.devices:
+        lines.append(f"showmod m.x{first}.{device.name.lower()}.msky130_fd_pr__{device.model} : "
                      "toxe epsrox cjs cjd cjsws cjswd")
     lines += [".endc", ".end", ""]
-    text, folder = run_spice("cell_states", "\n".join(lines))
+    text, folder = run_spice(f"{cell}_states", "\n".join(lines))
     figures = read_figures(text)
 
-    levels = {"low": {"Y": figure(figures, "low_y", folder)}, "high": {"Y": figure(figures, "high_y", folder)}}
-    for state in ("low", "high"):
-        for net in internal:
-            levels[state][net] = figure(figures, f"{state}_{net}", folder)
+    levels = {}
+    for state in states:
+        levels[state] = {net: figure(figures, f"{state}_{net}".lower(), folder) for net in outputs + internal}
 
     parameters, current = {}, None
     for line in text.splitlines():
-        found = re.match(r"^\s*model\s+xlow\.(\w+):", line)
+        found = re.match(rf"^\s*model\s+x{first}\.(\w+):", line)
         if found:
             current = parameters.setdefault(found.group(1).upper(), {})
             continue
         found = re.match(r"^\s*(\w+)\s+([-+0-9.eE]+)\s*$", line)
         if found and current is not None:
             current[found.group(1)] = float(found.group(2))
-    for device in cell.devices:
+    for device in circuit.devices:
         for name in ("toxe", "epsrox", "cjs", "cjd", "cjsws", "cjswd"):
             if name not in parameters.get(device.name.upper(), {}):
                 raise MeasureError(f"{folder / 'run.log'}: showmod gave no {name} for {device.name}")
@@ -270,6 +303,38 @@ def junction_capacitance(device, parameters, net):
     if device.source == net:
         total += device.size["as"] * 1e-12 * parameters["cjs"] + device.size["ps"] * 1e-6 * parameters["cjsws"]
     return total
+
+
+def own_capacitance(cell, parameters, net):
+    """Extracted wiring, full W L Cox of the gates and zero-bias junctions on a net, in F."""
+    total = cell.wiring(net)
+    total += sum(gate_capacitance(device, parameters[device.name]) for device in cell.devices if device.gate == net)
+    total += sum(junction_capacitance(device, parameters[device.name], net) for device in cell.devices)
+    return total
+
+
+def moved_capacitance(cell, parameters, before, after, vdd, leave_out):
+    """Each inner node's wiring, but to the nets left out, and junctions, times the share of VDD
+    that it moves between two states, in F."""
+    total = 0.0
+    for net in sorted(cell.nets() - set(cell.ports)):
+        if net not in before or net not in after:
+            raise MeasureError(f"no level of {net} in both states")
+        share = abs(after[net] - before[net]) / vdd
+        node = cell.wiring(net, leave_out=leave_out)
+        node += sum(junction_capacitance(device, parameters[device.name], net) for device in cell.devices)
+        total += share * node
+    return total
+
+
+def check_rails(levels, high, low, vdd, state):
+    """Raises unless one output sits near VDD and the other near ground."""
+    for net in (high, low):
+        if net not in levels:
+            raise MeasureError(f"{state}: no level of {net}")
+    if levels[high] < (1 - RAIL_BAND) * vdd or levels[low] > RAIL_BAND * vdd:
+        raise MeasureError(f"{state}: {high} at {levels[high]:.4f} V and {low} at {levels[low]:.4f} V, "
+                           f"not at VDD and ground")
 
 
 def current_at(levels, currents, level):
@@ -337,23 +402,15 @@ class HandChecks(unittest.TestCase):
     def test_rise_energy_against_own_capacitance(self):
         vdd = corner()["vdd"]
         cell = netlist()
-        levels, parameters, internal = cell_states()
+        levels, parameters, _ = cell_states()
         power = liberty.child(liberty.child(library_cell(), "pin", "Y"), "internal_power", related_pin="A")
         rise = liberty.table(power, "rise_power").values[0][0]
         fall = liberty.table(power, "fall_power").values[0][0]
 
         # An upper figure: full W L Cox, junctions at zero bias, and the caps from Y to VPWR and
         # VPB, whose charge on a rise partly returns to the same source.
-        output = cell.wiring("Y")
-        output += sum(gate_capacitance(device, parameters[device.name]) for device in cell.devices if device.gate == "Y")
-        output += sum(junction_capacitance(device, parameters[device.name], "Y") for device in cell.devices)
-
-        # internal nodes by the share of the supply they move from A high to A low
-        for net in internal:
-            share = abs(levels["low"][net] - levels["high"][net]) / vdd
-            node = cell.wiring(net, leave_out=["Y"])
-            node += sum(junction_capacitance(device, parameters[device.name], net) for device in cell.devices)
-            output += share * node
+        output = own_capacitance(cell, parameters, "Y")
+        output += moved_capacitance(cell, parameters, levels["high"], levels["low"], vdd, leave_out=["Y"])
         hand = output * vdd * vdd * 1e15
         print(f"\nrise_power {rise:.4g} fJ, hand C_self VDD^2 {hand:.4g} fJ (C_self {output * 1e15:.4g} fF), "
               f"{ratio_text(rise, hand, ENERGY_RATIO)}; fall_power {fall:.4g} fJ")
@@ -387,6 +444,108 @@ class HandChecks(unittest.TestCase):
         print(f"\npin A capacitance {measured:.4g} fF, hand W L Cox + wiring {hand:.4g} fF, "
               f"{ratio_text(measured, hand, PIN_CAP_RATIO)}")
         self.assertTrue(within(measured / hand, PIN_CAP_RATIO), f"pin A: {ratio_text(measured, hand, PIN_CAP_RATIO)}")
+
+
+class LatchHandChecks(unittest.TestCase):
+    def test_set_and_reset_energy_against_own_capacitance(self):
+        vdd = corner()["vdd"]
+        cell = netlist(LATCH)
+        levels, parameters, _ = cell_states(LATCH)
+        # input that falls, rising and falling output, state before and after
+        events = (("SET_B", "Q", "Q_N", "reset", "set"), ("RESET_B", "Q_N", "Q", "set", "reset"))
+        for pin, rising, falling, before, after in events:
+            with self.subTest(pin=pin):
+                check_rails(levels[before], falling, rising, vdd, before)
+                check_rails(levels[after], rising, falling, vdd, after)
+                power = liberty.child(liberty.child(library_cell(LATCH), "pin", rising), "internal_power",
+                                      related_pin=pin)
+                measured = liberty.table(power, "rise_power").values[0][0]
+
+                # The falling output's own charge drains to ground, so none of it is drawn from
+                # the supply. Its caps to VPWR and VPB do draw as it falls, and the rising output's,
+                # which give their charge back, stand in for them. The coupling between the two is
+                # counted twice, since the rising side's pull-up refills it over 2 VDD.
+                output = own_capacitance(cell, parameters, rising) + cell.coupling(rising, falling)
+                output += moved_capacitance(cell, parameters, levels[before], levels[after], vdd,
+                                            leave_out=[rising])
+                hand = output * vdd * vdd * 1e15
+                print(f"\n{pin} falling: {rising} rise_power {measured:.4g} fJ, hand C VDD^2 {hand:.4g} fJ "
+                      f"(C {output * 1e15:.4g} fF), {ratio_text(measured, hand, LATCH_ENERGY_RATIO)}")
+                self.assertTrue(within(measured / hand, LATCH_ENERGY_RATIO),
+                                f"{rising} rise_power: {ratio_text(measured, hand, LATCH_ENERGY_RATIO)}")
+                self.assertFalse(within(measured / 2 / hand, LATCH_ENERGY_RATIO),
+                                 f"the bound would pass half of {rising}'s rise_power")
+                self.assertFalse(within(2 * measured / hand, LATCH_ENERGY_RATIO),
+                                 f"the bound would pass twice {rising}'s rise_power")
+
+    def test_each_event_only_on_the_output_its_input_drives(self):
+        # The two halves are mirrors, so the energy alone cannot tell Q's event from Q_N's.
+        for pin, output, other in (("SET_B", "Q", "Q_N"), ("RESET_B", "Q_N", "Q")):
+            with self.subTest(pin=pin):
+                driven = liberty.children(liberty.child(library_cell(LATCH), "pin", output), "internal_power")
+                self.assertEqual([group.attributes.get("related_pin") for group in driven], [pin])
+                self.assertEqual([table.kind for table in driven[0].groups], ["rise_power"])
+                self.assertEqual(liberty.children(liberty.child(library_cell(LATCH), "pin", other),
+                                                  "internal_power", related_pin=pin), [])
+
+
+SMALL_NETLIST = """* a cut-down latch half
+.subckt half SET_B VGND VNB VPB VPWR Q Q_N
+X0 Q SET_B set_mid VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.05 ps=0.65 w=0.42 l=0.15
+Cw0 Q Q_N 5e-16
+Cw1 Q_N Q 1e-16
+Cw2 Q VGND 2e-16
+Cw3 set_mid VGND 3e-17
+.ends half
+"""
+
+
+class CheckInputs(unittest.TestCase):
+    def read(self, text, cell="half"):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "half.spice"
+            path.write_text(text)
+            return read_netlist(path, cell)
+
+    def test_latch_bound_just_past_each_end(self):
+        low, high = LATCH_ENERGY_RATIO
+        self.assertTrue(within(low, LATCH_ENERGY_RATIO) and within(high, LATCH_ENERGY_RATIO))
+        self.assertFalse(within(low * (1 - 1e-6), LATCH_ENERGY_RATIO))
+        self.assertFalse(within(high * (1 + 1e-6), LATCH_ENERGY_RATIO))
+
+    def test_rails_just_past_each_band(self):
+        vdd = 0.4
+        check_rails({"Q": (1 - RAIL_BAND) * vdd, "Q_N": RAIL_BAND * vdd}, "Q", "Q_N", vdd, "set")
+        with self.assertRaisesRegex(MeasureError, "not at VDD"):
+            check_rails({"Q": (1 - RAIL_BAND) * vdd * (1 - 1e-6), "Q_N": 0.0}, "Q", "Q_N", vdd, "set")
+        with self.assertRaisesRegex(MeasureError, "not at VDD"):
+            check_rails({"Q": vdd, "Q_N": RAIL_BAND * vdd * (1 + 1e-6)}, "Q", "Q_N", vdd, "set")
+        with self.assertRaisesRegex(MeasureError, "not at VDD"):
+            check_rails({"Q": 0.0, "Q_N": vdd}, "Q", "Q_N", vdd, "set")
+
+    def test_a_missing_level_raises(self):
+        with self.assertRaisesRegex(MeasureError, "no level of Q_N"):
+            check_rails({"Q": 0.4}, "Q", "Q_N", 0.4, "set")
+        cell = self.read(SMALL_NETLIST)
+        with self.assertRaisesRegex(MeasureError, "no level of set_mid"):
+            moved_capacitance(cell, {}, {"set_mid": 0.0}, {}, 0.4, leave_out=["Q"])
+
+    def test_coupling_in_either_order(self):
+        cell = self.read(SMALL_NETLIST)
+        self.assertAlmostEqual(cell.coupling("Q", "Q_N"), 6e-16, delta=1e-22)
+        self.assertAlmostEqual(cell.coupling("Q_N", "Q"), 6e-16, delta=1e-22)
+        self.assertEqual(cell.coupling("Q", "VPWR"), 0)
+
+    def test_a_missing_netlist_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "missing"):
+                read_netlist(Path(folder) / "half.spice", "half")
+
+    def test_a_garbled_netlist_raises(self):
+        with self.assertRaisesRegex(MeasureError, "no .subckt dls_srlatch_1"):
+            self.read(SMALL_NETLIST, LATCH)
+        with self.assertRaisesRegex(MeasureError, "X0 has no ad"):
+            self.read(SMALL_NETLIST.replace("ad=0.1 ", ""))
 
 
 if __name__ == "__main__":

@@ -239,6 +239,12 @@ tests/char compares four figures of dls_inv_1 at tt with hand calculations: the 
 delay with load against C·dV/I from DC currents, the rising edge's internal energy against the
 output's own capacitance times VDD², the greatest leakage state against the DC bench's ioff_fa,
 and the pin capacitance against the gate area times Cox plus the extracted coupling.
+For dls_srlatch_1 it compares the set and the reset energy at the first table entry with the
+rising output's own capacitance, its coupling to the other output counted twice and each inner
+node's capacitance times its swing between the operating points with SET_B low and with RESET_B
+low, all times VDD². That figure bounds neither way, so its window of 0.6 to 1.15 catches a factor
+of 2 but not a figure that kept the load's own C·VDD², which is a fifth of it. The two halves are
+mirrors, so a second test holds each event to the rise_power of the output that its input drives.
 
 dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
 axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
