@@ -240,6 +240,22 @@ delay with load against C·dV/I from DC currents, the rising edge's internal ene
 output's own capacitance times VDD², the greatest leakage state against the DC bench's ioff_fa,
 and the pin capacitance against the gate area times Cox plus the extracted coupling.
 
+tests/char also finds dls_srlatch_1's minimum pulse width on SET_B again at tt. It takes the
+greatest of the four thresholds that dlschar writes to
+build/dlschar/tt_025C_0v40/dls_srlatch_1/pulse_width.csv, bisects that point again on the
+extracted netlist to 0.5%, from half to twice dlschar's figure and with a maximum step of a 500th
+of the pulse, and requires `min_pulse_width_low` to be 1.2 times our threshold within 3%. A pulse
+of the Liberty's width must flip the latch and one of 0.7 times it must not. Every run is its own
+deck, benches/pulse_srlatch_1.sp, in its own folder under build/hand_checks/pulse_width. The check
+fails until lib/ holds the latch and build/dlschar the CSV. On the extracted netlist at tt on the
+continuous set, our bisections gave these thresholds:
+
+| slew | load 1.36 fF | load 1.45 fF | load 31.5 fF |
+| --- | --- | --- | --- |
+| 2.48 ms | 0.2219 s | | 1.2159 s |
+| 2.54 ms | | 0.2257 s | 1.2159 s |
+| 681 ms | 1.1359 s | 1.1359 s | 1.8443 s |
+
 dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
 axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
 Verilog models cells/*.v with specify delays from the typical tables' middle entry, and
