@@ -342,7 +342,7 @@ dls_inv_1 and the next issues.
 Characterising the latch
 ------------------------
 
-C1 and C2 were found while dlschar was extended to dls_srlatch_1 (M6).
+C1 to C3 were found while dlschar was extended to dls_srlatch_1 (M6).
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +375,14 @@ C1 and C2 were found while dlschar was extended to dls_srlatch_1 (M6).
        thresholds are written beside the runs, and reports/liberty.md gives the widths.
      - ``build/dlschar/CORNER/dls_srlatch_1/pulse_width.csv`` of ``make characterise``;
        dlschar's own check, which runs the worst point at the Liberty's width and at 70% of it
+   * - C3
+     - signoff's arcs check does not simulate ``min_pulse_width`` entries, and it leaves out the
+       latch's energy because no allowed input sequence shows it, so a wrong pulse width or
+       event energy would pass sign-off.
+     - medium
+     - dlschar runs its worst pulse-width point again at the Liberty's width and at 70% of it.
+       tests/char bisects SET_B's worst point again with a ten times finer step, and compares
+       both events' energy with the rising output's own capacitance times VDD².
+     - ``tests/char/test_pulse_width.py`` (1.8432 s against dlschar's 1.8414 s at tt) and
+       ``LatchHandChecks`` in ``tests/char/test_hand_checks.py`` (ratios 0.894 and 0.922), both
+       in ``make char-test``

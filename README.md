@@ -287,15 +287,19 @@ build/dlschar/tt_025C_0v40/dls_srlatch_1/pulse_width.csv, bisects that point aga
 extracted netlist to 0.5%, from half to twice dlschar's figure and with a maximum step of a 500th
 of the pulse, and requires `min_pulse_width_low` to be 1.2 times our threshold within 3%. A pulse
 of the Liberty's width must flip the latch and one of 0.7 times it must not. Every run is its own
-deck, benches/pulse_srlatch_1.sp, in its own folder under build/hand_checks/pulse_width. The check
-fails until lib/ holds the latch and build/dlschar the CSV. On the extracted netlist at tt on the
-continuous set, our bisections gave these thresholds:
+deck, benches/pulse_srlatch_1.sp, in its own folder under build/hand_checks/pulse_width. In the
+`make char-test` run on the `make lib` Liberty, the bisection gave 1.8432 s at 681 ms and 31.5 fF
+against dlschar's 1.8414 s, and the Liberty's 2.2096 s is 0.999 of 1.2 times it.
 
-| slew | load 1.36 fF | load 1.45 fF | load 31.5 fF |
-| --- | --- | --- | --- |
-| 2.48 ms | 0.2219 s | | 1.2159 s |
-| 2.54 ms | | 0.2257 s | 1.2159 s |
-| 681 ms | 1.1359 s | 1.1359 s | 1.8443 s |
+dlschar's thresholds from the `make lib` run, on the extracted netlist and the continuous set,
+with both outputs at the load:
+
+| corner | input | fastest slew, least load | fastest slew, greatest load | slowest slew, least load | slowest slew, greatest load |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_0v40 | SET_B | 0.222 s | 1.22 s | 1.13 s | 1.84 s |
+| tt_025C_0v40 | RESET_B | 0.211 s | 1.14 s | 1.12 s | 1.79 s |
+| ss_025C_0v36 | SET_B | 1.74 s | 9.38 s | 11.8 s | 17.7 s |
+| ss_025C_0v36 | RESET_B | 1.55 s | 8.45 s | 9.93 s | 16.3 s |
 
 dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
 axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
