@@ -57,8 +57,9 @@ lib: characterise
 step-check: extract $(DLSCHAR)
 	@$(call timed,$(DLSCHAR) step-check,step check)
 
-# the hand checks of the committed Liberty
-char-test: extract
+# the hand checks of the committed Liberty; the pulse-width check reads the thresholds that
+# characterise writes beside its runs
+char-test: characterise
 	@$(call timed,PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover -s tests/char -v,hand checks)
 
 rust-test:
