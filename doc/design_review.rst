@@ -342,7 +342,7 @@ dls_inv_1 and the next issues.
 Characterising the latch
 ------------------------
 
-C1 to C3 were found while dlschar was extended to dls_srlatch_1 (M6).
+C1 to C4 were found while dlschar was extended to dls_srlatch_1 (M6).
 
 .. list-table::
    :header-rows: 1
@@ -386,3 +386,14 @@ C1 to C3 were found while dlschar was extended to dls_srlatch_1 (M6).
      - ``tests/char/test_pulse_width.py`` (1.8432 s against dlschar's 1.8414 s at tt) and
        ``LatchHandChecks`` in ``tests/char/test_hand_checks.py`` (ratios 0.894 and 0.922), both
        in ``make char-test``
+   * - C4
+     - The latch's first Liberty had a ``latch (IQ, IQN)`` group with preset and clear and no
+       ``data_in``, which the Liberty format allows. OpenSTA 3.1 crashed (segmentation fault) in
+       ``report_power`` on a netlist holding the latch, and the routed block's flow, which runs
+       ``report_power`` at every stage, crashed in its floorplan with one placement of the
+       latches.
+     - high
+     - The latch is a statetable with two internal nodes, IQ and IQN, which Q and Q_N follow.
+       signoff's liberty, logic and arcs checks pass it at both corners.
+     - ``opensta_reports_the_latch_power`` in dlschar's Liberty tests, which runs ``sta`` on a
+       netlist of the latch; ``make block``

@@ -718,7 +718,8 @@ fn latch(
 
     // the held states leak as they were before each edge, at the least load and fastest slew
     let mut states = leakage_states(probe);
-    for (input, state) in [(set, format!("!{STATE}")), (reset, STATE.to_string())] {
+    let q = &subject.plan.outputs[0];
+    for (input, state) in [(set, format!("!{q}")), (reset, q.to_string())] {
         let grid = of(input, &subject.plan.outputs[0])?;
         states.push(model::LeakageState {
             when: format!("{set}&{reset}&{state}"),
@@ -735,13 +736,7 @@ fn latch(
         area,
         leakage: mean_leakage(&states),
         leakage_states: states,
-        latch: Some(model::Latch {
-            state: STATE.into(),
-            inverse: INVERSE.into(),
-            preset: format!("!{set}"),
-            clear: format!("!{reset}"),
-            both_active: (true, true),
-        }),
+        latch: Some(model::Latch { set: set.into(), reset: reset.into(), state: STATE.into(), inverse: INVERSE.into() }),
         inputs,
         outputs,
     })
@@ -1012,7 +1007,7 @@ mod tests {
         assert_eq!(cell.inputs[0].rise_capacitance, 1.13);
         assert_eq!(cell.inputs[0].min_pulse_width_low, Some(1.23457e9));
         let whens: Vec<&str> = cell.leakage_states.iter().map(|state| state.when.as_str()).collect();
-        assert_eq!(whens, ["!SET_B&RESET_B", "SET_B&RESET_B&!IQ", "SET_B&RESET_B&IQ"]);
+        assert_eq!(whens, ["!SET_B&RESET_B", "SET_B&RESET_B&!Q", "SET_B&RESET_B&Q"]);
         assert_eq!(cell.leakage_states[2].power, 2.2e-3);
         assert!(cell.latch.is_some());
 

@@ -5,8 +5,11 @@ use std::fmt;
 
 use liberty_db::biodivine_lib_bdd::boolean_expression::BooleanExpression as Expr;
 use liberty_db::biodivine_lib_bdd::BddVariableSet;
-use liberty_db::cell::{LeakagePower, PgPin, PgType};
-use liberty_db::expression::{BddBooleanExpression, BooleanExpression, ClearPresetState, Latch, LogicBooleanExpression};
+use liberty_db::cell::{
+    CurrentInternalNodeValue as Current, InputNodeValue as Input, LeakagePower, NextInternalNodeValue as Next, PgPin,
+    PgType, Statetable, Table as StateRows, TableNodeValues,
+};
+use liberty_db::expression::{BddBooleanExpression, BooleanExpression, LogicBooleanExpression};
 use liberty_db::library::{DelayModel, OperatingConditions, Technology, VoltageMap};
 use liberty_db::pin::Direction;
 use liberty_db::table::{TableLookUp, TableTemple, Values, Variable};
@@ -284,8 +287,15 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
         .collect();
     let variables = BddVariableSet::new(&names.iter().copied().collect::<Vec<_>>());
     let inputs: BTreeSet<&str> = cell.inputs.iter().map(|pin| pin.name.as_str()).collect();
-    let readable: BTreeSet<&str> = inputs.iter().copied().chain(states.iter().copied()).collect();
-    let logic = |what: &str, text: &str| expression(&cell.name, what, text, &readable, &variables);
+
+    // a latch's functions read its internal nodes and its held states its outputs
+    let outputs = cell.outputs.iter().map(|pin| pin.name.as_str());
+    let (functions, conditions): (BTreeSet<&str>, BTreeSet<&str>) = match cell.latch {
+        Some(_) => (states.iter().copied().collect(), inputs.iter().copied().chain(outputs).collect()),
+        None => (inputs.clone(), inputs.clone()),
+    };
+    let logic = |what: &str, text: &str| expression(&cell.name, what, text, &conditions, &variables);
+    let function_logic = |what: &str, text: &str| expression(&cell.name, what, text, &functions, &variables);
     let input_logic = |what: &str, text: &str| expression(&cell.name, what, text, &inputs, &variables);
     let duplicate = |what: String| invalid(format!("cell {} has {what} twice", cell.name));
 
@@ -320,15 +330,12 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
     }
 
     if let Some(latch) = &cell.latch {
-        let level = |high: bool| if high { ClearPresetState::H } else { ClearPresetState::L };
-        let mut group = Latch::default();
-        group.variable1 = latch.state.clone();
-        group.variable2 = latch.inverse.clone();
-        group.preset = Some(input_logic("preset", &latch.preset)?);
-        group.clear = Some(input_logic("clear", &latch.clear)?);
-        group.clear_preset_var1 = Some(level(latch.both_active.0));
-        group.clear_preset_var2 = Some(level(latch.both_active.1));
-        _ = out.latch.insert(group);
+        for input in [&latch.set, &latch.reset] {
+            if !inputs.contains(input.as_str()) {
+                return Err(invalid(format!("cell {} latch input {input} is no input", cell.name)));
+            }
+        }
+        out.statetable = Some(statetable(latch));
     }
 
     for pin in &cell.inputs {
@@ -344,7 +351,15 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
 
     for pin in &cell.outputs {
         let mut output = supplied_pin(&pin.name, Direction::Output);
-        output.function = Some(logic("function", &pin.function)?);
+        if cell.latch.is_some() {
+            if !states.contains(&pin.function.as_str()) {
+                return Err(invalid(format!("cell {} pin {} follows {}, which is no latch node", cell.name, pin.name, pin.function)));
+            }
+            output.state_function = Some(function_logic("state_function", &pin.function)?.0.expr.into());
+            output.internal_node = Some(pin.function.clone());
+        } else {
+            output.function = Some(logic("function", &pin.function)?);
+        }
         output.max_capacitance = Some(pin.max_capacitance);
         output.max_transition = Some(pin.max_transition);
         for arc in &pin.arcs {
@@ -429,6 +444,33 @@ fn build_cell(cell: &Cell, library: &Library) -> Result<LibCell, LibertyError> {
         }
     }
     Ok(out)
+}
+
+/// The NAND latch's rows: set low raises the state, reset low raises its inverse, both low
+/// raise both, and both high hold them.
+fn latch_rows() -> Vec<([Input; 2], [Next; 2])> {
+    vec![
+        ([Input::L, Input::H], [Next::H, Next::L]),
+        ([Input::H, Input::L], [Next::L, Next::H]),
+        ([Input::H, Input::H], [Next::N, Next::N]),
+        ([Input::L, Input::L], [Next::H, Next::H]),
+    ]
+}
+
+fn statetable(latch: &crate::model::Latch) -> Statetable<DefaultCtx> {
+    let mut table = Statetable::default();
+    table.input_nodes = vec![latch.set.clone(), latch.reset.clone()];
+    table.internal_nodes = vec![latch.state.clone(), latch.inverse.clone()];
+    table.table = StateRows {
+        inner: latch_rows()
+            .into_iter()
+            .map(|(inputs, next)| TableNodeValues {
+                input_node_values: inputs.to_vec(),
+                current_next_internal_node_values: next.iter().map(|next| (Current::DontCare, *next)).collect(),
+            })
+            .collect(),
+    };
+    table
 }
 
 fn supplied_pin(name: &str, direction: Direction) -> Pin<DefaultCtx> {
@@ -679,14 +721,21 @@ fn read_cell(cell: &LibCell, library: &Library) -> Result<Cell, LibertyError> {
                 min_pulse_width_low: pin.min_pulse_width_low,
             }),
             Some(Direction::Output) => {
-                let function = pin
-                    .function
-                    .as_ref()
-                    .ok_or_else(|| unmapped(format!("{} is missing", at("function"))))?;
+                let function = match (&pin.function, &pin.state_function, &pin.internal_node) {
+                    (Some(function), None, None) => spelling(function, &at("function"))?,
+                    (None, Some(function), Some(node)) if cell.statetable.is_some() => {
+                        let text = spelled(&function.expr).ok_or_else(|| unmapped(at("state_function uses an operator the model lacks")))?;
+                        if text != *node {
+                            return Err(unmapped(at(&format!("follows {text} but is the internal node {node}"))));
+                        }
+                        text
+                    }
+                    _ => return Err(unmapped(at("needs a function, or a state_function and internal_node in a statetable cell"))),
+                };
                 let (arcs, asynchronous) = read_arcs(pin, library, &at("arc"))?;
                 outputs.push(OutputPin {
                     name: pin.name.clone(),
-                    function: spelling(function, &at("function"))?,
+                    function,
                     max_capacitance: value(pin.max_capacitance, "max_capacitance")?,
                     max_transition: value(pin.max_transition, "max_transition")?,
                     arcs,
@@ -697,31 +746,34 @@ fn read_cell(cell: &LibCell, library: &Library) -> Result<Cell, LibertyError> {
         }
     }
 
-    let mut latches = cell.latch.iter();
-    let latch = match (latches.next(), latches.next()) {
-        (None, _) => None,
-        (Some(group), None) => {
-            let expression = |found: &Option<LogicBooleanExpression>, what: &str| {
-                let found = found.as_ref().ok_or_else(|| missing(&format!("latch {what}")))?;
-                spelling(found, &at(&format!("latch {what}")))
+    if !cell.latch.is_empty() {
+        return Err(unmapped(at("has a latch group, which the model lacks")));
+    }
+    let latch = match &cell.statetable {
+        None => None,
+        Some(table) => {
+            let (set, reset, state, inverse) = match (table.input_nodes.as_slice(), table.internal_nodes.as_slice()) {
+                ([set, reset], [state, inverse]) => (set, reset, state, inverse),
+                _ => return Err(unmapped(at("statetable is not two inputs by two internal nodes"))),
             };
-            let level = |found: &Option<ClearPresetState>, what: &str| match found {
-                Some(ClearPresetState::H) => Ok(true),
-                Some(ClearPresetState::L) => Ok(false),
-                other => Err(unmapped(format!("{} is {other:?}, the model takes L or H", at(what)))),
-            };
-            if group.enable.is_some() || group.data_in.is_some() {
-                return Err(unmapped(at("latch has an enable or data_in, which the model lacks")));
+            let rows: Vec<([Input; 2], [Next; 2])> = table
+                .table
+                .inner
+                .iter()
+                .map(|row| {
+                    match (row.input_node_values.as_slice(), row.current_next_internal_node_values.as_slice()) {
+                        ([first, second], [(Current::DontCare, third), (Current::DontCare, fourth)]) => {
+                            Ok(([*first, *second], [*third, *fourth]))
+                        }
+                        _ => Err(unmapped(at("statetable has a row that the NAND latch lacks"))),
+                    }
+                })
+                .collect::<Result<_, _>>()?;
+            if rows != latch_rows() {
+                return Err(unmapped(at("statetable is not the NAND latch's")));
             }
-            Some(model_latch(
-                group.variable1.clone(),
-                group.variable2.clone(),
-                expression(&group.preset, "preset")?,
-                expression(&group.clear, "clear")?,
-                (level(&group.clear_preset_var1, "clear_preset_var1")?, level(&group.clear_preset_var2, "clear_preset_var2")?),
-            ))
+            Some(crate::model::Latch { set: set.clone(), reset: reset.clone(), state: state.clone(), inverse: inverse.clone() })
         }
-        _ => return Err(unmapped(at("has more than one latch group"))),
     };
 
     Ok(Cell {
@@ -733,10 +785,6 @@ fn read_cell(cell: &LibCell, library: &Library) -> Result<Cell, LibertyError> {
         inputs,
         outputs,
     })
-}
-
-fn model_latch(state: String, inverse: String, preset: String, clear: String, both_active: (bool, bool)) -> crate::model::Latch {
-    crate::model::Latch { state, inverse, preset, clear, both_active }
 }
 
 type Arcs = (Vec<Arc>, Vec<AsynchronousArc>);

@@ -82,15 +82,15 @@ pub struct LeakageState {
     pub power: f64,
 }
 
-/// The state of a set-reset latch: outputs read `state` and `inverse`, which `preset` and
-/// `clear` drive; both active leave the two values given.
+/// A set-reset latch of two cross-coupled NAND gates: `state` and `inverse` are the nodes that
+/// the outputs follow, `set` low raises the first and `reset` low the second, both high hold
+/// them and both low raise both.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Latch {
+    pub set: String,
+    pub reset: String,
     pub state: String,
     pub inverse: String,
-    pub preset: String,
-    pub clear: String,
-    pub both_active: (bool, bool),
 }
 
 #[derive(Clone, Debug, PartialEq)]

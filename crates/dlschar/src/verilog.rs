@@ -127,9 +127,9 @@ pub fn module(cell: &Cell, plan: &CellPlan, library: &Library, source: &str) -> 
 /// edge that its input's fall makes, and each input's least low pulse is a $width.
 pub fn latch_module(cell: &Cell, plan: &CellPlan, set: &str, reset: &str, library: &Library, source: &str) -> Result<String, String> {
     same_pins(cell, plan)?;
-    let latch = cell.latch.as_ref().ok_or("the Liberty has no latch group")?;
-    if latch.preset != format!("!{set}") || latch.clear != format!("!{reset}") {
-        return Err(format!("the latch is preset by {} and cleared by {}, not by !{set} and !{reset}", latch.preset, latch.clear));
+    let latch = cell.latch.as_ref().ok_or("the Liberty has no latch statetable")?;
+    if latch.set != set || latch.reset != reset {
+        return Err(format!("the latch is set by {} and reset by {}, not by {set} and {reset}", latch.set, latch.reset));
     }
     let (state, inverse) = (&plan.outputs[0], &plan.outputs[1]);
     let mut text = head(cell, plan, source);

@@ -87,16 +87,10 @@ fn latch() -> Cell {
         leakage_states: vec![
             state("!SET_B&RESET_B", 2.1e-3),
             state("SET_B&!RESET_B", 2.2e-3),
-            state("SET_B&RESET_B&!IQ", 2.3e-3),
-            state("SET_B&RESET_B&IQ", 2.4e-3),
+            state("SET_B&RESET_B&!Q", 2.3e-3),
+            state("SET_B&RESET_B&Q", 2.4e-3),
         ],
-        latch: Some(Latch {
-            state: "IQ".into(),
-            inverse: "IQN".into(),
-            preset: "!SET_B".into(),
-            clear: "!RESET_B".into(),
-            both_active: (true, true),
-        }),
+        latch: Some(Latch { set: "SET_B".into(), reset: "RESET_B".into(), state: "IQ".into(), inverse: "IQN".into() }),
         inputs: vec![set, reset],
         outputs: vec![
             output(
@@ -360,10 +354,10 @@ fn a_negative_delay_reads_back() {
 }
 
 #[test]
-fn a_latch_is_written_with_its_group_and_one_edge_for_each_arc() {
+fn a_latch_is_written_with_its_statetable_and_one_edge_for_each_arc() {
     let text = write(&sample()).unwrap();
     let latch = &text[text.find("cell (dls_srlatch_1)").unwrap()..];
-    for wanted in ["latch (IQ, IQN)", "preset : \"!SET_B\"", "clear : \"!RESET_B\"", "clear_preset_var1 : H", "timing_type : preset", "timing_type : clear", "min_pulse_width_low"] {
+    for wanted in ["statetable (\"SET_B RESET_B\", \"IQ IQN\")", "state_function : \"IQN\"", "internal_node : IQ;", "timing_type : preset", "timing_type : clear", "min_pulse_width_low"] {
         assert!(latch.contains(wanted), "{wanted} is missing");
     }
     assert_eq!(latch.matches("cell_rise").count(), 2);
@@ -390,9 +384,20 @@ fn a_preset_arc_without_a_latch_or_with_both_edges_fails() {
 }
 
 #[test]
+fn a_statetable_that_is_not_the_nand_latch_fails_on_read() {
+    let text = write(&sample()).unwrap();
+    let held = " H   H  :  -   -  :  N   N ";
+    assert!(text.contains(held));
+    let error = read(&text.replace(held, " H   H  :  -   -  :  L   N ")).unwrap_err();
+    assert!(error.to_string().contains("not the NAND latch"), "{error}");
+    let error = read(&text.replace("internal_node : IQ;", "internal_node : IQN;")).unwrap_err();
+    assert!(error.to_string().contains("internal node"), "{error}");
+}
+
+#[test]
 fn a_leakage_state_of_an_unknown_name_fails_on_write() {
     let mut library = sample();
-    library.cells[2].leakage_states[2].when = "SET_B&RESET_B&QX".into();
+    library.cells[2].leakage_states[2].when = "SET_B&RESET_B&IQ".into();
     assert!(write(&library).unwrap_err().to_string().contains("no input"));
     let mut library = sample();
     library.cells[0].leakage_states[0].when = "!A&IQ".into();
@@ -429,6 +434,41 @@ fn openroad_keeps_every_latch_arc() {
     let misnamed = format!("{}{}", &text[..q_n], text[q_n..].replacen("timing_type : clear", "timing_type : preset", 1));
     let log = openroad(&misnamed, report);
     assert_eq!(log.matches("Reg Set/Clr").count(), 3, "{log}");
+}
+
+/// OpenSTA 3.1 crashes in report_power on a latch group that has no data_in, which is why
+/// the latch is a statetable. The latch's power must report.
+#[test]
+fn opensta_reports_the_latch_power() {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("liberty_power");
+    std::fs::create_dir_all(&folder).unwrap();
+    let liberty = folder.join("dls_tt_025C_0v40.lib");
+    std::fs::write(&liberty, write(&sample()).unwrap()).unwrap();
+    let netlist = folder.join("top.v");
+    std::fs::write(
+        &netlist,
+        "module top (input s, input r, output q, output q_n);\n  dls_srlatch_1 latch (.SET_B(s), .RESET_B(r), .Q(q), .Q_N(q_n));\nendmodule\n",
+    )
+    .unwrap();
+    let script = folder.join("power.tcl");
+    std::fs::write(
+        &script,
+        format!(
+            "read_liberty {}\nread_verilog {}\nlink_design top\ncreate_clock -name clock -period 1e10\n\
+             set_input_delay 0 -clock clock [all_inputs]\nreport_power\n",
+            liberty.display(),
+            netlist.display()
+        ),
+    )
+    .unwrap();
+    let output = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .output()
+        .expect("sta is not on PATH");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "sta failed ({}):\n{log}", output.status);
+    assert!(log.contains("Total"), "{log}");
 }
 
 fn openroad(text: &str, commands: &str) -> String {

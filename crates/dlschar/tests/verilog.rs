@@ -231,14 +231,8 @@ fn latch_library(set_width: Option<f64>) -> (Library, CellPlan) {
         name: "dls_srlatch_1".into(),
         area: 20.0192,
         leakage: 1e-3,
-        leakage_states: vec![LeakageState { when: "SET_B&RESET_B&IQ".into(), power: 1e-3 }],
-        latch: Some(Latch {
-            state: "IQ".into(),
-            inverse: "IQN".into(),
-            preset: "!SET_B".into(),
-            clear: "!RESET_B".into(),
-            both_active: (true, true),
-        }),
+        leakage_states: vec![LeakageState { when: "SET_B&RESET_B&Q".into(), power: 1e-3 }],
+        latch: Some(Latch { set: "SET_B".into(), reset: "RESET_B".into(), state: "IQ".into(), inverse: "IQN".into() }),
         inputs: vec![input("SET_B", set_width), input("RESET_B", Some(2.5e8))],
         outputs: vec![
             output("Q", "IQ", vec![arc("SET_B", true, 1.0), arc("RESET_B", false, 2.0)]),

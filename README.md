@@ -236,13 +236,15 @@ same reason, which its 'tool:' row quotes.
 
 ### The latch
 
-dls_srlatch_1's Liberty describes it with a `latch (IQ, IQN)` group, preset by `!SET_B` and
-cleared by `!RESET_B`, with Q's function `IQ` and Q_N's `IQN`. Both inputs low leave both outputs
-high, as the NAND pair does. A `statetable` of the same latch also passed signoff's liberty,
-logic and arcs checks, and OpenSTA and Yosys read both forms without a warning. We use the latch
-group because OpenSTA then reads Q and Q_N with their functions and IQ and IQN as internal
-variables, where the statetable left the outputs without a function and IQ as a pin of unknown
-direction, and because liberty-db writes the group through its own fields.
+dls_srlatch_1's Liberty describes it with a statetable over SET_B and RESET_B and two internal
+nodes, IQ and IQN, which Q and Q_N follow (`state_function` and `internal_node`). SET_B low sets
+IQ high and IQN low, RESET_B low does the opposite, both high hold, and both low raise both, as
+the NAND pair does. The held states' leakage is written with Q in its `when`. We first wrote a
+`latch (IQ, IQN)` group with `preset : "!SET_B"` and `clear : "!RESET_B"`. signoff's liberty,
+logic and arcs checks passed both forms, and OpenSTA and Yosys read both without a warning, but
+OpenSTA 3.1 crashes in `report_power` on a latch group without `data_in`, and ORFS runs
+`report_power` at every stage (C4). The statetable reports power, and OpenSTA keeps all four set
+and reset arcs with it.
 
 Each input has two arcs, which only its falling edge drives. SET_B raises Q (`preset`,
 negative_unate) and then lowers Q_N (`clear`, positive_unate), and RESET_B does the mirror image.
