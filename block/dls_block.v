@@ -1,18 +1,21 @@
 // Test block for the routed check: the wake-up oscillator's gate network and three chains of DLS cells
 
-module dls_block (ENABLE, CAP_A, CAP_B, OUT, INV_IN, INV_OUT, NAND_IN, NAND_OUT, NOR_IN, NOR_OUT);
+module dls_block (ENABLE, CAP_A, CAP_B, OUT, INV_IN, INV_OUT, CLEAR, INV_CAPTURE, NAND_IN, NAND_OUT,
+    NOR_IN, NOR_OUT);
   input ENABLE;
   inout CAP_A;
   inout CAP_B;
   output OUT;
   input INV_IN;
   output INV_OUT;
+  input CLEAR;
+  output INV_CAPTURE;
   input NAND_IN;
   output NAND_OUT;
   input NOR_IN;
   output NOR_OUT;
 
-  wire sense_a, sense_b, q, q_n, out_n;
+  wire sense_a, sense_b, q, q_n, out_n, inv_low, capture_set_b, capture_reset_b;
   wire inv_y00, inv_y01, inv_y02, inv_y03, inv_y04, inv_y05, inv_y06, inv_y07, inv_y08, inv_y09,
     inv_y10, inv_y11, inv_y12, inv_y13, inv_y14, inv_y15, inv_y16, inv_y17, inv_y18, inv_y19,
     inv_y20, inv_y21, inv_y22, inv_y23, inv_y24, inv_y25, inv_y26, inv_y27, inv_y28;
@@ -26,10 +29,9 @@ module dls_block (ENABLE, CAP_A, CAP_B, OUT, INV_IN, INV_OUT, NAND_IN, NAND_OUT,
 
   // Oscillator of Fig. 2 in "A pW-Power Hz-Range Oscillator Operating With a 0.3-1.8-V
   // Unregulated Supply", Section II, with the flying capacitor outside the block between
-  // CAP_A and CAP_B. Three of its cells are not drawn yet and stand in as follows: the
-  // output buffer dls_buf_1 is two dls_inv_1, the NAND latch dls_srlatch_1 is two
-  // cross-coupled dls_nand2_1, and each active load dls_aload_1 is a dls_nand2_1 with A on
-  // ENABLE and B tied to its own output, which it shares with the latch.
+  // CAP_A and CAP_B. Two of its cells are not drawn yet and stand in as follows: the output
+  // buffer dls_buf_1 is two dls_inv_1, and each active load dls_aload_1 is a dls_nand2_1 with
+  // A on ENABLE and B tied to its own output, which it shares with the latch.
 
   // comparators G1a-b
   dls_inv_1 g1a (.A(CAP_A), .Y(sense_a));
@@ -40,8 +42,10 @@ module dls_block (ENABLE, CAP_A, CAP_B, OUT, INV_IN, INV_OUT, NAND_IN, NAND_OUT,
   dls_nor2_1 g2b (.A(sense_b), .B(q), .Y(q_n));
 
   // NAND latch G3a-b
-  dls_nand2_1 g3a (.A(q), .B(CAP_B), .Y(CAP_A));
-  dls_nand2_1 g3b (.A(q_n), .B(CAP_A), .Y(CAP_B));
+  // G3a drives A from G2a's output and G3b drives B from G2b's, so Q is CAP_A with SET_B on q.
+  // While G2 flips, q and q_n are both low for one NOR delay. Both outputs are then driven
+  // high, and the input that stays low decides the state, so the latch never races.
+  dls_srlatch_1 g3 (.SET_B(q), .RESET_B(q_n), .Q(CAP_A), .Q_N(CAP_B));
 
   // active loads G4a-b
   dls_nand2_1 g4a (.A(ENABLE), .B(CAP_A), .Y(CAP_A));
@@ -82,6 +86,15 @@ module dls_block (ENABLE, CAP_A, CAP_B, OUT, INV_IN, INV_OUT, NAND_IN, NAND_OUT,
   dls_inv_1 inv_27 (.A(inv_y26), .Y(inv_y27));
   dls_inv_1 inv_28 (.A(inv_y27), .Y(inv_y28));
   dls_inv_1 inv_29 (.A(inv_y28), .Y(INV_OUT));
+
+  // capture of the inverter chain
+  // INV_CAPTURE goes high once INV_OUT is low, and CLEAR holds it low. Each NAND2 pulls its
+  // latch input low only while the other one's is high, so SET_B and RESET_B are never low
+  // together. Only CLEAR rising just as INV_OUT falls can start both at once, and CLEAR wins.
+  dls_nor2_1 capture_gate (.A(INV_OUT), .B(CLEAR), .Y(inv_low));
+  dls_nand2_1 capture_set (.A(inv_low), .B(capture_reset_b), .Y(capture_set_b));
+  dls_nand2_1 capture_reset (.A(CLEAR), .B(capture_set_b), .Y(capture_reset_b));
+  dls_srlatch_1 capture (.SET_B(capture_set_b), .RESET_B(capture_reset_b), .Q(INV_CAPTURE), .Q_N());
 
   // NAND2 and NOR2 chains, each stage fed by the two stages before it
   dls_nand2_1 nand_00 (.A(NAND_IN), .B(NAND_IN), .Y(nand_y00));

@@ -17,7 +17,11 @@ set dls_cells [get_cells -filter "ref_name =~ dls_*"]
 set_dont_touch $dls_cells
 set driven {}
 foreach pin [get_pins -of_objects $dls_cells -filter "direction == output"] {
-  lappend driven [get_nets -of_objects $pin]
+  # get_nets gives NULL for an open output, such as the capture latch's Q_N
+  set net [get_nets -quiet -of_objects $pin]
+  if { $net != "NULL" } {
+    lappend driven $net
+  }
 }
 set_dont_touch $driven
 puts "dont_touch: [llength $dls_cells] DLS cells, [llength [lsort -unique $driven]] nets"

@@ -77,7 +77,7 @@ First review
      - high
      - Timing-driven placement, port buffering and repair are switched off, and every DLS
        instance and net is dont_touch.
-     - ``make block`` in ``make test`` (block/config.mk and block/pre_floorplan.tcl): the 100 DLS
+     - ``make block`` in ``make test`` (block/config.mk and block/pre_floorplan.tcl): the 103 DLS
        cells of block/dls_block.v reach 6_final unchanged and no kit cell is on a DLS net
        (``reports/block.md``); signoff's routed check passes with every row cell as drawn. D9 to
        D13 give the flow's steps in detail
@@ -266,19 +266,20 @@ block of M5.
      - high
      - The pre-floorplan hook runs the platform's ``add_global_connection`` rules, read from its
        pdn.tcl, and ``global_connect`` before it sets dont_touch.
-     - ``make block``: no ODB-0383 in any step's log; signoff's routed LVS (532 devices match)
+     - ``make block``: no ODB-0383 in any step's log; signoff's routed LVS (562 devices match)
    * - D10
      - ``repair_design`` in the resize stage cannot be skipped, and it stalled for minutes on DLS
        slews of 1e8 ns. It finished in 0.2 s once the DLS-driven nets were dont_touch.
      - medium
-     - The hook puts dont_touch on every net that a DLS cell drives (98 nets, since CAP_A and CAP_B
-       have two drivers each), and ``dls_*`` is in DONT_USE_CELLS.
-     - ``make block``: 3_4_place_resized takes 1.4 s, and no kit cell is on a DLS net in 6_final
+     - The hook puts dont_touch on every net that a DLS cell drives (102 nets, since CAP_A and CAP_B
+       have two drivers each and the capture latch's Q_N is open), and ``dls_*`` is in
+       DONT_USE_CELLS.
+     - ``make block``: 3_4_place_resized takes 0.9 s, and no kit cell is on a DLS net in 6_final
        (``reports/block.md``)
    * - D11
      - The platform's pdn.tcl fails with PDN-0185 on a core narrower than about 29 um.
      - low
-     - The block holds 100 DLS cells, a core of 34.96 by 32.64 um at 82% utilisation.
+     - The block holds 103 DLS cells, a core of 35.88 by 35.36 um at 78% utilisation.
      - ``make block``'s 2_4_floorplan_pdn; ``reports/block.md``
    * - D12
      - 100 dls_inv_1 at 78% utilisation routed with no DRC violation, and OpenROAD reached every
@@ -286,10 +287,10 @@ block of M5.
        inv_1.
      - low
      - The output pads were widened onto the on-track points, so that every Y has at least the
-       kit's 6. The block routes all three cells, and the access counts are compared with rowqa's.
-     - ``make openroad-access``: every DLS output now has 6 to 9 in both orientations, and the
-       fewest for any DLS pin are 4 (dls_inv_1 A); ``make block``: detailed routing ends with no
-       violation
+       kit's 6. The block routes every drawn cell, and the access counts are compared with rowqa's.
+     - ``make openroad-access``: every gate output now has 6 to 9 in both orientations, the
+       latch's Q and Q_N 4, and the fewest for any DLS pin are 4 (dls_inv_1 A and the latch's
+       outputs); ``make block``: detailed routing ends with no violation
    * - D13
      - ``repair_antennas`` does not skip dont_touch nets. With antenna areas in a scratch copy of
        our LEF, stressed to 0.0005 um2 of gate and no diffusion, global routing found 68

@@ -52,11 +52,11 @@ def slowest(times):
 
 
 def route_iterations(text):
-    """(iteration, violations) for each optimization iteration of detailed_route, in order."""
+    """(iteration, violations) for each iteration of detailed_route, optimization or guides tiles, in order."""
     rows = []
     pending = None
     for line in text.splitlines():
-        start = re.search(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) optimization iteration", line)
+        start = re.search(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) (?:optimization|guides tiles) iteration", line)
         count = re.search(r"DRT-0199\]\s+Number of violations = (\d+)\.", line)
         if start:
             if pending is not None:
@@ -90,6 +90,11 @@ def floorplan(text):
         "sites": int(rows.group(2)),
         "threads": int(threads.group(1)),
     }
+
+
+def without_liberty(text):
+    """Masters that OpenROAD placed from their LEF alone (ORD-2011)."""
+    return sorted(set(re.findall(r"ORD-2011\] LEF master (\S+) has no liberty cell", text)))
 
 
 def design_area(text, name):
@@ -155,12 +160,21 @@ def nets(text):
     return found
 
 
-def kit_loads(text):
+def dls_outputs(folder):
+    """(cell, pin) of every output pin in our LEF."""
+    try:
+        directions = access.read_directions(sorted(Path(folder).glob("dls_*.lef")))
+    except (access.Garbled, OSError) as error:
+        raise Garbled(f"{folder}: {error}") from None
+    return {key for key, direction in directions.items() if direction == "OUTPUT"}
+
+
+def kit_loads(text, outputs):
     """Kit instances on a net that a DLS output drives, as (net, master, instance)."""
     masters = components(text)
     loads = []
     for net, pins in nets(text).items():
-        if any(masters.get(instance, "").startswith("dls_") and pin == "Y" for instance, pin in pins):
+        if any((masters.get(instance), pin) in outputs for instance, pin in pins):
             loads += [(net, masters[instance], instance) for instance, _ in pins
                       if not masters.get(instance, "dls_").startswith("dls_")]
     return sorted(loads)
@@ -215,7 +229,8 @@ def antenna(work):
     return found
 
 
-def render(run, plan, area, netlist, final, loads, times, wall, iterations, points, own_antennas, antennas):
+def render(run, plan, area, unmodelled, netlist, final, loads, times, wall, iterations, points, own_antennas,
+           antennas):
     width, height = plan["core"]
     die_width, die_height = plan["die"]
     dls = sum(count for master, count in netlist.items() if master.startswith("dls_"))
@@ -226,10 +241,19 @@ def render(run, plan, area, netlist, final, loads, times, wall, iterations, poin
         "",
         f"block/dls_block.v holds {dls} DLS cells: the gate network of the wake-up oscillator in \"A pW-Power "
         "Hz-Range Oscillator Operating With a 0.3-1.8-V Unregulated Supply\" (Section II, Fig. 2), with the "
-        "capacitor nodes on CAP_A and CAP_B, and an inverter, a NAND2 and a NOR2 chain of 30 stages each. "
+        "capacitor nodes on CAP_A and CAP_B, an inverter, a NAND2 and a NOR2 chain of 30 stages each, and a "
+        "latch that captures the inverter chain's output. "
         "OpenROAD-flow-scripts places and routes it on the sky130hd platform with our LEF, GDS and typical "
         "Liberty, and the kit's tap and fill cells. Every figure below comes from one run, "
         f"{run}, with {plan['threads']} OpenROAD threads, and the pin access from `make openroad-access`.",
+    ]
+    if unmodelled:
+        lines += [
+            "",
+            f"Our typical Liberty held no {' or '.join(unmodelled)} in this run, so OpenROAD placed "
+            f"{'it' if len(unmodelled) == 1 else 'them'} from the LEF alone (ORD-2011).",
+        ]
+    lines += [
         "",
         "## Size",
         "",
@@ -311,7 +335,7 @@ def render(run, plan, area, netlist, final, loads, times, wall, iterations, poin
     if antennas:
         lines += [
             "",
-            "Copies of an earlier LEF with other antenna areas were run through the same configuration in scratch "
+            "Copies of our LEF with other antenna areas were run through the same configuration in scratch "
             "folders. repair_antennas does not skip a dont_touch net: where a DLS net needs a diode it stops "
             "with ODB-0373, and the flow fails in that step.",
             "",
@@ -330,6 +354,7 @@ def main():
     parser.add_argument("--time", default=str(ROOT / "build/block/time.txt"), help="`make block`'s printed time")
     parser.add_argument("--netlist", default=str(ROOT / "block/dls_block.v"))
     parser.add_argument("--access", default=str(ROOT / "build/openroad/access"))
+    parser.add_argument("--lef", default=str(ROOT / "lef"), help="folder of our LEF, for the output pins")
     parser.add_argument("--run", required=True, help="how the run was made, for the report's text")
     parser.add_argument("--antenna", action="append", default=[], metavar="LABEL=WORK",
                         help="a scratch run with antenna areas in the LEF")
@@ -349,9 +374,10 @@ def main():
             arguments.run,
             floorplan(read(work / LOGS / "2_1_floorplan.log")),
             design_area(read(work / LOGS / "6_report.log"), "6_report"),
+            without_liberty(read(work / LOGS / "1_synth.log")),
             cell_counts(read(arguments.netlist)),
             Counter(components(final).values()),
-            kit_loads(final),
+            kit_loads(final, dls_outputs(arguments.lef)),
             stage_times(work / LOGS),
             wall_time(read(arguments.time)),
             route_iterations(read(work / LOGS / "5_2_route.log")),

@@ -46,6 +46,28 @@ NETLIST = """module top (A, Y);
 endmodule
 """
 
+OUTPUTS = {("dls_inv_1", "Y"), ("dls_srlatch_1", "Q"), ("dls_srlatch_1", "Q_N")}
+
+LEF = """MACRO dls_srlatch_1
+  PIN SET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END SET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END Q
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+  END Q_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPWR
+END dls_srlatch_1
+"""
+
 
 class Logs(unittest.TestCase):
     def test_elapsed_reads_minutes_and_hours(self):
@@ -65,6 +87,10 @@ class Logs(unittest.TestCase):
     def test_route_iterations_in_order(self):
         self.assertEqual(report.route_iterations(ROUTE), [(0, 10), (1, 0)])
 
+    def test_a_guides_tiles_iteration_counts(self):
+        text = ROUTE + "[INFO DRT-0195] Start 2nd guides tiles iteration.\n[INFO DRT-0199]   Number of violations = 3.\n"
+        self.assertEqual(report.route_iterations(text), [(0, 10), (1, 0), (2, 3)])
+
     def test_an_iteration_without_its_count_fails(self):
         with self.assertRaises(report.Garbled):
             report.route_iterations(ROUTE.rsplit("\n", 2)[0])
@@ -77,6 +103,16 @@ class Logs(unittest.TestCase):
         self.assertAlmostEqual(plan["core"][0], 34.96)
         with self.assertRaises(report.Garbled):
             report.floorplan(FLOORPLAN.replace("IFP-0101", "IFP-9999"))
+
+    def test_cells_without_liberty(self):
+        text = "link_design dls_block\n[WARNING ORD-2011] LEF master dls_srlatch_1 has no liberty cell.\n"
+        self.assertEqual(report.without_liberty(text), ["dls_srlatch_1"])
+        self.assertEqual(report.without_liberty("link_design dls_block\n"), [])
+
+    def test_cells_without_liberty_once_each_in_order(self):
+        line = "[WARNING ORD-2011] LEF master {} has no liberty cell.\n"
+        text = line.format("dls_srlatch_1") + line.format("dls_buf_1") + line.format("dls_srlatch_1")
+        self.assertEqual(report.without_liberty(text), ["dls_buf_1", "dls_srlatch_1"])
 
     def test_wall_time_needs_its_line(self):
         self.assertEqual(report.wall_time("--- routed block: 73 s\n"), 73)
@@ -120,15 +156,37 @@ class Netlists(unittest.TestCase):
 
     def test_a_kit_buffer_on_a_dls_net_is_found(self):
         text = DEF.format(load="x1 sky130_fd_sc_hd__buf_1")
-        self.assertEqual(report.kit_loads(text), [("mid", "sky130_fd_sc_hd__buf_1", "x1")])
+        self.assertEqual(report.kit_loads(text, OUTPUTS), [("mid", "sky130_fd_sc_hd__buf_1", "x1")])
         self.assertEqual(sorted(report.components(text).values()).count("dls_inv_1"), 2)
 
+    def test_a_kit_buffer_on_a_latch_output_is_found(self):
+        text = DEF.format(load="x1 sky130_fd_sc_hd__buf_1").replace("u1 dls_inv_1", "u1 dls_srlatch_1")
+        text = text.replace("( u1 Y )", "( u1 Q_N )").replace("( u1 A )", "( u1 SET_B )")
+        self.assertEqual(report.kit_loads(text, OUTPUTS), [("mid", "sky130_fd_sc_hd__buf_1", "x1")])
+
+    def test_a_kit_cell_on_a_dls_input_net_only_is_clean(self):
+        text = DEF.format(load="x1 sky130_fd_sc_hd__buf_1").replace("( u1 Y )", "( u1 B )")
+        self.assertEqual(report.kit_loads(text, OUTPUTS), [])
+
     def test_dls_loads_only_is_clean(self):
-        self.assertEqual(report.kit_loads(DEF.format(load="x1 dls_inv_1")), [])
+        self.assertEqual(report.kit_loads(DEF.format(load="x1 dls_inv_1"), OUTPUTS), [])
 
     def test_a_def_without_nets_fails(self):
         with self.assertRaises(report.Garbled):
-            report.kit_loads(DEF.format(load="x1 dls_inv_1").split("NETS 3")[0])
+            report.kit_loads(DEF.format(load="x1 dls_inv_1").split("NETS 3")[0], OUTPUTS)
+
+    def test_outputs_come_from_the_lef(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "dls_srlatch_1.lef").write_text(LEF)
+            self.assertEqual(report.dls_outputs(folder), {("dls_srlatch_1", "Q"), ("dls_srlatch_1", "Q_N")})
+
+    def test_a_missing_or_garbled_lef_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(report.Garbled):
+                report.dls_outputs(folder)
+            Path(folder, "dls_srlatch_1.lef").write_text("MACRO dls_srlatch_1\n  PIN Q\n    DIRECTION\n")
+            with self.assertRaises(report.Garbled):
+                report.dls_outputs(folder)
 
 
 class Command(unittest.TestCase):

@@ -61,8 +61,8 @@ elsewhere, which splits the latch in 0.6 to 1.0 s. The sizes of both halves are
 `dls_srlatch::DEFAULT_SIZES`. The latch's Verilog model is written by hand, two cross-coupled
 `nand` primitives, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since
 both inputs must never be low together. The cell stays in `signoff/pending` as
-`library:dls_srlatch_1` until its Liberty is in, and the routed block uses two cross-coupled
-dls_nand2_1 in its place until then, since the flow reads every cell's Liberty.
+`library:dls_srlatch_1` until its Liberty is in. The routed block places it already, because
+OpenROAD takes a cell that has no Liberty from its LEF alone and only warns (ORD-2011).
 
 Every other cell of the plan is a row in `signoff/pending`.
 
@@ -265,11 +265,23 @@ them in OpenROAD.
 block/dls_block.v places every drawn gate in a dense block, so that signoff's routed check sees our
 cells routed among the kit's. It holds the gate network of the wake-up oscillator (A pW-Power
 Hz-Range Oscillator Operating With a 0.3-1.8-V Unregulated Supply, Section II, Fig. 2) with the
-capacitor nodes on pins, and an inverter, a NAND2 and a NOR2 chain of 30 stages each, 100 DLS cells
-in all. The netlist says which cells stand in for the ones not drawn yet. The latch is drawn but
-not placed yet, because the flow reads every cell's Liberty and dlschar does not characterise the
-latch, so the oscillator's latch is still two dls_nand2_1 (g3a and g3b) and the routed check's
-`uses/dls_srlatch_1` item stands in `signoff/pending`.
+capacitor nodes on pins, an inverter, a NAND2 and a NOR2 chain of 30 stages each, and a latch that
+captures the inverter chain's output, 103 DLS cells in all. The netlist says which cells stand in
+for the ones not drawn yet (the output buffer and the active loads).
+
+The oscillator's NAND latch G3a-b is one dls_srlatch_1, g3. In the paper G3a drives node A and
+takes G2a's output, so the latch's Q is CAP_A with SET_B on q, and Q_N is CAP_B with RESET_B on
+q_n. q and q_n come from the NOR latch G2a-b and are both low only while G2 flips, for one NOR
+delay. The latch then drives both capacitor nodes high, and the input that stays low decides its
+state.
+
+The capture latch records a low level at INV_OUT. A dls_nor2_1 of INV_OUT and CLEAR is high only
+while INV_OUT is low and CLEAR is low. It and CLEAR drive the latch's SET_B and RESET_B through two
+cross-coupled dls_nand2_1, each of which pulls its latch input low only while the other's is high,
+so SET_B and RESET_B are never low together, edges included. Only CLEAR rising just as INV_OUT
+falls can start both NAND2 at once, and CLEAR then wins because it also turns the NOR2 off. For
+example, with INV_IN high, a CLEAR pulse and then INV_IN low, INV_CAPTURE rises after the 30
+inverter delays, the NOR2, one NAND2 and the latch. The capture latch's Q_N is left open.
 
 | port | direction | what |
 | --- | --- | --- |
@@ -277,6 +289,8 @@ latch, so the oscillator's latch is still two dls_nand2_1 (g3a and g3b) and the 
 | CAP_A, CAP_B | inout | the flying capacitor's nodes A and B |
 | OUT | out | the oscillator's output, after the two-inverter buffer |
 | INV_IN, INV_OUT | in, out | the inverter chain's ends |
+| CLEAR | in | clears the capture latch and holds it clear while high |
+| INV_CAPTURE | out | high once INV_OUT has been low since CLEAR last fell |
 | NAND_IN, NAND_OUT | in, out | the NAND2 chain's ends |
 | NOR_IN, NOR_OUT | in, out | the NOR2 chain's ends |
 
@@ -286,7 +300,7 @@ build/block/flow.log, and build/block/6_final.odb and 6_final.gds are what signo
 reads. The netlist goes to the floorplan as written (SYNTH_NETLIST_FILES), and `dls_*` is in
 DONT_USE_CELLS, so yosys and the repair steps never pick our cells. The kit's tap cells come
 from the platform's tapcell step. OpenROAD runs with as many threads as `nproc` gives, or as
-`BLOCK_CORES` sets. The run in reports/block.md took 53 s on 2 cores (`taskset -c 0,1`), against
+`BLOCK_CORES` sets. The run in reports/block.md took 61 s on 2 cores (`taskset -c 0,1`), against
 the plan's 10 minutes.
 
 Our Liberty is at 0.4 V and DLS slews reach seconds, so the flow must leave DLS cells and their
@@ -295,7 +309,7 @@ and global-route repairs (R7), and block/pre_floorplan.tcl runs the platform's g
 first and then puts `set_dont_touch` on every DLS instance and every net that one drives. The order
 matters: global_connect skips the power pins of a dont_touch instance (ODB-0383). The block holds
 about 100 cells because the platform's pdn.tcl fails (PDN-0185) on a core narrower than about
-29 um, and the core must stay at least 70% full (82% in the report's run).
+29 um, and the core must stay at least 70% full (78% in the report's run).
 
 Note that repair_antennas does not skip dont_touch nets: a violation on a DLS net stops the flow
 with ODB-0373 rather than getting a diode (D13 in doc/design_review.rst). With the antenna areas
