@@ -364,7 +364,7 @@ build/block/flow.log, and build/block/6_final.odb and 6_final.gds are what signo
 reads. The netlist goes to the floorplan as written (SYNTH_NETLIST_FILES), and `dls_*` is in
 DONT_USE_CELLS, so yosys and the repair steps never pick our cells. The kit's tap cells come
 from the platform's tapcell step. OpenROAD runs with as many threads as `nproc` gives, or as
-`BLOCK_CORES` sets. The run in reports/block.md took 61 s on 2 cores (`taskset -c 0,1`), against
+`BLOCK_CORES` sets. The run in reports/block.md took 49 s on 2 cores (`taskset -c 0,1`), against
 the plan's 10 minutes.
 
 Our Liberty is at 0.4 V and DLS slews reach seconds, so the flow must leave DLS cells and their
