@@ -50,6 +50,19 @@ def pdk_root():
     return Path(root)
 
 
+def named_corner(name):
+    """One corner of the locked limits."""
+    found = [each for each in corners(ROOT / "signoff" / "dls.limits.toml") if each["name"] == name]
+    if not found:
+        raise MeasureError(f"signoff/dls.limits.toml has no corner {name}")
+    return found[0]
+
+
+def corner_header(name):
+    """The continuous set's lines of a named corner, with the sign-off's options."""
+    return header(named_corner(name), spice_options(ROOT / "signoff" / "dls.toml"), pdk_root())
+
+
 def header(corner, options, root, model_set=CONTINUOUS):
     """Model lines, options, temperature and supply of one corner."""
     lines = [f"* {corner['name']} on the {model_set} model set"]

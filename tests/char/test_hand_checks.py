@@ -16,7 +16,7 @@ import liberty_tables as liberty
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from decks import MeasureError, corners, header, pdk_root, read_figures, run_deck, spice_options  # noqa: E402
+from decks import MeasureError, corner_header, named_corner, read_figures, run_deck  # noqa: E402
 
 CELL = "dls_inv_1"
 LATCH = "dls_srlatch_1"
@@ -139,15 +139,12 @@ def figure(figures, name, folder):
 
 @functools.cache
 def corner():
-    found = [each for each in corners(ROOT / "signoff" / "dls.limits.toml") if each["name"] == CORNER]
-    if not found:
-        raise MeasureError(f"signoff/dls.limits.toml has no corner {CORNER}")
-    return found[0]
+    return named_corner(CORNER)
 
 
 @functools.cache
 def model_lines():
-    return header(corner(), spice_options(ROOT / "signoff" / "dls.toml"), pdk_root())
+    return corner_header(CORNER)
 
 
 @functools.cache

@@ -14,7 +14,7 @@ import liberty_tables as liberty
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from decks import MeasureError, corners, header, pdk_root, read_figures, run_deck, spice_options  # noqa: E402
+from decks import MeasureError, corner_header, named_corner, read_figures, run_deck  # noqa: E402
 
 CELL = "dls_srlatch_1"
 CORNER = "tt_025C_0v40"
@@ -66,15 +66,12 @@ class Point:
 
 @functools.cache
 def corner():
-    found = [each for each in corners(ROOT / "signoff" / "dls.limits.toml") if each["name"] == CORNER]
-    if not found:
-        raise MeasureError(f"signoff/dls.limits.toml has no corner {CORNER}")
-    return found[0]
+    return named_corner(CORNER)
 
 
 @functools.cache
 def model_lines():
-    return header(corner(), spice_options(ROOT / "signoff" / "dls.toml"), pdk_root())
+    return corner_header(CORNER)
 
 
 def read_thresholds(path, pin):
