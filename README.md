@@ -256,7 +256,9 @@ output carries the table's load, and the other output the least load of the axis
 inside the range that signoff's arcs check allows (the other output at 0 or at the least load).
 The energy of a whole set or reset event goes on the output that the input drives directly, Q
 from SET_B and Q_N from RESET_B, and the other two arcs carry none, so that a tool that sums the
-outputs counts it once. A falling input's capacitance comes from these edges, and a rising
+outputs counts it once. It is taken with the other output at the least load, so it leaves out
+how that output's load changes the event's own energy, and an input's rise, which moves no
+output, has no energy in the Liberty. A falling input's capacitance comes from these edges, and a rising
 input's from the other input's edges, whose prepare ramp it is. The two states that the inputs
 fix leak as an operating point gives them, and the two held states (both inputs high, with `IQ`
 or `!IQ`) as the supply and the inputs draw over the last third of a hold.
