@@ -439,7 +439,7 @@ pub fn plan_edges(subject: &Subject, probe: &Probe, axes: &Axes, divisions: f64,
 /// A point's hold comes from the settling of the edge that set up its state. A latch's state
 /// comes from an operating point and its prepare input's rise instead, so it is held for
 /// the longest settling of any of its edges.
-pub fn point_timing(
+fn point_timing(
     subject: &Subject,
     probe: &Probe,
     probed: &Probed,
@@ -459,16 +459,20 @@ pub fn point_timing(
             .at(load, |measured| measured.settling),
     };
     let ramp = slew / 0.6;
-    // a slow ramp sets the scale for a cell whose own edge is far faster, such as the kit's
-    // inverter, which would otherwise take millions of steps
     let own = probed.at(load, |measured| measured.delay) + probed.at(load, |measured| measured.transition);
-    let scale = own.max(ramp / RAMP_SHARE);
     Ok(Timing {
         hold: hold_scale * HOLD_FACTOR * before,
         window: ramp + WINDOW_FACTOR * settling,
         tail: settling,
-        max_step: scale / divisions,
+        max_step: max_step(own, slew, divisions),
     })
+}
+
+/// A point's maximum time step from its own delay plus output slew. A slow ramp sets the
+/// scale for a cell whose own edge is far faster, such as the kit's inverter, which would
+/// otherwise take millions of steps.
+pub fn max_step(own: f64, slew: f64, divisions: f64) -> f64 {
+    own.max(slew / 0.6 / RAMP_SHARE) / divisions
 }
 
 pub fn grids(

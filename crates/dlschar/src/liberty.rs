@@ -867,48 +867,30 @@ fn read_arcs(pin: &Pin<DefaultCtx>, library: &Library, at: &str) -> Result<Arcs,
                 if timing.when.is_some() {
                     return Err(unmapped(format!("{at} has a when, which the model's preset and clear arcs lack")));
                 }
-                let output_rises = match (&timing.cell_rise, &timing.cell_fall) {
-                    (Some(_), None) => true,
-                    (None, Some(_)) => false,
-                    _ => return Err(unmapped(format!("{at} needs exactly one of cell_rise and cell_fall"))),
-                };
-                let (delay_table, transition_table, other_transition, power_table, names) = if output_rises {
-                    (
-                        &timing.cell_rise,
-                        &timing.rise_transition,
-                        &timing.fall_transition,
-                        power.map(|power| (&power.rise_power, &power.fall_power)),
-                        ("cell_rise", "rise_transition", "rise_power"),
-                    )
-                } else {
-                    (
-                        &timing.cell_fall,
-                        &timing.fall_transition,
-                        &timing.rise_transition,
-                        power.map(|power| (&power.fall_power, &power.rise_power)),
-                        ("cell_fall", "fall_transition", "fall_power"),
-                    )
-                };
-                if other_transition.is_some() {
-                    return Err(unmapped(format!("{at} has a transition for the edge that it never makes")));
-                }
-                let energy = match power_table {
-                    Some((found, other)) => {
-                        powers_used += 1;
-                        if other.is_some() {
-                            return Err(unmapped(format!("{at} has energy for the edge that it never makes")));
-                        }
-                        Some(energy(found, names.2)?)
-                    }
+                let (output_rises, delay_table, transition_table) =
+                    match (&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition) {
+                        (Some(_), _, None, None) => (true, delay(&timing.cell_rise, "cell_rise")?, delay(&timing.rise_transition, "rise_transition")?),
+                        (None, None, Some(_), _) => (false, delay(&timing.cell_fall, "cell_fall")?, delay(&timing.fall_transition, "fall_transition")?),
+                        _ => return Err(unmapped(format!("{at} needs exactly one of cell_rise and cell_fall, with only its own transition"))),
+                    };
+                let energy = match power {
                     None => None,
+                    Some(power) => {
+                        powers_used += 1;
+                        match (&power.rise_power, &power.fall_power, output_rises) {
+                            (table @ Some(_), None, true) => Some(energy(table, "rise_power")?),
+                            (None, table @ Some(_), false) => Some(energy(table, "fall_power")?),
+                            _ => return Err(unmapped(format!("{at} has energy for an edge that it never makes"))),
+                        }
+                    }
                 };
                 asynchronous.push(AsynchronousArc {
                     related_pin,
                     kind,
                     sense,
                     output_rises,
-                    delay: delay(delay_table, names.0)?,
-                    transition: delay(transition_table, names.1)?,
+                    delay: delay_table,
+                    transition: transition_table,
                     energy,
                 });
             }

@@ -326,6 +326,52 @@ mod tests {
         assert!((single.energy - measured.energy - 2e-15 * VDD * VDD).abs() < 1e-21, "{} {}", single.energy, measured.energy);
     }
 
+    // a latch's set edge: R rises over [0, 1] s drawing 0.5 fA, S falls over [11, 12] s and Q
+    // rises over [13, 14] s; before the edge S draws 2 aA and R 1 aA of gate leakage
+    fn latch_edge() -> (Edge, String) {
+        let mut edge = edge();
+        edge.input = "S".into();
+        edge.prepare = Some("R".into());
+        edge.input_rises = false;
+        edge.output = "Q".into();
+        edge.output_rises = true;
+        edge.loads = BTreeMap::from([("Q".to_string(), 1e-15)]);
+        let mut text = String::from(" time v(in_s) v(in_r) v(out_q) i(vsupply) i(vin_s) i(vin_r)\n");
+        for index in 0..=620 {
+            let time = index as f64 * 0.05;
+            let clamp = |value: f64| value.clamp(0.0, 1.0);
+            let set = VDD * (1.0 - clamp(time - 11.0));
+            let reset = VDD * clamp(time);
+            let output = VDD * clamp(time - 13.0);
+            let supply = if (13.0..14.0).contains(&time) { -3e-15 } else { -1e-15 };
+            let set_current = if time <= 11.0 { -2e-18 } else if time < 12.0 { 0.4e-15 } else { 0.0 };
+            let reset_current = if time <= 1.0 { -0.5e-15 } else { -1e-18 };
+            writeln!(text, " {time:e} {set:e} {reset:e} {output:e} {supply:e} {set_current:e} {reset_current:e}").unwrap();
+        }
+        (edge, text)
+    }
+
+    #[test]
+    fn a_latch_edge_gives_its_prepare_input_s_charge_and_the_held_state_s_power() {
+        let (edge, text) = latch_edge();
+        let waves = edge.waves(&["S".to_string(), "R".to_string()], VDD);
+        assert_eq!(waves["R"][..2], [(0.0, 0.0), (1.0, VDD)]);
+        assert_eq!(waves["S"][..3], [(0.0, VDD), (11.0, VDD), (12.0, 0.0)]);
+        let names = ["v(in_s)", "v(in_r)", "v(out_q)", "i(vsupply)", "i(vin_s)", "i(vin_r)"];
+        let measured = measure(&Wave::parse(&text, &names, 31.0).unwrap(), &edge, VDD, &[]).unwrap();
+        // 0.5 fC less the settled leakage's share, over 0.4 V; the current's step at 1 s falls
+        // between samples 50 ms apart, so the integral holds 1.025 s of it
+        let prepare = measured.prepare_capacitance.unwrap();
+        assert!((prepare - (1.025 * 0.5e-15 - 1e-18) / VDD).abs() < 0.002e-15, "{prepare:e}");
+        // 1 fA from the supply and 3 aA from the two high inputs, at 0.4 V
+        assert!((measured.power_before - 1.003e-15 * VDD).abs() < 1e-20, "{:e}", measured.power_before);
+
+        // without its load the output leaves nothing to measure
+        let mut unloaded = edge.clone();
+        unloaded.loads.clear();
+        assert!(measure(&Wave::parse(&text, &names, 31.0).unwrap(), &unloaded, VDD, &[]).is_err());
+    }
+
     #[test]
     fn a_late_output_fails() {
         let edge = edge();

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::characterise::{Grid, Subject, HOLD_FACTOR, RAMP_SHARE, STEP_DIVISIONS, WINDOW_FACTOR};
+use crate::characterise::{max_step, Grid, Subject, HOLD_FACTOR, STEP_DIVISIONS, WINDOW_FACTOR};
 use crate::config::Logic;
 use crate::deck::{output_node, Step, Waveform};
 use crate::run;
@@ -212,35 +212,29 @@ pub fn points(subject: &Subject, grids: &[Grid], slews: &[f64], loads: &[f64]) -
     let Logic::Latch { set, reset } = &subject.plan.logic else {
         return Err(format!("{} is no latch", subject.plan.name));
     };
+    let greatest = |values: &mut dyn Iterator<Item = f64>| values.fold(0.0, f64::max);
     let mut found = Vec::new();
     for (input, prepare) in [(set, reset), (reset, set)] {
-        let flipped = subject.plan.outputs.iter().enumerate().map(|(index, _)| (input == set) == (index == 0)).collect::<Vec<_>>();
-        let ends = |count: usize| [0, count - 1];
-        for row in ends(slews.len()) {
-            for column in ends(loads.len()) {
-                let measured: Vec<_> = grids
-                    .iter()
-                    .filter(|grid| grid.kind.input == *input)
-                    .map(|grid| &grid.points[row][column])
-                    .collect();
-                let held: Vec<_> = grids.iter().map(|grid| &grid.points[0][column]).collect();
-                if measured.is_empty() {
-                    return Err(format!("{}: no edge from {input} was measured", subject.plan.name));
-                }
-                let own = measured.iter().map(|figures| figures.delay + figures.transition).fold(0.0, f64::max);
-                let settling = measured.iter().map(|figures| figures.settling).fold(0.0, f64::max);
-                let longest = held.iter().map(|figures| figures.settling).fold(0.0, f64::max);
-                let ramp = slews[row] / 0.6;
+        let own: Vec<&Grid> = grids.iter().filter(|grid| grid.kind.input == *input).collect();
+        if own.is_empty() {
+            return Err(format!("{}: no edge from {input} was measured", subject.plan.name));
+        }
+        for row in [0, slews.len() - 1] {
+            for column in [0, loads.len() - 1] {
+                let at = |grid: &&Grid| grid.points[row][column].clone();
+                let scale = greatest(&mut own.iter().map(at).map(|figures| figures.delay + figures.transition));
                 found.push(Point {
                     input: input.clone(),
                     prepare: prepare.clone(),
                     slew: slews[row],
                     load: loads[column],
-                    scale: own,
-                    hold: HOLD_FACTOR * longest,
-                    window: RESOLVE_FACTOR * settling,
-                    max_step: own.max(ramp / RAMP_SHARE) / STEP_DIVISIONS,
-                    flipped: flipped.clone(),
+                    scale,
+                    // held as a table point of the latch is, for its longest settling at this load
+                    hold: HOLD_FACTOR * greatest(&mut grids.iter().map(|grid| grid.points[0][column].settling)),
+                    window: RESOLVE_FACTOR * greatest(&mut own.iter().map(at).map(|figures| figures.settling)),
+                    max_step: max_step(scale, slews[row], STEP_DIVISIONS),
+                    // Q high after a set pulse, Q_N after a reset pulse
+                    flipped: vec![input == set, input == reset],
                 });
             }
         }
@@ -393,6 +387,66 @@ mod tests {
         let short = run(&point, 0.5, (0.0, VDD), (VDD, 0.0));
         let short: String = short.lines().take(3).map(|line| format!("{line}\n")).collect();
         assert!(judged("short.txt", Some(short)).is_err());
+    }
+
+    fn latch() -> Subject {
+        Subject {
+            plan: crate::config::CellPlan {
+                name: "l".into(),
+                inputs: vec!["SET_B".into(), "RESET_B".into()],
+                outputs: vec!["Q".into(), "Q_N".into()],
+                logic: Logic::Latch { set: "SET_B".into(), reset: "RESET_B".into() },
+            },
+            corner: crate::model::Corner { name: "tt".into(), process: "tt".into(), vdd: VDD, temp: 25.0 },
+            netlist: PathBuf::new(),
+            ports: Vec::new(),
+            internal: Vec::new(),
+            arcs: Vec::new(),
+            folder: PathBuf::new(),
+            header: String::new(),
+        }
+    }
+
+    /// Each of the latch's edges with the given delay and settling at every point.
+    fn grids(figures: [(f64, f64); 4]) -> Vec<Grid> {
+        latch()
+            .kinds()
+            .into_iter()
+            .zip(figures)
+            .map(|(kind, (delay, settling))| {
+                let measured = crate::measure::Measured {
+                    delay,
+                    transition: 0.5,
+                    settling,
+                    energy: 0.0,
+                    capacitance: 1e-15,
+                    leakage_before: 1e-15,
+                    leakage_after: 1e-15,
+                    power_before: 1e-15,
+                    prepare_capacitance: Some(1e-15),
+                };
+                Grid { kind, points: vec![vec![measured; 2]; 2] }
+            })
+            .collect()
+    }
+
+    #[test]
+    fn a_point_takes_its_input_s_slowest_edge_and_the_latch_s_longest_settling_in_either_order() {
+        // SET_B's two edges come first, RESET_B's last
+        for figures in [[(1.0, 2.0), (3.0, 4.0), (0.1, 9.0), (0.1, 0.2)], [(3.0, 4.0), (1.0, 2.0), (0.1, 0.2), (0.1, 9.0)]] {
+            let found = points(&latch(), &grids(figures), &[0.06, 0.6], &[1e-15, 2e-15]).unwrap();
+            assert_eq!(found.len(), 8);
+            let set = &found[0];
+            assert_eq!((set.input.as_str(), set.prepare.as_str()), ("SET_B", "RESET_B"));
+            assert_eq!(set.scale, 3.5);
+            assert_eq!(set.window, RESOLVE_FACTOR * 4.0);
+            assert_eq!(set.hold, HOLD_FACTOR * 9.0);
+            assert_eq!(set.flipped, [true, false]);
+            assert_eq!(found[4].flipped, [false, true]);
+            assert_eq!(found[4].scale, 0.6);
+        }
+        let only_set: Vec<Grid> = grids([(1.0, 2.0); 4]).into_iter().filter(|grid| grid.kind.input == "SET_B").collect();
+        assert!(points(&latch(), &only_set, &[0.06, 0.6], &[1e-15, 2e-15]).is_err());
     }
 
     #[test]

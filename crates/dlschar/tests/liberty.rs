@@ -381,6 +381,13 @@ fn a_preset_arc_without_a_latch_or_with_both_edges_fails() {
     let both = format!("{}timing_type : preset;\n\t\t\t\tcell_fall (dls_delay) {{ values (\"1, 2, 3, 4\", \"1, 2, 3, 4\", \"1, 2, 3, 4\"); }}{}", &text[..at], &text[at + "timing_type : preset;".len()..]);
     let error = read(&both).unwrap_err();
     assert!(error.to_string().contains("exactly one of cell_rise and cell_fall"), "{error}");
+
+    // Q rises from SET_B, so its energy is a rise_power
+    let latch = text.find("cell (dls_srlatch_1)").unwrap();
+    let power = latch + text[latch..].find("rise_power (dls_energy)").unwrap();
+    let swapped = format!("{}fall_power{}", &text[..power], &text[power + "rise_power".len()..]);
+    let error = read(&swapped).unwrap_err();
+    assert!(error.to_string().contains("energy for an edge that it never makes"), "{error}");
 }
 
 #[test]
