@@ -51,6 +51,19 @@ reports/inv_1_reference.md sets the three cells beside the kit's sky130_fd_sc_hd
 dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both corners and no longer do at
 1.4 V, so the supported supply range is 0.3 to 1.0 V.
 
+Every input is also run under the kit's mismatch models at both corners, 40 samples each, by
+benches/mismatch.py through signoff's `samples`. A sample is one draw of the cell, run on each
+of its inputs in turn with one dls_inv_1 on each output. With the inputs at their new levels,
+the output is forced along a slow ramp from its old rail to 80% of the way to its new one (the
+Liberty's upper slew threshold), and the current that the cell drives towards the new rail must
+stay positive all along. The output is then freed and the input stepped both ways, and it must
+be on the right side of VDD/2 a hundred time units after each edge, a unit being dls_inv_1's
+rise delay at the middle of the corner's Liberty table. The latch is swept one output at a time
+with the other held at the level that it has at that point of the edge, and then reset and set.
+The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. The cells as drawn fail
+them in 1 to 12 samples of 40 for each input, every failing sample with its output held near
+ground after the edge that should raise it, and each row stands in `signoff/pending`.
+
 dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half
 (output Q) on the left and the RESET_B half (output Q_N) on the right, each with the other's
 output on its B gates. Q runs on met1 along the 1.87 um track from its Y column to the middle
@@ -452,7 +465,7 @@ pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks
 | cells/ | schematics, written apart from the layout, and Verilog models, written by dlschar |
 | lef/ | generated LEF, held equal to a rebuild by signoff |
 | lib/ | generated Liberty of both corners, held equal to a rebuild by signoff |
-| benches/ | ngspice decks for the specification rows; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |
+| benches/ | ngspice decks for the specification rows; mismatch.py, every input under the kit's mismatch models; decks.py, which runs a deck on either model set outside signoff; second.py, the second measurement of dls_inv_1; modelsets.py, the model-set report; rowqa_cases.py, the runner of rowqa's planted cases |
 | block/ | the routed block's netlist, SDC, ORFS configuration and pre-floorplan hook |
 | signoff/ | dls.toml, the locked dls.limits.toml, pending |
 | tests/cases | inputs that our tests read, such as a schematic that the lint must refuse and sweeps with and without a fold, and rowqa's planted cases in tests/cases/rowqa |
