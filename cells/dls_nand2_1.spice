@@ -2,15 +2,16 @@
 * ad, as, pd and ps follow the generator's diffusion: 0.285 um beyond the gate at an
 * island's outer end, 0.265 um at the pull-down's Y end and on both sides of the header
 * and the footer gates.
-* The shared n_hdr (0.28 um between the pull-up gates) and n_mid (0.21 um) are split
-* in half, and each half's perimeter is its two long edges.
+* The pull-ups share Y in the middle of their island (0.28 um between the gates), and the
+* pull-downs share n_mid (0.21 um). A shared region is split in half, and each half's
+* perimeter is its two long edges.
 .subckt dls_nand2_1 A B VGND VNB VPB VPWR Y
 * header and parallel pull-ups
-XMN VPWR Y n_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
-XMPA Y A n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.0588 pd=1.41 ps=0.28
-XMPB Y B n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1197 as=0.0588 pd=1.41 ps=0.28
+XMN VPWR Y n_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.11925 as=0.11925 pd=1.43 ps=1.43
+XMPA Y A n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.28 ps=1.57
+XMPB Y B n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.28 ps=1.57
 * series pull-downs and footer
-XMNA Y A n_mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.0441 pd=1.37 ps=0.21
-XMNB n_mid B p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1197 pd=0.21 ps=1.41
-XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
+XMNA Y A n_mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1113 as=0.0441 pd=1.37 ps=0.21
+XMNB n_mid B p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.0441 as=0.1197 pd=0.21 ps=1.41
+XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.175 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
 .ends

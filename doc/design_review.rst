@@ -398,3 +398,22 @@ C1 to C4 were found while dlschar was extended to dls_srlatch_1 (M6).
        signoff's liberty, logic and arcs checks pass it at both corners.
      - ``opensta_reports_the_latch_power`` in dlschar's Liberty tests, which runs ``sta`` on a
        netlist of the latch; ``make block``
+
+Device mismatch
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Under the kit's mismatch models, one gate in five kept its output low after the rising
+       edge.
+     - high
+     - Pull-downs and footers 0.175 um long, larger headers and pull-ups, shared Y drains.
+     - ``*_mismatch_*`` rows

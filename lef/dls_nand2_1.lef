@@ -14,19 +14,19 @@ MACRO dls_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.148500 ;
     PORT
       LAYER li1 ;
-        RECT 2.210 1.105 2.755 1.280 ;
+        RECT 2.010 1.105 2.895 1.280 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
+    ANTENNAGATEAREA 0.148500 ;
     PORT
       LAYER li1 ;
-        RECT 1.455 1.105 1.625 1.615 ;
+        RECT 1.330 1.105 1.500 1.615 ;
     END
   END B
   PIN VGND
@@ -66,54 +66,54 @@ MACRO dls_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.350700 ;
+    ANTENNADIFFAREA 0.251300 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.415 2.040 0.470 ;
-        RECT 1.525 0.470 2.430 0.640 ;
-        RECT 1.525 0.640 2.040 0.935 ;
-        RECT 1.870 0.935 2.040 1.785 ;
-        RECT 1.525 1.785 2.040 1.790 ;
-        RECT 1.525 1.790 2.040 2.125 ;
-        RECT 2.730 1.790 2.900 2.125 ;
-        RECT 1.065 2.125 2.040 2.295 ;
-        RECT 2.730 2.125 3.075 2.295 ;
-        RECT 1.065 2.295 3.075 2.465 ;
+        RECT 1.525 0.415 2.000 0.470 ;
+        RECT 1.525 0.470 2.480 0.640 ;
+        RECT 1.525 0.640 2.000 0.745 ;
+        RECT 1.525 0.745 1.840 0.935 ;
+        RECT 1.670 0.935 1.840 1.785 ;
+        RECT 1.525 1.785 1.840 1.790 ;
+        RECT 1.525 1.790 1.840 2.295 ;
+        RECT 2.440 1.790 2.610 2.295 ;
+        RECT 1.375 2.295 2.610 2.465 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.445 0.085 ;
+        RECT 0.000 -0.085 2.815 0.085 ;
         RECT 0.335 0.085 0.505 0.255 ;
         RECT 0.335 0.255 0.505 0.415 ;
-        RECT 2.845 0.255 3.595 0.415 ;
+        RECT 2.985 0.255 3.595 0.415 ;
         RECT 0.335 0.415 0.505 0.425 ;
         RECT 0.990 0.415 1.160 0.425 ;
-        RECT 2.845 0.415 3.595 0.425 ;
+        RECT 2.985 0.415 3.595 0.425 ;
         RECT 0.335 0.425 0.505 0.605 ;
         RECT 0.990 0.425 1.160 0.605 ;
         RECT 3.425 0.425 3.595 0.605 ;
         RECT 0.335 0.605 0.505 1.450 ;
         RECT 0.990 0.605 1.160 1.450 ;
-        RECT 2.925 0.605 3.095 1.450 ;
+        RECT 3.065 0.605 3.235 1.450 ;
         RECT 3.425 0.605 3.595 1.450 ;
         RECT 0.335 1.450 0.505 1.620 ;
         RECT 0.990 1.450 1.160 1.620 ;
-        RECT 2.300 1.450 3.095 1.620 ;
+        RECT 2.010 1.450 3.235 1.620 ;
         RECT 3.425 1.450 3.595 1.620 ;
-        RECT 0.335 1.620 0.505 1.815 ;
-        RECT 0.990 1.620 1.160 1.815 ;
-        RECT 2.300 1.620 2.470 1.815 ;
-        RECT 3.425 1.620 3.595 1.815 ;
-        RECT 0.335 1.815 0.505 1.995 ;
-        RECT 2.300 1.815 2.470 1.995 ;
-        RECT 3.425 1.815 3.595 1.995 ;
-        RECT 0.335 1.995 0.870 2.120 ;
-        RECT 2.300 1.995 2.470 2.120 ;
-        RECT 3.425 1.995 3.595 2.120 ;
-        RECT 0.335 2.120 0.870 2.165 ;
-        RECT 3.425 2.120 3.595 2.165 ;
-        RECT 3.425 2.165 3.595 2.635 ;
+        RECT 0.335 1.620 0.505 2.010 ;
+        RECT 0.990 1.620 1.160 2.010 ;
+        RECT 2.010 1.620 2.180 2.010 ;
+        RECT 2.870 1.620 3.040 2.010 ;
+        RECT 3.425 1.620 3.595 2.010 ;
+        RECT 0.335 2.010 0.505 2.120 ;
+        RECT 2.010 2.010 2.180 2.120 ;
+        RECT 2.870 2.010 3.040 2.120 ;
+        RECT 3.425 2.010 3.595 2.120 ;
+        RECT 0.335 2.120 0.505 2.215 ;
+        RECT 3.425 2.120 3.595 2.215 ;
+        RECT 0.335 2.215 0.870 2.385 ;
+        RECT 3.425 2.215 3.595 2.385 ;
+        RECT 3.425 2.385 3.595 2.635 ;
         RECT 0.000 2.635 3.680 2.805 ;
   END
 END dls_nand2_1

@@ -14,20 +14,20 @@ MACRO dls_nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.172200 ;
+    ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 2.240 1.285 2.410 1.785 ;
-        RECT 2.240 1.785 2.615 2.295 ;
+        RECT 2.260 1.330 2.430 2.125 ;
+        RECT 2.260 2.125 2.615 2.295 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.172200 ;
+    ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 2.720 1.105 2.890 1.615 ;
+        RECT 2.740 1.105 2.910 1.660 ;
     END
   END B
   PIN VGND
@@ -67,71 +67,61 @@ MACRO dls_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.438900 ;
+    ANTENNADIFFAREA 0.274350 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.390 2.070 0.470 ;
-        RECT 2.530 0.390 2.700 0.470 ;
-        RECT 1.525 0.470 2.700 0.640 ;
-        RECT 1.525 0.640 2.070 0.720 ;
-        RECT 2.530 0.640 2.700 0.720 ;
-        RECT 1.525 0.720 2.070 2.125 ;
-        RECT 1.065 2.125 2.070 2.465 ;
+        RECT 2.500 0.390 2.670 0.425 ;
+        RECT 1.920 0.425 2.090 0.470 ;
+        RECT 2.500 0.425 2.670 0.470 ;
+        RECT 1.920 0.470 2.670 0.600 ;
+        RECT 1.075 0.600 1.245 0.640 ;
+        RECT 1.920 0.600 2.670 0.640 ;
+        RECT 1.075 0.640 1.245 0.720 ;
+        RECT 1.920 0.640 2.090 0.720 ;
+        RECT 2.500 0.640 2.670 0.720 ;
+        RECT 1.075 0.720 1.245 0.930 ;
+        RECT 1.920 0.720 2.090 0.930 ;
+        RECT 1.065 0.930 2.090 1.275 ;
+        RECT 1.920 1.275 2.090 2.125 ;
+        RECT 1.065 2.125 2.090 2.465 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.810 0.085 ;
+        RECT 0.000 -0.085 2.830 0.085 ;
         RECT 0.085 0.085 0.255 0.255 ;
-        RECT 0.085 0.255 0.255 0.390 ;
-        RECT 2.980 0.255 3.595 0.390 ;
-        RECT 0.085 0.390 0.255 0.425 ;
-        RECT 0.710 0.390 0.880 0.425 ;
-        RECT 1.150 0.390 1.320 0.425 ;
-        RECT 2.980 0.390 3.595 0.425 ;
-        RECT 0.085 0.425 0.255 0.470 ;
-        RECT 0.710 0.425 0.880 0.470 ;
-        RECT 1.150 0.425 1.320 0.470 ;
-        RECT 3.425 0.425 3.595 0.470 ;
-        RECT 0.085 0.470 0.255 0.605 ;
-        RECT 0.710 0.470 0.880 0.605 ;
-        RECT 1.050 0.470 1.320 0.605 ;
-        RECT 3.425 0.470 3.595 0.605 ;
-        RECT 0.085 0.605 0.255 0.720 ;
-        RECT 0.710 0.605 0.880 0.720 ;
-        RECT 1.050 0.605 1.320 0.720 ;
-        RECT 3.060 0.605 3.230 0.720 ;
-        RECT 3.425 0.605 3.595 0.720 ;
-        RECT 0.085 0.720 0.255 1.040 ;
-        RECT 0.710 0.720 0.880 1.040 ;
-        RECT 1.050 0.720 1.220 1.040 ;
-        RECT 3.060 0.720 3.230 1.040 ;
-        RECT 3.425 0.720 3.595 1.040 ;
-        RECT 0.085 1.040 0.255 1.210 ;
-        RECT 0.425 1.040 0.880 1.210 ;
-        RECT 1.050 1.040 1.220 1.210 ;
-        RECT 3.060 1.040 3.230 1.210 ;
-        RECT 3.425 1.040 3.595 1.210 ;
-        RECT 0.085 1.210 0.255 1.550 ;
-        RECT 1.050 1.210 1.220 1.550 ;
-        RECT 3.060 1.210 3.230 1.550 ;
-        RECT 3.425 1.210 3.595 1.550 ;
-        RECT 0.085 1.550 0.255 1.720 ;
-        RECT 0.910 1.550 1.240 1.720 ;
-        RECT 3.060 1.550 3.230 1.720 ;
-        RECT 3.425 1.550 3.595 1.720 ;
-        RECT 0.085 1.720 0.255 1.980 ;
-        RECT 3.060 1.720 3.230 1.980 ;
-        RECT 3.425 1.720 3.595 1.980 ;
-        RECT 0.085 1.980 0.870 2.035 ;
-        RECT 3.060 1.980 3.230 2.035 ;
-        RECT 3.425 1.980 3.595 2.035 ;
-        RECT 0.085 2.035 0.870 2.150 ;
-        RECT 2.795 2.035 3.230 2.150 ;
-        RECT 3.425 2.035 3.595 2.150 ;
-        RECT 2.795 2.150 3.230 2.205 ;
-        RECT 3.425 2.150 3.595 2.205 ;
-        RECT 3.425 2.205 3.595 2.635 ;
+        RECT 0.085 0.255 0.255 0.425 ;
+        RECT 0.620 0.255 1.700 0.425 ;
+        RECT 3.000 0.255 3.595 0.425 ;
+        RECT 0.085 0.425 0.255 0.605 ;
+        RECT 0.620 0.425 0.790 0.605 ;
+        RECT 1.530 0.425 1.700 0.605 ;
+        RECT 3.425 0.425 3.595 0.605 ;
+        RECT 0.085 0.605 0.255 0.760 ;
+        RECT 0.620 0.605 0.790 0.760 ;
+        RECT 1.530 0.605 1.700 0.760 ;
+        RECT 3.080 0.605 3.250 0.760 ;
+        RECT 3.425 0.605 3.595 0.760 ;
+        RECT 0.085 0.760 0.255 1.595 ;
+        RECT 0.620 0.760 0.790 1.595 ;
+        RECT 3.080 0.760 3.250 1.595 ;
+        RECT 3.425 0.760 3.595 1.595 ;
+        RECT 0.085 1.595 0.255 1.765 ;
+        RECT 0.540 1.595 0.870 1.765 ;
+        RECT 3.080 1.595 3.250 1.765 ;
+        RECT 3.425 1.595 3.595 1.765 ;
+        RECT 0.085 1.765 0.255 2.005 ;
+        RECT 3.080 1.765 3.250 2.005 ;
+        RECT 3.425 1.765 3.595 2.005 ;
+        RECT 0.085 2.005 0.255 2.050 ;
+        RECT 2.815 2.005 3.250 2.050 ;
+        RECT 3.425 2.005 3.595 2.050 ;
+        RECT 0.085 2.050 0.870 2.175 ;
+        RECT 2.815 2.050 3.250 2.175 ;
+        RECT 3.425 2.050 3.595 2.175 ;
+        RECT 0.085 2.175 0.870 2.220 ;
+        RECT 3.425 2.175 3.595 2.220 ;
+        RECT 3.425 2.220 3.595 2.635 ;
         RECT 0.000 2.635 3.680 2.805 ;
   END
 END dls_nor2_1

@@ -1,4 +1,4 @@
-//! dls_inv_1: the DLS inverter on six sites.
+//! dls_inv_1: the DLS inverter on seven sites.
 //!
 //! The four devices sit on split diffusions. The footer and the pull-up share the
 //! n-well half, the pull-down and the header the p-well half. The footer is turned,
@@ -16,12 +16,25 @@ use crate::template::{diagonal_clearance, li1_track_columns, met1_track_below, R
 
 // Keep the footer at exactly 0.66 um. The micro-binned models are binned by width and
 // leave it almost no current at ss outside about 0.60 to 0.70 um (0.55 and 0.75 um miss).
+// Lengths of 0.175 um keep the pull-down and the footer short of the models' 0.18 um bin
+// edge, where ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    footer: Device {
-        width: 660,
+    header: Device {
+        width: 430,
         length: 150,
     },
-    ..GateSizes::uniform(Device::SMALLEST)
+    pull_up: Device {
+        width: 500,
+        length: 150,
+    },
+    pull_down: Device {
+        width: 420,
+        length: 175,
+    },
+    footer: Device {
+        width: 660,
+        length: 175,
+    },
 };
 
 // lower edge of the pull-up island; keeps the A poly contact 0.235 um clear
@@ -330,7 +343,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let pad_track_y = met1_track_below(tech, top_contact.y1 - via_half);
     let vgnd_reach = footer_vgnd.x1 + li_cover + li_space + via_half;
     let vpwr_reach = width - tech.li1_rail_half - tech.rule("li.1") - li_space - via_half;
-    let columns = li1_track_columns(tech, vgnd_reach, vpwr_reach);
+    let n_hdr_reach = header_column - half - li_space - via_half;
+    let columns = li1_track_columns(tech, vgnd_reach, vpwr_reach.min(n_hdr_reach));
     row.add(
         "li1",
         Rect::new(

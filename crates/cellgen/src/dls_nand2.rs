@@ -6,12 +6,25 @@ use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
+// The pull-downs and the footer are 0.175 um long, not 0.18 um: 0.18 um is a bin edge of
+// the models, where ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    footer: Device {
-        width: 660,
+    header: Device {
+        width: 450,
         length: 150,
     },
-    ..GateSizes::uniform(Device::SMALLEST)
+    pull_up: Device {
+        width: 500,
+        length: 150,
+    },
+    pull_down: Device {
+        width: 420,
+        length: 175,
+    },
+    footer: Device {
+        width: 660,
+        length: 175,
+    },
 };
 
 // lower edge of the pull-down island
@@ -20,19 +33,23 @@ const PULL_DOWN_Y: Coord = 370;
 const A_TRACK_Y: Coord = 1190;
 const B_TRACKS_Y: (Coord, Coord) = (1190, 1530);
 const Y_LABEL_Y: Coord = 850;
-// widest and longest devices that this arrangement holds
-const MAX_WIDTH: Coord = 550;
+// widest and longest devices that this arrangement holds, all at once; a wider pull-down
+// raises the bars and the footer above them, and the footer's notch must leave hvtp.1
+// of hvtp under the top edge
+const MAX_PULL_UP_WIDTH: Coord = 550;
+const MAX_PULL_DOWN_WIDTH: Coord = 480;
 const MAX_FOOTER_WIDTH: Coord = 750;
 const MAX_HEADER_WIDTH: Coord = 450;
 const MAX_LENGTH: Coord = 180;
+const MAX_FOOTER_LENGTH: Coord = 175;
 
 fn check(sizes: &GateSizes, tech: &Tech) -> Result<(), SizeError> {
     let min_length = tech.rule("poly.1a");
     let limits = [
         ("header", sizes.header, MAX_HEADER_WIDTH, min_length),
-        ("pull-up", sizes.pull_up, MAX_WIDTH, MAX_LENGTH),
-        ("pull-down", sizes.pull_down, MAX_WIDTH, MAX_LENGTH),
-        ("footer", sizes.footer, MAX_FOOTER_WIDTH, MAX_LENGTH),
+        ("pull-up", sizes.pull_up, MAX_PULL_UP_WIDTH, MAX_LENGTH),
+        ("pull-down", sizes.pull_down, MAX_PULL_DOWN_WIDTH, MAX_LENGTH),
+        ("footer", sizes.footer, MAX_FOOTER_WIDTH, MAX_FOOTER_LENGTH),
     ];
     for (name, device, max_width, max_length) in limits {
         check_drawable(name, device, tech)?;
@@ -66,10 +83,13 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
 }
 
 /// Draws the cell, short of what `RowCell::finish` writes. The footer and the pull-up
-/// island (Y | B | n_hdr | A | Y) sit in the n-well half, the pull-down island
+/// island (n_hdr | B | Y | A | n_hdr) sit in the n-well half, the pull-down island
 /// (p_ftr | B | n_mid | A | Y) and the header in the p-well half. The pull-ups lie right of
-/// the pull-downs, so the A and B gates step across in two poly bars under the Y line, and
-/// p_ftr, Y and n_hdr each stay one li1 path.
+/// the pull-downs, so the A and B gates step across in two poly bars.
+/// The pull-ups share Y, so only one p+ drain sits on Y, which keeps the junction leakage
+/// on Y under the pull-down's at ss. Y leaves its contact upwards, runs left along the top
+/// to the footer gate's contact and comes down between B and the island. The two n_hdr
+/// contacts meet in a jog under the island, which runs right over the A pin to the header.
 /// The footer gate runs across the row, with p_ftr below it and VGND above, so its width
 /// grows along the row and the row height only has to hold its length.
 pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Ports), SizeError> {
@@ -114,6 +134,7 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     // A contact on its track, with npc clear of the header gate's npc
     let a_licon_y0 = (A_TRACK_Y - half).max(mid_npc_y1 + tech.rule("npc.2") + npc_cover);
     let a_licon_y1 = a_licon_y0 + contact;
+    let a_pad_y0 = a_licon_y0 - pad_side;
     let a_pin_y0 = (A_TRACK_Y - half).min(a_licon_y0);
     let a_pin_y1 = (A_TRACK_Y + half).max(a_licon_y1);
 
@@ -146,33 +167,43 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     let a_down_x1 = a_down_x0 + sizes.pull_down.length;
     let lower_y_column = a_down_x1 + to_gate;
 
-    // offsets from the pull-up's first Y contact
-    let b_up_dx1 = to_gate + sizes.pull_up.length;
-    let n_hdr_dx = pitch(sizes.pull_up);
-    let a_up_dx0 = n_hdr_dx + to_gate;
+    // offsets from the pull-up's first n_hdr contact
+    let b_up_dx0 = to_gate;
+    let b_up_dx1 = b_up_dx0 + sizes.pull_up.length;
+    let mid_y_dx = pitch(sizes.pull_up);
+    let a_up_dx0 = mid_y_dx + to_gate;
     let a_up_dx1 = a_up_dx0 + sizes.pull_up.length;
-    let far_y_dx = 2 * pitch(sizes.pull_up);
+    let far_hdr_dx = 2 * pitch(sizes.pull_up);
     let a_licon_dx0 = b_up_dx1 + poly_space + pad_end;
     let a_pin_dx1 = a_licon_dx0 + contact + li_cover;
-    let source_dx = a_pin_dx1 + li_space + half;
 
-    // A bar above the pull-down, the header gate's pad and the header's corner
-    let header_dx0 = source_dx + half + tech.rule("licon.5c") - 2 * header_half;
-    let corner = diagonal_clearance(poly_to_diff, (header_dx0 - a_up_dx1).max(0), grid);
-    let a_bar_y0 = (down_y1 + poly_to_diff)
-        .max(mid_pad_y1 + poly_space)
-        .max(header_diff_y1 + corner);
+    // The A bar ends a bar's width into the A contact's pad, short of the upper gate, and
+    // the header keeps poly.4 from that end, so that the bar can sit below the header's top.
+    let a_bar_dx1 = a_licon_dx0 - pad_end + bar;
+    let source_dx =
+        (a_pin_dx1 + li_space + half).max(a_bar_dx1 + poly_to_diff + 2 * header_half - tech.rule("licon.5c") - half);
+
+    // A bar above the pull-down and the header gate's pad
+    let a_bar_y0 = (down_y1 + poly_to_diff).max(mid_pad_y1 + poly_space);
     let a_bar_y1 = a_bar_y0 + bar;
 
-    // B contact above the A bar and clear of the p+ islands, which sets the Y line
+    // B contact above the A bar, as far left as p_ftr's li1 allows
     let b_pad_y0 = a_bar_y1 + poly_space;
     let b_licon_y0 = b_pad_y0 + pad_end;
     let b_licon_y1 = b_licon_y0 + contact;
     let b_pad_y1 = b_licon_y1 + pad_end;
     let b_bar_y1 = b_pad_y0 + bar;
+    let b_licon_x0 = on_grid(footer_column + half + li_space, grid);
+    let b_licon_x1 = b_licon_x0 + contact;
 
-    // footer rows above the B bar: p_ftr contact, gate, VGND contact
-    let footer_y0 = pdiff_floor.max(b_bar_y1 + poly_to_diff);
+    // footer rows above the B contact: p_ftr contact, gate, VGND contact
+    let footer_y0 = on_grid(
+        pdiff_floor
+            .max(b_bar_y1 + poly_to_diff)
+            .max(b_licon_y1 + diagonal_clearance(to_pdiff, (b_licon_x0 - footer_x1).max(0), grid))
+            .max(b_pad_y1 + diagonal_clearance(poly_to_diff, (b_licon_x0 - pad_side - footer_x1).max(0), grid)),
+        grid,
+    );
     let p_ftr_cy = footer_y0 + tech.rule("licon.5a") + half;
     let footer_gate_y0 = p_ftr_cy + to_gate;
     let footer_gate_y1 = footer_gate_y0 + sizes.footer.length;
@@ -184,38 +215,34 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
             "the footer does not fit under the VPWR rail; shorten the footer or narrow the pull-downs".into(),
         ));
     }
-    let b_licon_x0 = on_grid(
-        (footer_column + half + li_space)
-            .max(footer_x1 + diagonal_clearance(to_pdiff, footer_y0 - b_licon_y1, grid))
-            .max(footer_x1 + pad_side + diagonal_clearance(poly_to_diff, footer_y0 - b_pad_y1, grid)),
-        grid,
-    );
-    let b_licon_x1 = b_licon_x0 + contact;
 
     // Y contact right of the footer island, with its poly dropping to the footer gate
-    let top_x0 = footer_x1 + diagonal_clearance(to_pdiff, top_y0 - footer_y1, grid);
+    let top_x0 = footer_x1 + diagonal_clearance(to_pdiff, (top_y0 - footer_y1).max(0), grid);
     let top_x1 = top_x0 + contact;
-    let upper_y_column = on_grid(
-        lower_y_column
-            .max(top_x1 + diagonal_clearance(to_pdiff, top_y0 - up_y1, grid) + end_cover)
-            .max(b_licon_x1 + li_space + half)
-            .max(b_licon_x1 + diagonal_clearance(to_pdiff, up_y0 - b_licon_y1, grid) + end_cover)
-            .max(b_licon_x1 + pad_side + diagonal_clearance(poly_to_diff, up_y0 - b_pad_y1, grid) + end_cover),
+
+    // Y line right of B, and the pull-up island right of the Y line
+    let y_line = on_grid(b_licon_x1 + li_space + half, grid);
+    let first_hdr_column = on_grid(
+        (y_line + contact + li_space)
+            .max(top_x1 + diagonal_clearance(to_pdiff, (top_y0 - up_y1).max(0), grid) + end_cover)
+            .max(b_licon_x1 + diagonal_clearance(to_pdiff, (up_y0 - b_licon_y1).max(0), grid) + end_cover)
+            .max(b_licon_x1 + pad_side + diagonal_clearance(poly_to_diff, (up_y0 - b_pad_y1).max(0), grid) + end_cover),
         grid,
     );
 
     // columns right of the Y line
-    let b_up_x0 = upper_y_column + to_gate;
-    let b_up_x1 = upper_y_column + b_up_dx1;
-    let n_hdr_column = upper_y_column + n_hdr_dx;
-    let a_up_x0 = upper_y_column + a_up_dx0;
-    let a_up_x1 = upper_y_column + a_up_dx1;
-    let far_y_column = upper_y_column + far_y_dx;
-    let a_licon_x0 = upper_y_column + a_licon_dx0;
+    let b_up_x0 = first_hdr_column + b_up_dx0;
+    let b_up_x1 = first_hdr_column + b_up_dx1;
+    let mid_y_column = first_hdr_column + mid_y_dx;
+    let a_up_x0 = first_hdr_column + a_up_dx0;
+    let a_up_x1 = first_hdr_column + a_up_dx1;
+    let far_hdr_column = first_hdr_column + far_hdr_dx;
+    let a_licon_x0 = first_hdr_column + a_licon_dx0;
     let a_licon_x1 = a_licon_x0 + contact;
+    let a_bar_x1 = first_hdr_column + a_bar_dx1;
     let mid_x = lower_y_column + inner_cover + tech.rule("licon.14") + half;
     let header_x0_min = mid_x + half + tech.rule("licon.14");
-    let source_x = (upper_y_column + source_dx).max(header_x0_min + 2 * header_half - tech.rule("licon.5c") - half);
+    let source_x = (first_hdr_column + source_dx).max(header_x0_min + 2 * header_half - tech.rule("licon.5c") - half);
     let header_x1 = source_x + half + tech.rule("licon.5c");
     let header_x0 = header_x1 - 2 * header_half;
 
@@ -223,7 +250,7 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     let lvtn_cover = tech.rule("lvtn.4b");
     let vpwr_line = li_space + li_width + tech.li1_rail_half;
     let needed = (source_x + half + vpwr_line)
-        .max(far_y_column + half + vpwr_line)
+        .max(far_hdr_column + half + vpwr_line)
         .max(header_x1 + lvtn_cover + tech.rule("lvtn.2") / 2);
     let mut row = RowCell::fitting(tech, name, needed);
     let width = row.width;
@@ -236,30 +263,22 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     // pull-up island
     row.add(
         "diff",
-        Rect::new(upper_y_column - end_cover, up_y0, far_y_column + end_cover, up_y1),
+        Rect::new(first_hdr_column - end_cover, up_y0, far_hdr_column + end_cover, up_y1),
     );
-    for x in [upper_y_column, n_hdr_column, far_y_column] {
+    for x in [first_hdr_column, mid_y_column, far_hdr_column] {
         row.diff_contact(tech, x, up_cy);
     }
 
     // pull-down island, no contact on n_mid
-    row.add(
-        "diff",
-        Rect::new(
-            footer_column - end_cover,
-            PULL_DOWN_Y,
-            lower_y_column + inner_cover,
-            down_y1,
-        ),
+    let pull_down = Rect::new(
+        footer_column - end_cover,
+        PULL_DOWN_Y,
+        lower_y_column + inner_cover,
+        down_y1,
     );
+    row.add("diff", pull_down);
     row.nsdm = row.nsdm.union(&Region::from_rect(
-        Rect::new(
-            footer_column - end_cover,
-            PULL_DOWN_Y,
-            lower_y_column + inner_cover,
-            down_y1,
-        )
-        .sized(tech.rule("nsd.5a"), tech.rule("nsd.5a")),
+        pull_down.sized(tech.rule("nsd.5a"), tech.rule("nsd.5a")),
     ));
     for x in [footer_column, lower_y_column] {
         row.diff_contact(tech, x, down_cy);
@@ -280,7 +299,7 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     // The notch ends hvtp.4 above the gate, and the VGND row of the island runs on under hvtp.
     row.footer_notch(tech, footer_x0, footer_x1, footer_gate_y1);
 
-    // Y poly contact right of the footer, and the Y line over the top
+    // Y poly contact right of the footer, and the Y line over the top to the shared drain
     let (top_contact, top_pad) = row.poly_contact(tech, top_x0 + half, (top_y0 + top_y1) / 2, pad_side, pad_end);
     let leg_x1 = top_pad.x0 + sizes.footer.length;
     row.add(
@@ -290,31 +309,29 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     row.add("poly", Rect::new(top_pad.x0, footer_gate_y0, leg_x1, top_pad.y1));
     row.add(
         "li1",
-        Rect::new(top_contact.x0 - li_cover, top_y0, far_y_column + half, top_y1),
+        Rect::new(top_contact.x0 - li_cover, top_y0, mid_y_column + half, top_y1),
     );
-    for x in [upper_y_column, far_y_column] {
-        row.add("li1", Rect::new(x - half, up_cy, x + half, top_y1));
-    }
+    row.add(
+        "li1",
+        Rect::new(mid_y_column - half, up_cy, mid_y_column + half, top_y1),
+    );
 
-    // Y poly contact left of the header
+    // Y poly contact left of the header, joined to the pull-down's Y contact
     let (mid_contact, mid_pad) = row.poly_contact(tech, mid_x, mid_cy, pad_end, pad_side);
     row.add("poly", Rect::new(mid_pad.x0, gate_y0, header_x1 + endcap, gate_y1));
     row.add(
         "li1",
         Rect::new(
-            lower_y_column - half,
+            lower_y_column.min(y_line) - half,
             mid_contact.y0,
-            (mid_contact.x1 + li_cover).max(upper_y_column + half),
+            mid_contact.x1 + li_cover,
             mid_contact.y1,
         ),
     );
 
-    // Y line from the header gate's contact up to the pull-up
-    row.add(
-        "li1",
-        Rect::new(upper_y_column - half, mid_contact.y0, upper_y_column + half, up_cy),
-    );
-    row.label("Y", upper_y_column, Y_LABEL_Y);
+    // Y line from the header gate's contact up to the top
+    row.add("li1", Rect::new(y_line - half, mid_contact.y0, y_line + half, top_y1));
+    row.label("Y", y_line, Y_LABEL_Y);
 
     // B: lower gate up to the upper bar, over to the upper gate
     row.add("poly", Rect::new(b_down_x0, PULL_DOWN_Y - endcap, b_down_x1, b_bar_y1));
@@ -330,10 +347,14 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     row.add("li1", b_pin);
     row.label("B", b_licon_x0 + half, B_TRACKS_Y.0);
 
-    // Y landings on the li1 track column left of the Y line, below and above B, along the
-    // top contact on the met1 track below it, and right of the far pull-up contact
+    // Y landings on the li1 track column left of the Y line, below and above B, clear of
+    // p_ftr's li1
     let via_half = tech.rule("ct.1") / 2;
-    let column = *li1_track_columns(tech, 0, upper_y_column).last().unwrap();
+    let p_ftr_reach = footer_column + half + li_space + via_half;
+    let column = li1_track_columns(tech, p_ftr_reach, y_line)
+        .last()
+        .copied()
+        .unwrap_or(y_line);
     let low_track = met1_track_above(tech, mid_contact.y0);
     let under_b = met1_track_below(tech, b_pin.y0 - li_space - via_half);
     row.add(
@@ -341,41 +362,22 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
         Rect::new(
             column - via_half,
             (low_track - via_half).min(down_cy - half - li_cover),
-            upper_y_column + half,
+            y_line + half,
             under_b + via_half,
         ),
     );
     let over_b = met1_track_above(tech, b_pin.y1 + li_space + via_half);
     row.add(
         "li1",
-        Rect::new(column - via_half, over_b - via_half, upper_y_column + half, top_y1),
+        Rect::new(column - via_half, over_b - via_half, y_line + half, top_y1),
     );
-    let pad_track_y = met1_track_below(tech, top_y1 - via_half);
-    let vgnd_reach = vgnd_contact_x + half + li_cover + li_space + via_half;
-    let left_columns = li1_track_columns(tech, vgnd_reach, upper_y_column);
-    row.add(
-        "li1",
-        Rect::new(left_columns[0] - via_half, pad_track_y - via_half, upper_y_column + half, top_y1),
-    );
-    let vpwr_reach = width - tech.li1_rail_half - li_width - li_space - via_half;
-    if let Some(&right_column) = li1_track_columns(tech, far_y_column, vpwr_reach).first() {
-        row.add(
-            "li1",
-            Rect::new(far_y_column - half, pad_track_y - via_half, right_column + via_half, top_y1),
-        );
-    }
 
-    // A: lower gate up to the lower bar, over to the upper gate
+    // A: lower gate up to the lower bar, over into the contact's pad, upper gate down to it
     row.add("poly", Rect::new(a_down_x0, PULL_DOWN_Y - endcap, a_down_x1, a_bar_y1));
-    row.add("poly", Rect::new(a_down_x0, a_bar_y0, a_up_x1, a_bar_y1));
-    row.add("poly", Rect::new(a_up_x0, a_bar_y0, a_up_x1, up_y1 + endcap));
+    row.add("poly", Rect::new(a_down_x0, a_bar_y0, a_bar_x1, a_bar_y1));
+    row.add("poly", Rect::new(a_up_x0, a_pad_y0, a_up_x1, up_y1 + endcap));
     row.poly_contact(tech, a_licon_x0 + half, a_licon_y0 + half, pad_end, pad_side);
-    let a_pin = Rect::new(
-        upper_y_column + half + li_space,
-        a_pin_y0,
-        a_licon_x1 + li_cover,
-        a_pin_y1,
-    );
+    let a_pin = Rect::new(y_line + half + li_space, a_pin_y0, a_licon_x1 + li_cover, a_pin_y1);
     row.add("li1", a_pin);
     let a_label_x = on_grid((a_pin.x0 + a_pin.x1) / 2, grid);
     row.label("A", a_label_x, A_TRACK_Y);
@@ -397,12 +399,15 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
         Rect::new(footer_column - half, down_cy, footer_column + half, p_ftr_cy),
     );
 
-    // n_hdr from the pull-up down over the A pin to the header source
+    // n_hdr from both ends of the pull-up island down to the jog, and over the A pin to
+    // the header source
+    for x in [first_hdr_column, far_hdr_column] {
+        row.add("li1", Rect::new(x - half, jog_y0, x + half, up_cy));
+    }
     row.add(
         "li1",
-        Rect::new(n_hdr_column - half, jog_y0, n_hdr_column + half, up_cy),
+        Rect::new(first_hdr_column - half, jog_y0, source_x + half, jog_y1),
     );
-    row.add("li1", Rect::new(n_hdr_column - half, jog_y0, source_x + half, jog_y1));
     row.add(
         "li1",
         Rect::new(source_x - half, source_y0 - li_cover, source_x + half, jog_y1),

@@ -1,12 +1,12 @@
 //! dls_nor2_1: the DLS two-input NOR on eight sites.
 //!
-//! The footer sits over the left end of the pull-down island (Y | A | p_ftr | B | Y) with
-//! its gate lying along the row, and the series pull-ups sit over the header. Both A and B
-//! run from the pull-downs to the pull-ups as poly steps. The left Y of the pull-downs
-//! reaches the rest of Y only through the footer gate, which drops to a poly contact on its
-//! left and rises to one on its right, so that p_ftr can come up between the two Y ends
-//! without crossing them in li1. A wider footer pushes the pull-ups right and can widen the
-//! cell by a site.
+//! The footer sits over the left end of the pull-down island (p_ftr | A | Y | B | p_ftr)
+//! with its gate lying along the row, and the series pull-ups sit over the header. Both A
+//! and B run from the pull-downs to the pull-ups as poly steps. The two pull-downs share
+//! their Y drain, which keeps the n+ junction on Y small, so that the pull-up still wins a
+//! rising edge at ss under mismatch. The p_ftr ends are joined by an li1 bar under the
+//! island, and Y leaves its contact at the top of the island upwards. A wider footer pushes
+//! the pull-ups right and can widen the cell by a site.
 
 use geom::{Cell, Coord, Rect, Region};
 
@@ -15,14 +15,25 @@ use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device::SMALLEST,
-    pull_up: Device { width: 700, length: 150 },
-    pull_down: Device { width: 420, length: 160 },
-    footer: Device { width: 660, length: 150 },
+    header: Device {
+        width: 450,
+        length: 150,
+    },
+    pull_up: Device {
+        width: 550,
+        length: 150,
+    },
+    // not 180 nm, a bin edge of the models where ngspice's binning modes disagree
+    pull_down: Device {
+        width: 420,
+        length: 175,
+    },
+    footer: Device {
+        width: 660,
+        length: 175,
+    },
 };
 
-// upper edge of the pull-down island; it grows downwards
-const PULL_DOWN_TOP: Coord = 850;
 // design review R5
 const MAX_HEADER_WIDTH: Coord = 450;
 
@@ -78,15 +89,24 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let source_y0 = header_gate_y1 + tech.rule("licon.11");
     let source_y1 = source_y0 + 2 * half;
     let header_gate_cy = (header_gate_y0 + header_gate_y1) / 2;
+    let header_diff_y1 = source_y1 + diff_cover;
 
-    let down_y1 = PULL_DOWN_TOP;
+    // The pull-down island hangs from the top of the nsdm band, so that the li1 of the Y
+    // contact at its top clears the p_ftr bar under it. The p_ftr contacts sit low.
+    let down_y1 = tech.logic.nsdm_y.1 - tech.rule("nsd.5a");
     let down_y0 = down_y1 - pull_down.width;
     let down_contact_y0 = (down_y0 + diff_cover).max(rail_clear + li_cover);
     let down_contact_y1 = down_contact_y0 + 2 * half;
+    let y_contact_cy = down_y1 - diff_cover - half;
+    let bar_y0 = rail_clear;
+    let bar_y1 = bar_y0 + li_width;
     let stub_y0 = down_contact_y1 + li_cover + li_space;
 
+    // the B step passes over the header, which then needs no room beside it
     let header_pad_y1 = header_gate_cy + half + pad_end;
-    let b_step_y0 = (down_y1 + field_space).max(header_pad_y1 + poly_space);
+    let b_step_y0 = (down_y1 + field_space)
+        .max(header_pad_y1 + poly_space)
+        .max(header_diff_y1 + field_space);
     let b_step_y1 = b_step_y0 + poly_width;
     let pin_pad_y0 = b_step_y1 + poly_space;
     let pin_contact_y0 = pin_pad_y0 + pad_side;
@@ -97,15 +117,11 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let up_y0 = (pin_contact_y1 + to_pdiff).max(pin_contact_y1 + npc_cover + tech.rule("npc.4"));
     let up_y1 = up_y0 + pull_up.width;
     let up_cy = up_y0 + pull_up.width / 2;
-    let low_contact_y0 = down_y1 + to_diff;
-    let low_contact_y1 = low_contact_y0 + 2 * half;
 
     // footer rows, p_ftr below the gate and VGND above it. The contacts take licon.5c along
     // the row, which keeps the island as short as the header.
     let nwell_clear = tech.logic.nwell_y.0 + tech.rule("difftap.8");
-    let footer_y0 = (a_step_y1 + field_space)
-        .max(low_contact_y1 + to_pdiff)
-        .max(nwell_clear);
+    let footer_y0 = (a_step_y1 + field_space).max(nwell_clear);
     let footer_end = diff_cover + half + to_gate;
     let footer_gate_y0 = footer_y0 + footer_end;
     let footer_gate_y1 = footer_gate_y0 + footer.length;
@@ -118,20 +134,16 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     // columns, left to right
     let footer_x0 = tech.rule("hvtp.1") + tech.rule("hvtp.4");
     let footer_x1 = footer_x0 + footer.width;
-    let riser_x1 = footer_x0 - field_space;
     let vgnd_line_x1 = li_edge + li_width;
-    let low_contact_x = vgnd_line_x1 + li_space + li_cover + half;
-    let low_pad_x1 = low_contact_x + half + pad_end;
-    let left_y_column = low_pad_x1 + poly_space - to_gate;
-    let down_a_x0 = left_y_column + to_gate;
-    let down_a_x1 = down_a_x0 + pull_down.length;
-    let down_p_column = down_a_x1 + to_gate;
-    let down_b_x0 = down_p_column + to_gate;
-    let down_b_x1 = down_b_x0 + pull_down.length;
-    let right_y_column = down_b_x1 + to_gate;
-    let pftr_line = left_y_column + half + li_space + li_width / 2;
-    let pftr_contact_x = pftr_line.clamp(footer_x0 + end_cover, footer_x1 - end_cover);
     let vgnd_contact_x = footer_x0 + end_cover;
+    // p_ftr rises from the pull-downs straight into the footer, under its VGND contact
+    let left_p_column = vgnd_contact_x;
+    let down_a_x0 = left_p_column + to_gate;
+    let down_a_x1 = down_a_x0 + pull_down.length;
+    let y_column = down_a_x1 + to_gate;
+    let down_b_x0 = y_column + to_gate;
+    let down_b_x1 = down_b_x0 + pull_down.length;
+    let right_p_column = down_b_x1 + to_gate;
 
     // Y contact of the footer gate right of the island, as high as the VPWR li1 rail
     // allows, so that its corner clearance to the island is least
@@ -139,7 +151,7 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let top_contact_x0 = footer_x1 + diagonal_clearance(to_pdiff, rise, tech.grid).max(pad_end + field_space);
     let top_contact_x1 = top_contact_x0 + 2 * half;
 
-    let y_line = (pftr_line + li_width + li_space).max(top_contact_x1 + to_pdiff + end_cover);
+    let y_line = (right_p_column + li_width + li_space).max(top_contact_x1 + to_pdiff + end_cover);
     let up_a_x0 = y_line + to_gate;
     let up_a_x1 = up_a_x0 + pull_up.length;
     let a_contact_x = y_line + li_width / 2 + li_space + half;
@@ -150,11 +162,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let up_n_column = up_b_x1 + to_gate;
     let n_line = (b_contact_x + half + li_space + li_width / 2).max(up_n_column);
 
-    // The header sits as far right as its contacts allow and just clears the corner of the
-    // B step, which keeps the default sizes on eight sites.
-    let header_diff_y1 = source_y1 + diff_cover;
-    let step_corner = diagonal_clearance(field_space, (b_step_y0 - header_diff_y1).max(0), tech.grid);
-    let header_x0 = (n_line + end_cover - header.width).max(up_b_x1 + step_corner);
+    // header as far right as its contacts allow
+    let header_x0 = n_line + end_cover - header.width;
     let header_x1 = header_x0 + header.width;
     let header_y_x = header_x0 - to_diff - half;
     let lvtn_cover = tech.rule("lvtn.4b");
@@ -192,19 +201,25 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         "its lvtn comes within lvtn.9 of hvtp",
     )?;
 
-    // pull-down island, Y | A | p_ftr | B | Y
+    // pull-down island, p_ftr | A | Y | B | p_ftr, with the p_ftr ends joined under it
     row.add(
         "diff",
-        Rect::new(left_y_column - end_cover, down_y0, right_y_column + end_cover, down_y1),
+        Rect::new(left_p_column - end_cover, down_y0, right_p_column + end_cover, down_y1),
     );
-    for x in [left_y_column, down_p_column, right_y_column] {
+    for x in [left_p_column, right_p_column] {
         row.diff_contact(tech, x, down_contact_y0 + half);
+        row.add("li1", Rect::new(x - half, bar_y0, x + half, down_contact_y0));
     }
+    row.add(
+        "li1",
+        Rect::new(left_p_column - half, bar_y0, right_p_column + half, bar_y1),
+    );
+    row.diff_contact(tech, y_column, y_contact_cy);
 
     // footer island and its hvtp notch, open towards the middle of the row. The notch ends
     // hvtp.4 above the gate, so the VGND side of the island is partly under hvtp.
     row.add("diff", Rect::new(footer_x0, footer_y0, footer_x1, footer_y1));
-    let pftr_contact = row.licon(tech, pftr_contact_x, pftr_contact_cy);
+    let pftr_contact = row.licon(tech, left_p_column, pftr_contact_cy);
     let vgnd_contact = row.licon(tech, vgnd_contact_x, vgnd_contact_cy);
     row.footer_notch(tech, footer_x0, footer_x1, footer_gate_y1);
 
@@ -236,23 +251,14 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     row.licon(tech, n_line, (drain_y0 + drain_y1) / 2);
     row.licon(tech, n_line, (source_y0 + source_y1) / 2);
 
-    // footer gate, down on the left to a poly contact for the left Y and up on the right
-    // to one for the Y line
-    let low_contact = row.licon(tech, low_contact_x, (low_contact_y0 + low_contact_y1) / 2);
-    let low_pad = Rect::new(
-        low_contact.x0 - pad_end,
-        low_contact.y0 - pad_side,
-        low_pad_x1,
-        low_contact.y1 + pad_side,
-    );
-    row.add("poly", low_pad);
-    row.add("npc", low_contact.sized(npc_cover, npc_cover));
+    // footer gate, up on the right to a poly contact for the Y line
     let top_contact_x = top_contact_x0 + half;
     let top_contact_y = (top_contact_y0 + top_contact_y1) / 2;
     let (top_contact, top_pad) = row.poly_contact(tech, top_contact_x, top_contact_y, pad_end, pad_side);
-    let riser_x0 = riser_x1 - poly_width;
-    row.add("poly", Rect::new(riser_x0, low_pad.y0, riser_x1, footer_gate_y1));
-    row.add("poly", Rect::new(riser_x0, footer_gate_y0, top_pad.x1, footer_gate_y1));
+    row.add(
+        "poly",
+        Rect::new(footer_x0 - endcap, footer_gate_y0, top_pad.x1, footer_gate_y1),
+    );
     row.add("poly", Rect::new(top_pad.x0, footer_gate_y0, top_pad.x1, top_pad.y1));
 
     // A and B steps from the pull-downs up to the pull-ups, with their pin contacts
@@ -307,7 +313,10 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let over_b = met1_track_above(tech, b_li.y1 + li_space + mcon_half);
     let a_columns = li1_track_columns(tech, a_li.x1, n_hdr_reach);
     if let Some(&a_column) = a_columns.first().filter(|_| over_b + mcon_half <= a_li.y1) {
-        row.add("li1", Rect::new(a_li.x0, over_b - mcon_half, a_column + mcon_half, a_li.y1));
+        row.add(
+            "li1",
+            Rect::new(a_li.x0, over_b - mcon_half, a_column + mcon_half, a_li.y1),
+        );
     }
     row.label("A", a_contact_x, track_y(a_track));
     row.label("B", b_contact_x, track_y(b_track));
@@ -332,78 +341,45 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         ),
     );
 
-    // left Y up to the low footer-gate contact
+    // p_ftr from the left pull-down straight up to the footer
     row.add(
         "li1",
         Rect::new(
-            low_contact.x0 - li_cover,
-            low_contact.y0,
-            left_y_column + half,
-            low_contact.y1,
-        ),
-    );
-    row.add(
-        "li1",
-        Rect::new(
-            left_y_column - half,
+            left_p_column - half,
             down_contact_y1,
-            left_y_column + half,
-            low_contact.y1,
+            left_p_column + half,
+            pftr_contact.y1,
         ),
-    );
-
-    // p_ftr from the middle of the pull-downs to the footer
-    row.add(
-        "li1",
-        Rect::new(pftr_line - half, down_contact_y1, pftr_line + half, pftr_contact.y1),
-    );
-    row.add(
-        "li1",
-        Rect::new(pftr_line - half, down_contact_y0, down_p_column + half, down_contact_y1),
     );
     row.add(
         "li1",
         Rect::new(
-            (pftr_contact.x0 - li_cover).min(pftr_line - half),
+            pftr_contact.x0 - li_cover,
             pftr_contact.y0,
-            (pftr_contact.x1 + li_cover).max(pftr_line + half),
+            pftr_contact.x1 + li_cover,
             pftr_contact.y1,
         ),
     );
 
-    // Y: the right pull-down up to the pull-ups and along the top to the footer gate, and
-    // right to the header gate
+    // Y: the Y line from the header contact's row up to the top contact, and across to
+    // the header gate
+    let low_track = met1_track_above(tech, header_contact.y0);
     row.add(
         "li1",
         Rect::new(
-            right_y_column - half,
-            down_contact_y1,
-            right_y_column + half,
-            stub_y0 + li_width,
+            y_line - half,
+            (low_track - mcon_half).min(header_contact.y0),
+            y_line + half,
+            top_contact.y1,
         ),
     );
-    row.add(
-        "li1",
-        Rect::new(
-            y_line.min(right_y_column) - half,
-            stub_y0,
-            y_line.max(right_y_column) + half,
-            stub_y0 + li_width,
-        ),
-    );
-    row.add("li1", Rect::new(y_line - half, stub_y0, y_line + half, top_contact.y1));
     row.add(
         "li1",
         Rect::new(top_contact.x0 - li_cover, top_contact.y0, y_line + half, top_contact.y1),
     );
     row.add(
         "li1",
-        Rect::new(
-            right_y_column - half,
-            header_contact.y0,
-            header_contact.x1,
-            header_contact.y1,
-        ),
+        Rect::new(y_line - half, header_contact.y0, header_contact.x1, header_contact.y1),
     );
     row.add(
         "li1",
@@ -416,25 +392,27 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     );
     row.label("Y", y_line, track_y(last_track_below(up_y0)));
 
-    // Y landings: a block from the li1 track column left of the right pull-down up to the
-    // top contact, and a pad along the top contact on the met1 track below it
-    let column = *li1_track_columns(tech, 0, right_y_column).last().unwrap();
-    let low_track = met1_track_above(tech, header_contact.y0);
+    // Y landings: the stub from the pull-down drain to the Y line starts on the first li1
+    // track column clear of p_ftr and reaches over the next met1 track, and a pad along the
+    // top contact lies on the met1 track below it
+    let p_reach = left_p_column + half + li_space + mcon_half;
+    let column = li1_track_columns(tech, p_reach, y_column).first().copied();
+    let stub_x0 = column
+        .map_or(y_column - half, |column| column - mcon_half)
+        .min(y_column - half);
+    let stub_y1 = (met1_track_above(tech, stub_y0 + mcon_half) + mcon_half).max(stub_y0 + li_width);
+    row.add("li1", Rect::new(stub_x0, stub_y0, y_line + half, stub_y1));
+    let pad_track_y = met1_track_below(tech, top_contact.y1 - mcon_half);
+    let vgnd_reach = vgnd_contact.x1 + li_cover + li_space + mcon_half;
+    let left_columns = li1_track_columns(tech, vgnd_reach, y_line);
     row.add(
         "li1",
         Rect::new(
-            column - mcon_half,
-            (low_track - mcon_half).min(down_contact_y0 - li_cover),
+            left_columns[0] - mcon_half,
+            pad_track_y - mcon_half,
             y_line + half,
             top_contact.y1,
         ),
-    );
-    let pad_track_y = met1_track_below(tech, top_contact.y1 - mcon_half);
-    let vgnd_reach = vgnd_contact.x1 + li_cover + li_space + mcon_half;
-    let left_columns = li1_track_columns(tech, vgnd_reach, column);
-    row.add(
-        "li1",
-        Rect::new(left_columns[0] - mcon_half, pad_track_y - mcon_half, y_line + half, top_contact.y1),
     );
 
     // n_hdr down to the header source

@@ -21,7 +21,7 @@ pub const DEFAULT_SIZES: LatchSizes = LatchSizes {
     set: GateSizes {
         pull_down: Device {
             width: 440,
-            length: 150,
+            length: 175,
         },
         ..dls_nand2::DEFAULT_SIZES
     },

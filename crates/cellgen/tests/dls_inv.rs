@@ -78,18 +78,23 @@ fn longer_devices_widen_the_cell_by_whole_sites() {
         sizes.pull_down.length = length;
         sizes
     };
-    assert_eq!(sites(&DEFAULT_SIZES), 6);
-    assert_eq!(sites(&longer(180)), 7);
+    assert_eq!(sites(&longer(150)), 6);
+    assert_eq!(sites(&DEFAULT_SIZES), 7);
     assert_eq!(sites(&longer(500)), 7);
 }
 
 #[test]
 fn wider_footers_widen_the_cell_by_whole_sites() {
     let tech = tech();
-    let sites = |width: Coord| outline(&inv(&tech, &with_footer(width, 180))).width() / tech.site_width;
-    assert_eq!(sites(420), 6);
-    assert_eq!(sites(750), 6);
-    assert_eq!(sites(760), 7);
+    let sites = |width: Coord, pull_down: Coord| {
+        let mut sizes = with_footer(width, 180);
+        sizes.pull_down.length = pull_down;
+        outline(&inv(&tech, &sizes)).width() / tech.site_width
+    };
+    assert_eq!(sites(420, 150), 6);
+    assert_eq!(sites(820, 150), 7);
+    assert_eq!(sites(420, 175), 7);
+    assert_eq!(sites(820, 175), 7);
 }
 
 #[test]
@@ -102,17 +107,18 @@ fn antenna_areas_match_the_hand_count() {
         .expect("dls_inv_1 in the library");
     let pin = |name: &str| inv.abstract_.pins.iter().find(|p| p.name == name).unwrap();
 
-    // A drives the pull-up and the pull-down, both 0.42/0.15 um in cells/dls_inv_1.spice:
-    // 2 x 0.42 x 0.15 = 0.126 um2
-    assert_eq!(pin("A").gate_area, Some(2 * 420 * 150));
+    // A drives the pull-up, 0.5/0.15 um, and the pull-down, 0.42/0.175 um, in
+    // cells/dls_inv_1.spice: 0.5 x 0.15 + 0.42 x 0.175 = 0.1485 um2
+    assert_eq!(pin("A").gate_area, Some(500 * 150 + 420 * 175));
+    assert_eq!(pin("A").gate_area, Some(148_500));
     assert_eq!(pin("A").diff_area, None);
 
-    // Y's drains, 0.42 um wide: the pull-up's runs 0.285 um from the gate to the island's
-    // outer end, the pull-down's 0.265 um to the inner contact's edge, so
-    // 0.42 x 0.285 + 0.42 x 0.265 = 0.231 um2
-    let drains = [(420, 285), (420, 265)];
+    // Y's drains: the pull-up's, 0.5 um wide, runs 0.285 um from the gate to the island's
+    // outer end, the pull-down's, 0.42 um wide, 0.265 um to the inner contact's edge, so
+    // 0.5 x 0.285 + 0.42 x 0.265 = 0.2538 um2
+    let drains = [(500, 285), (420, 265)];
     assert_eq!(pin("Y").diff_area, Some(drains.iter().map(|(w, l)| w * l).sum()));
-    assert_eq!(pin("Y").diff_area, Some(231_000));
+    assert_eq!(pin("Y").diff_area, Some(253_800));
     assert_eq!(pin("Y").gate_area, None);
 
     // the same two drains as drawn: diffusion pieces between gates with a contact under Y
@@ -130,5 +136,5 @@ fn antenna_areas_match_the_hand_count() {
         })
         .collect();
     drains.sort();
-    assert_eq!(drains, [(420, 265), (420, 285)]);
+    assert_eq!(drains, [(420, 265), (500, 285)]);
 }

@@ -4,9 +4,10 @@ mod common;
 use cellgen::device::{Device, GateSizes};
 use cellgen::dls_nand2::{self, DEFAULT_SIZES};
 use cellgen::tech::Tech;
+use cellgen::template::layer;
 use cellgen::views;
 use geom::lef::Direction;
-use geom::{Cell, Coord};
+use geom::{Cell, Coord, Region};
 
 use common::{outline, tech};
 
@@ -15,20 +16,22 @@ fn nand2(tech: &Tech, sizes: &GateSizes) -> Cell {
 }
 
 fn widest() -> GateSizes {
-    let widest = Device {
-        width: 550,
-        length: 180,
-    };
     GateSizes {
         header: Device {
             width: 450,
             length: 150,
         },
-        pull_up: widest,
-        pull_down: widest,
+        pull_up: Device {
+            width: 550,
+            length: 180,
+        },
+        pull_down: Device {
+            width: 480,
+            length: 180,
+        },
         footer: Device {
             width: 750,
-            length: 180,
+            length: 175,
         },
     }
 }
@@ -64,30 +67,32 @@ fn sizes_past_the_layout_limits_are_refused() {
     let footer_length: Change = |s, l| s.footer.length = l;
     let limits = [
         (pull_up, 550, 10),
-        (pull_down, 550, 10),
+        (pull_down, 480, 10),
         (footer, 750, 10),
         (header, 450, 10),
         (pull_up_length, 180, 5),
         (pull_down_length, 180, 5),
-        (footer_length, 180, 5),
+        (footer_length, 175, 5),
     ];
     for (change, limit, step) in limits {
         assert!(at(change, limit).is_ok(), "{limit}");
         assert!(at(change, limit + step).is_err(), "{limit}");
     }
 
-    // every width in 10 nm steps up to the limit, with both lengths
+    // every width in 10 nm steps up to the limit, with the shortest and longest lengths
     for width in (420..=550).step_by(10) {
         for length in [150, 180] {
-            let device = Device { width, length };
             let mut sizes = DEFAULT_SIZES;
-            sizes.pull_up = device;
-            sizes.pull_down = device;
-            assert!(dls_nand2::generate(&tech, "dls_nand2_1", &sizes).is_ok(), "{device:?}");
+            sizes.pull_up = Device { width, length };
+            sizes.pull_down = Device {
+                width: width.min(480),
+                length,
+            };
+            assert!(dls_nand2::generate(&tech, "dls_nand2_1", &sizes).is_ok(), "{sizes:?}");
         }
     }
     for width in (420..=750).step_by(10) {
-        for length in [150, 180] {
+        for length in [150, 175] {
             let mut sizes = DEFAULT_SIZES;
             sizes.footer = Device { width, length };
             assert!(
@@ -119,4 +124,44 @@ fn widest_sizes_pass_the_cell_checks() {
     checks::header_in_lvtn(&tech, &cell);
     checks::hvtp_profile(&tech, &cell, 2, 1);
     checks::landings_per_pin(&tech, &cell, &[("A", 2), ("B", 2), ("Y", 2)]);
+}
+
+#[test]
+fn pull_ups_share_one_drain_on_y() {
+    let tech = tech();
+    let generated = cellgen::library(&tech).unwrap();
+    let nand2 = generated
+        .iter()
+        .find(|g| g.cell.name == "dls_nand2_1")
+        .expect("dls_nand2_1 in the library");
+    let pin = |name: &str| nand2.abstract_.pins.iter().find(|p| p.name == name).unwrap();
+
+    // each input drives a pull-up of 0.5/0.15 um and a pull-down of 0.42/0.175 um:
+    // 0.5 x 0.15 + 0.42 x 0.175 = 0.1485 um2
+    assert_eq!(pin("A").gate_area, Some(500 * 150 + 420 * 175));
+    assert_eq!(pin("B").gate_area, Some(148_500));
+
+    // Y's drains: the 0.28 um between the pull-up gates, 0.5 um wide, and the pull-down's
+    // 0.265 um to the inner contact's edge, 0.42 um wide, so
+    // 0.5 x 0.28 + 0.42 x 0.265 = 0.2513 um2
+    assert_eq!(pin("Y").diff_area, Some(500 * 280 + 420 * 265));
+    assert_eq!(pin("Y").diff_area, Some(251_300));
+
+    // the same two drains as drawn, only one of them p+
+    let cell = &nand2.cell;
+    let y_li1 = Region::from_rects(&pin("Y").shapes.iter().map(|(_, r)| *r).collect::<Vec<_>>());
+    let contacts = cell.region(layer("licon1")).intersection(&y_li1);
+    let terminals = cell.region(layer("diff")).difference(&cell.region(layer("poly")));
+    let psdm = cell.region(layer("psdm"));
+    let mut drains: Vec<(bool, Coord, Coord)> = terminals
+        .pieces()
+        .iter()
+        .filter(|piece| piece.overlaps(&contacts))
+        .map(|piece| {
+            let bbox = piece.bbox().unwrap();
+            (piece.interacts(&psdm), bbox.height(), bbox.width())
+        })
+        .collect();
+    drains.sort();
+    assert_eq!(drains, [(false, 420, 265), (true, 500, 280)]);
 }

@@ -26,8 +26,9 @@ fn longer_devices_widen_the_cell_by_whole_sites() {
         width / tech.site_width
     };
     assert_eq!(sites(150, 150), 8);
-    assert_eq!(sites(150, 180), 9);
-    assert_eq!(sites(180, 150), 9);
+    assert_eq!(sites(180, 180), 8);
+    assert_eq!(sites(200, 150), 8);
+    assert_eq!(sites(210, 150), 9);
 }
 
 #[test]
@@ -64,9 +65,9 @@ fn sizes_past_the_layout_limits_are_refused() {
     let header: fn(&mut GateSizes, i64) = |s, w| s.header.width = w;
     let header_length: fn(&mut GateSizes, i64) = |s, l| s.header.length = l;
     for (change, limit) in [
-        (pull_up, 710),
-        (pull_down, 610),
-        (footer_length, 385),
+        (pull_up, 670),
+        (pull_down, 650),
+        (footer_length, 340),
         (header, 450),
         (header_length, 210),
     ] {
@@ -77,10 +78,10 @@ fn sizes_past_the_layout_limits_are_refused() {
     assert!(at(footer, 410).is_err(), "under the minimum width");
     assert!(at(pull_down, 425).is_err(), "off the 10 nm width grid");
 
-    // the sizing study's range, all at once
+    // pull-ups and pull-downs at their limits, a 0.75 um footer and 180 nm lengths, all at once
     let mut widest = DEFAULT_SIZES;
-    widest.pull_up.width = 710;
-    widest.pull_down.width = 610;
+    widest.pull_up.width = 670;
+    widest.pull_down.width = 650;
     widest.footer.width = 750;
     for device in [&mut widest.pull_up, &mut widest.pull_down, &mut widest.footer] {
         device.length = 180;

@@ -31,8 +31,8 @@ enum Kind {
     Footer,
 }
 
-/// Every gate as its kind, its x position and its drawn width and length. All lengths
-/// are 0.15 um and all widths wider, so the shorter side of a gate is its length.
+/// Every gate as its kind, its x position and its drawn width and length. No length
+/// reaches 0.42 um, the narrowest width, so the shorter side of a gate is its length.
 fn devices(cell: &Cell) -> Vec<(Kind, Coord, Coord, Coord)> {
     let gates = cell.region(layer("diff")).intersection(&cell.region(layer("poly")));
     let lvtn = cell.region(layer("lvtn"));
@@ -64,12 +64,12 @@ fn twelve_devices_of_two_nand2_halves() {
     let tech = tech();
     let cell = latch(&tech, &DEFAULT_SIZES);
     assert_eq!(devices(&cell).len(), 12);
-    assert_eq!(sizes_of(&cell, Kind::Header), vec![(420, 150); 2]);
-    assert_eq!(sizes_of(&cell, Kind::PullUp), vec![(420, 150); 4]);
-    assert_eq!(sizes_of(&cell, Kind::Footer), vec![(660, 150); 2]);
+    assert_eq!(sizes_of(&cell, Kind::Header), vec![(450, 150); 2]);
+    assert_eq!(sizes_of(&cell, Kind::PullUp), vec![(500, 150); 4]);
+    assert_eq!(sizes_of(&cell, Kind::Footer), vec![(660, 175); 2]);
     let mut pull_downs = sizes_of(&cell, Kind::PullDown);
     pull_downs.sort();
-    assert_eq!(pull_downs, vec![(420, 150), (420, 150), (440, 150), (440, 150)]);
+    assert_eq!(pull_downs, vec![(420, 175), (420, 175), (440, 175), (440, 175)]);
 }
 
 #[test]
@@ -98,8 +98,12 @@ fn set_half_pull_downs_are_wider() {
         ..DEFAULT_SIZES
     };
     let cell = latch(&tech, &even);
-    let left = cell.region(layer("diff")).intersection(&Region::from_rect(Rect::new(0, 0, middle, 2720)));
-    let right = cell.region(layer("diff")).intersection(&Region::from_rect(Rect::new(middle, 0, 2 * middle, 2720)));
+    let left = cell
+        .region(layer("diff"))
+        .intersection(&Region::from_rect(Rect::new(0, 0, middle, 2720)));
+    let right = cell
+        .region(layer("diff"))
+        .intersection(&Region::from_rect(Rect::new(middle, 0, 2 * middle, 2720)));
     assert_eq!(left.translated(middle, 0), right);
 }
 

@@ -15,7 +15,7 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| dls_inv_1 | Y = !A | 6 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
+| dls_inv_1 | Y = !A | 7 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
 | dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
 | dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | the same as dls_inv_1, and it powers up with Q low |
@@ -61,8 +61,9 @@ be on the right side of VDD/2 a hundred time units after each edge, a unit being
 rise delay at the middle of the corner's Liberty table. The latch is swept one output at a time
 with the other held at the level that it has at that point of the edge, and then reset and set.
 The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. The cells as drawn fail
-them in 1 to 12 samples of 40 for each input, every failing sample with its output held near
-ground after the edge that should raise it, and each row stands in `signoff/pending`.
+them in 1 to 12 samples of 40 for each input but the latch's RESET_B, which passes, every failing
+sample with its output held near ground after the edge that should raise it, and each failing row
+stands in `signoff/pending`.
 
 dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half
 (output Q) on the left and the RESET_B half (output Q_N) on the right, each with the other's
@@ -157,8 +158,8 @@ bench`, which is not a test, does the same for the whole kit and prints the rati
 tools' times and rowqa's peak memory.
 
 In that run the kit's inv_1 has 16 valid access points on A and 6 on Y in both orientations.
-The outputs of the gates reach at least the 6, and every input falls short of the 16. The
-latch's outputs reach 4, because its cross-coupling runs on met1 along the 0.85 and 1.87 um
+The outputs of dls_nand2_1 and dls_nor2_1 reach at least the 6, dls_inv_1's Y reaches 5, and
+every input falls short of the 16. The latch's outputs reach 3, because its cross-coupling runs on met1 along the 0.85 and 1.87 um
 tracks over its Y columns. Each shortfall stands in `signoff/pending` as
 `rowqa:access:CELL/PIN`, and `make openroad-access` fails on a pin that falls short of the kit's
 pin of its direction in either orientation without such a row, or that has such a row but no
@@ -166,10 +167,10 @@ longer falls short.
 
 | pin | OpenROAD R0 and MX | kit's inv_1, same role |
 | --- | --- | --- |
-| dls_inv_1 A, Y | 4, 6 | 16, 6 |
-| dls_nand2_1 A, B, Y | 5, 5, 7 | 16, 16, 6 |
-| dls_nor2_1 A, B, Y | 7, 5, 9 | 16, 16, 6 |
-| dls_srlatch_1 SET_B, RESET_B, Q, Q_N | 5, 5, 4, 4 | 16, 16, 6, 6 |
+| dls_inv_1 A, Y | 4, 5 | 16, 6 |
+| dls_nand2_1 A, B, Y | 3, 3, 6 | 16, 16, 6 |
+| dls_nor2_1 A, B, Y | 5, 5, 7 | 16, 16, 6 |
+| dls_srlatch_1 SET_B, RESET_B, Q, Q_N | 3, 3, 3, 3 | 16, 16, 6, 6 |
 
 OpenROAD stops at the first cost tier that brings a pin to three points, so the count says how far it
 had to search as much as how many landings there are. The on-track tier takes li1 points at
@@ -180,11 +181,13 @@ OpenROAD's search more than open space.
 
 The generators therefore widen every Y onto an on-track column and pad it on the met1 track below
 its top contact. dls_inv_1's Y lands at x = 1.61 um on the 0.51, 1.53, 1.87 and 2.21 um tracks and
-at 1.15 and 2.07 um on the 2.21 um track. Its A contact sits 10 nm lower than before, so that the
-Y jog keeps an mcon on the 1.53 um track, and this limits the pull-down to 0.54 um. dls_nand2_1's Y
-takes the 1.61 um column below and above B and pads at 1.15 and 2.99 um on the 2.21 um track.
-dls_nor2_1's Y is one block from the 1.61 um column to its Y line, and its A reaches the 2.53 um
-column on the two tracks above B. The cells keep their 6, 8 and 8 sites.
+at 1.15 um on the 2.21 um track. Its pad stops short of the 2.07 um column, because the contact of
+the 0.5 um pull-up's n_hdr end comes within li.3 of it. Its A contact sits 10 nm lower than before,
+so that the Y jog keeps an mcon on the 1.53 um track, and this limits the pull-down to 0.54 um. dls_nand2_1's Y
+takes the 1.61 um column below and above B and the 2.53 um column over the shared pull-up drain.
+dls_nor2_1's Y takes the 1.15 and 1.61 um columns on the 1.19 um track, where the stub from its
+pull-down drain meets the Y line, and its A reaches the 2.53 um column on the track above B. The
+cells take 7, 8 and 8 sites.
 
 `make fault-score SEED=1 FAULTS=30` gives rowqa a score, not a pass or fail. benches/fault_score.py
 draws random faults of the planted cases' kinds from Python's `random.Random(SEED)`, with random
@@ -444,13 +447,14 @@ from the pin's li1 through licon and mcon, and counts diffusion without the gate
 
 | cell | inputs (um²) | Y (um²) |
 | --- | --- | --- |
-| dls_inv_1 | A 0.126 | 0.231 |
-| dls_nand2_1 | A 0.126, B 0.126 | 0.3507 |
-| dls_nor2_1 | A 0.1722, B 0.1722 | 0.4389 |
-| dls_srlatch_1 | SET_B 0.129, RESET_B 0.126 | Q 0.356, Q_N 0.3507 |
+| dls_inv_1 | A 0.1485 | 0.2538 |
+| dls_nand2_1 | A 0.1485, B 0.1485 | 0.2513 |
+| dls_nor2_1 | A 0.156, B 0.156 | 0.2744 |
+| dls_srlatch_1 | SET_B 0.152, RESET_B 0.1485 | Q 0.2566, Q_N 0.2513 |
 
-dls_inv_1's A is its two 0.42/0.15 um gates, and its Y the pull-up drain (0.42 by 0.285 um) and the
-pull-down drain (0.42 by 0.265 um), which crates/cellgen/tests/dls_inv.rs checks by hand.
+dls_inv_1's A is its 0.5/0.15 um pull-up gate and its 0.42/0.175 um pull-down gate, and its Y the
+pull-up drain (0.5 by 0.285 um) and the pull-down drain (0.42 by 0.265 um), which
+crates/cellgen/tests/dls_inv.rs checks by hand.
 
 ## Layout
 

@@ -11,13 +11,13 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.50 | 14.2 to 1350 | 4.99 to 401 | 0.134 to 0.813 | 0.992 to 1.04 | 2.48 to 681 | 1.36 to 31.5 |
-| dls_nand2_1 | 10.0 | 1.46 to 1.49 | 16.9 to 1330 | 7.88 to 411 | 0.161 to 0.772 | 1.08 to 1.15 | 2.48 to 681 | 1.36 to 31.5 |
-| dls_nor2_1 | 10.0 | 1.68 to 1.93 | 19.7 to 1450 | 6.65 to 454 | 0.113 to 1.24 | 1.10 to 1.22 | 2.48 to 681 | 1.36 to 31.5 |
-| dls_srlatch_1 | 20.0 | 1.37 to 1.40 | 159 to 1400 | 12.3 to 431 | 0.986 to 1.60 | 2.23 to 2.30 | 2.48 to 681 | 1.36 to 31.5 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -121 to 129 | 0.377 to 58.6 | 0.117 to 96.1 | 0.659 to 8.41 | 2.48 to 681 | 1.36 to 31.5 |
+| dls_inv_1 | 8.76 | 1.57 | 66.6 to 867 | 27.0 to 307 | 0.128 to 0.399 | 1.01 | 13.4 to 524 | 1.46 to 30.3 |
+| dls_nand2_1 | 10.0 | 1.55 to 1.60 | 60.5 to 957 | 37.5 to 307 | 0.145 to 0.534 | 1.02 to 1.11 | 13.4 to 524 | 1.46 to 30.3 |
+| dls_nor2_1 | 10.0 | 1.60 to 1.78 | 50.7 to 968 | 29.3 to 349 | 0.126 to 0.547 | 1.05 to 1.15 | 13.4 to 524 | 1.46 to 30.3 |
+| dls_srlatch_1 | 20.0 | 1.47 to 1.51 | 91.2 to 1240 | 44.6 to 320 | 0.938 to 1.16 | 2.09 to 2.17 | 13.4 to 524 | 1.46 to 30.3 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -92.8 to 101 | 1.38 to 45.6 | 1.21 to 74.0 | 0.659 to 8.41 | 13.4 to 524 | 1.46 to 30.3 |
 
-dls_srlatch_1 takes low pulses of at least 2150 ms on RESET_B and 2210 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 1450 ms on RESET_B and 1500 ms on SET_B.
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -25,12 +25,12 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 7.51 | 1.48 | 159 to 14900 | 62.6 to 6170 | -0.233 to 0.307 | 0.892 to 0.911 | 31.0 to 9260 | 1.34 to 31.1 |
-| dls_nand2_1 | 10.0 | 1.41 to 1.47 | 182 to 12500 | 107 to 5860 | -1.09 to 0.905 | 0.906 to 1.03 | 31.0 to 9260 | 1.34 to 31.1 |
-| dls_nor2_1 | 10.0 | 1.64 to 1.90 | 233 to 11300 | 102 to 5530 | -0.328 to 1.62 | 0.932 to 1.08 | 31.0 to 9260 | 1.34 to 31.1 |
-| dls_srlatch_1 | 20.0 | 1.35 to 1.38 | 1160 to 11600 | 162 to 5250 | -0.631 to 0.585 | 1.95 to 2.03 | 31.0 to 9260 | 1.34 to 31.1 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2620 to 2710 | 4.28 to 676 | 0.161 to 123 | 0.273 to 2.19 | 31.0 to 9260 | 1.34 to 31.1 |
+| dls_inv_1 | 8.76 | 1.55 | 891 to 9450 | 404 to 4200 | -0.422 to 0.170 | 0.910 to 0.911 | 191 to 6830 | 1.42 to 30.0 |
+| dls_nand2_1 | 10.0 | 1.49 to 1.56 | 585 to 9570 | 437 to 4550 | -0.917 to 1.30 | 0.837 to 0.997 | 191 to 6830 | 1.42 to 30.0 |
+| dls_nor2_1 | 10.0 | 1.58 to 1.75 | 493 to 10000 | 381 to 4000 | -1.12 to 1.32 | 0.866 to 1.03 | 191 to 6830 | 1.42 to 30.0 |
+| dls_srlatch_1 | 20.0 | 1.43 to 1.46 | 907 to 10100 | 448 to 4030 | 0.679 to 1.36 | 1.75 to 1.85 | 191 to 6830 | 1.42 to 30.0 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -1930 to 2020 | 16.7 to 507 | 1.86 to 90.5 | 0.273 to 2.19 | 191 to 6830 | 1.42 to 30.0 |
 
-dls_srlatch_1 takes low pulses of at least 19500 ms on RESET_B and 21300 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 14400 ms on RESET_B and 15400 ms on SET_B.
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.
