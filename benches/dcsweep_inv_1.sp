@@ -4,8 +4,10 @@ dcsweep_inv_1: dls_inv_1 transfer curve swept up from 0 and down from VDD
 * jumps to the other branch. The sweeps need ngspice's continuation from one point
 * to the next, so benches/second.py runs this deck outside signoff, whose
 * ngbehavior=hsa solves each point afresh. With the default itl2 of 50 the ss
-* down-sweep jumps early with no fold before it, so itl2 is raised.
-.options itl2=10000
+* down-sweep jumps early with no fold before it, so itl2 is raised. The default
+* SPARSE solver still loses the low branch of the extracted cell's ss down-sweep
+* at 0.21 V, far above its fold, and KLU keeps it.
+.options itl2=10000 klu
 .param sweep_step=0.5m
 .csparam supply={vdd} sweep_step={sweep_step}
 vpwr vpwr 0 {vdd}

@@ -11,9 +11,9 @@ module dls_inv_1 (Y, A, VPWR, VGND, VPB, VNB);
 
   assign Y = ~A;
 
-  // tt_025C_0v40 tables at input slew 58300000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
   specify
-    (A => Y) = (191855000.000, 162230000.000);
+    (A => Y) = (172005000.000, 55992500.000);
   endspecify
 endmodule
 `endcelldefine

@@ -13,5 +13,5 @@ XMPB Y B n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.1425 pd
 * series pull-downs and footer
 XMNA Y A n_mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1113 as=0.0441 pd=1.37 ps=0.21
 XMNB n_mid B p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.0441 as=0.1197 pd=0.21 ps=1.41
-XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.175 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
+XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
 .ends

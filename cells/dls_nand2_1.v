@@ -12,10 +12,10 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A & B);
 
-  // tt_025C_0v40 tables at input slew 58300000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
   specify
-    (A => Y) = (176928000.000, 203058000.000);
-    (B => Y) = (186295000.000, 228519000.000);
+    (A => Y) = (154761000.000, 68010900.000);
+    (B => Y) = (163721000.000, 78444500.000);
   endspecify
 endmodule
 `endcelldefine

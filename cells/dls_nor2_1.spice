@@ -11,5 +11,5 @@ XMPB n_mid B n_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 ad=0.108625 as=
 * parallel pull-downs and footer
 XMNA Y A p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.0588 as=0.1197 pd=0.70 ps=1.41
 XMNB Y B p_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.0588 as=0.1197 pd=0.70 ps=1.41
-XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.175 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
+XMP VGND Y p_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
 .ends

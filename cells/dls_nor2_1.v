@@ -12,10 +12,10 @@ module dls_nor2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A | B);
 
-  // tt_025C_0v40 tables at input slew 58300000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
   specify
-    (A => Y) = (209122000.000, 151105000.000);
-    (B => Y) = (230936000.000, 159073000.000);
+    (A => Y) = (189627000.000, 52207100.000);
+    (B => Y) = (217891000.000, 53889600.000);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ XMPQN Q Q_N set_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.14
 * SET_B half: series pull-downs and footer
 XMNS Q SET_B set_mid VNB sky130_fd_pr__nfet_01v8 w=0.44 l=0.175 ad=0.1166 as=0.0462 pd=1.41 ps=0.21
 XMNQN set_mid Q_N set_ftr VNB sky130_fd_pr__nfet_01v8 w=0.44 l=0.175 ad=0.0462 as=0.1254 pd=0.21 ps=1.45
-XMP1 VGND Q set_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.175 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
+XMP1 VGND Q set_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
 * RESET_B half: header and parallel pull-ups
 XMN2 VPWR Q_N reset_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.15 ad=0.11925 as=0.11925 pd=1.43 ps=1.43
 XMPR Q_N RESET_B reset_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.28 ps=1.57
@@ -20,5 +20,5 @@ XMPQ Q_N Q reset_hdr VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.07 as=0.1
 * RESET_B half: series pull-downs and footer
 XMNR Q_N RESET_B reset_mid VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.1113 as=0.0441 pd=1.37 ps=0.21
 XMNQ reset_mid Q reset_ftr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.175 ad=0.0441 as=0.1197 pd=0.21 ps=1.41
-XMP2 VGND Q_N reset_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.175 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
+XMP2 VGND Q_N reset_ftr VPB sky130_fd_pr__pfet_01v8 w=0.66 l=0.15 ad=0.1749 as=0.1749 pd=1.85 ps=1.85
 .ends

@@ -95,11 +95,9 @@ MACRO dls_inv_1
         RECT 0.335 1.795 0.505 1.975 ;
         RECT 2.115 1.795 2.285 1.975 ;
         RECT 2.965 1.795 3.135 1.975 ;
-        RECT 0.335 1.975 0.505 2.000 ;
-        RECT 2.965 1.975 3.135 2.000 ;
-        RECT 0.335 2.000 0.870 2.170 ;
-        RECT 2.965 2.000 3.135 2.170 ;
-        RECT 2.965 2.170 3.135 2.635 ;
+        RECT 0.335 1.975 0.870 2.145 ;
+        RECT 2.965 1.975 3.135 2.145 ;
+        RECT 2.965 2.145 3.135 2.635 ;
         RECT 0.000 2.635 3.220 2.805 ;
   END
 END dls_inv_1

@@ -109,11 +109,11 @@ MACRO dls_nand2_1
         RECT 2.010 2.010 2.180 2.120 ;
         RECT 2.870 2.010 3.040 2.120 ;
         RECT 3.425 2.010 3.595 2.120 ;
-        RECT 0.335 2.120 0.505 2.215 ;
-        RECT 3.425 2.120 3.595 2.215 ;
-        RECT 0.335 2.215 0.870 2.385 ;
-        RECT 3.425 2.215 3.595 2.385 ;
-        RECT 3.425 2.385 3.595 2.635 ;
+        RECT 0.335 2.120 0.505 2.190 ;
+        RECT 3.425 2.120 3.595 2.190 ;
+        RECT 0.335 2.190 0.870 2.360 ;
+        RECT 3.425 2.190 3.595 2.360 ;
+        RECT 3.425 2.360 3.595 2.635 ;
         RECT 0.000 2.635 3.680 2.805 ;
   END
 END dls_nand2_1

@@ -17,8 +17,8 @@ MACRO dls_nor2_1
     ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 2.260 1.330 2.430 2.125 ;
-        RECT 2.260 2.125 2.615 2.295 ;
+        RECT 2.255 1.330 2.425 2.125 ;
+        RECT 2.255 2.125 2.615 2.295 ;
     END
   END A
   PIN B
@@ -27,7 +27,7 @@ MACRO dls_nor2_1
     ANTENNAGATEAREA 0.156000 ;
     PORT
       LAYER li1 ;
-        RECT 2.740 1.105 2.910 1.660 ;
+        RECT 2.735 1.105 2.905 1.660 ;
     END
   END B
   PIN VGND
@@ -70,29 +70,29 @@ MACRO dls_nor2_1
     ANTENNADIFFAREA 0.274350 ;
     PORT
       LAYER li1 ;
-        RECT 2.500 0.390 2.670 0.425 ;
-        RECT 1.920 0.425 2.090 0.470 ;
-        RECT 2.500 0.425 2.670 0.470 ;
-        RECT 1.920 0.470 2.670 0.600 ;
+        RECT 2.495 0.390 2.665 0.425 ;
+        RECT 1.915 0.425 2.085 0.470 ;
+        RECT 2.495 0.425 2.665 0.470 ;
+        RECT 1.915 0.470 2.665 0.600 ;
         RECT 1.075 0.600 1.245 0.640 ;
-        RECT 1.920 0.600 2.670 0.640 ;
+        RECT 1.915 0.600 2.665 0.640 ;
         RECT 1.075 0.640 1.245 0.720 ;
-        RECT 1.920 0.640 2.090 0.720 ;
-        RECT 2.500 0.640 2.670 0.720 ;
+        RECT 1.915 0.640 2.085 0.720 ;
+        RECT 2.495 0.640 2.665 0.720 ;
         RECT 1.075 0.720 1.245 0.930 ;
-        RECT 1.920 0.720 2.090 0.930 ;
-        RECT 1.065 0.930 2.090 1.275 ;
-        RECT 1.920 1.275 2.090 2.125 ;
-        RECT 1.065 2.125 2.090 2.465 ;
+        RECT 1.915 0.720 2.085 0.930 ;
+        RECT 1.065 0.930 2.085 1.275 ;
+        RECT 1.915 1.275 2.085 2.125 ;
+        RECT 1.065 2.125 2.085 2.465 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.830 0.085 ;
+        RECT 0.000 -0.085 2.825 0.085 ;
         RECT 0.085 0.085 0.255 0.255 ;
         RECT 0.085 0.255 0.255 0.425 ;
         RECT 0.620 0.255 1.700 0.425 ;
-        RECT 3.000 0.255 3.595 0.425 ;
+        RECT 2.995 0.255 3.595 0.425 ;
         RECT 0.085 0.425 0.255 0.605 ;
         RECT 0.620 0.425 0.790 0.605 ;
         RECT 1.530 0.425 1.700 0.605 ;
@@ -100,28 +100,28 @@ MACRO dls_nor2_1
         RECT 0.085 0.605 0.255 0.760 ;
         RECT 0.620 0.605 0.790 0.760 ;
         RECT 1.530 0.605 1.700 0.760 ;
-        RECT 3.080 0.605 3.250 0.760 ;
+        RECT 3.075 0.605 3.245 0.760 ;
         RECT 3.425 0.605 3.595 0.760 ;
         RECT 0.085 0.760 0.255 1.595 ;
         RECT 0.620 0.760 0.790 1.595 ;
-        RECT 3.080 0.760 3.250 1.595 ;
+        RECT 3.075 0.760 3.245 1.595 ;
         RECT 3.425 0.760 3.595 1.595 ;
         RECT 0.085 1.595 0.255 1.765 ;
         RECT 0.540 1.595 0.870 1.765 ;
-        RECT 3.080 1.595 3.250 1.765 ;
+        RECT 3.075 1.595 3.245 1.765 ;
         RECT 3.425 1.595 3.595 1.765 ;
         RECT 0.085 1.765 0.255 2.005 ;
-        RECT 3.080 1.765 3.250 2.005 ;
+        RECT 3.075 1.765 3.245 2.005 ;
         RECT 3.425 1.765 3.595 2.005 ;
-        RECT 0.085 2.005 0.255 2.050 ;
-        RECT 2.815 2.005 3.250 2.050 ;
-        RECT 3.425 2.005 3.595 2.050 ;
-        RECT 0.085 2.050 0.870 2.175 ;
-        RECT 2.815 2.050 3.250 2.175 ;
-        RECT 3.425 2.050 3.595 2.175 ;
-        RECT 0.085 2.175 0.870 2.220 ;
-        RECT 3.425 2.175 3.595 2.220 ;
-        RECT 3.425 2.220 3.595 2.635 ;
+        RECT 0.085 2.005 0.255 2.025 ;
+        RECT 2.810 2.005 3.245 2.025 ;
+        RECT 3.425 2.005 3.595 2.025 ;
+        RECT 0.085 2.025 0.870 2.175 ;
+        RECT 2.810 2.025 3.245 2.175 ;
+        RECT 3.425 2.025 3.595 2.175 ;
+        RECT 0.085 2.175 0.870 2.195 ;
+        RECT 3.425 2.175 3.595 2.195 ;
+        RECT 3.425 2.195 3.595 2.635 ;
         RECT 0.000 2.635 3.680 2.805 ;
   END
 END dls_nor2_1

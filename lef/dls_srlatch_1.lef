@@ -172,16 +172,16 @@ MACRO dls_srlatch_1
         RECT 5.690 2.010 5.860 2.120 ;
         RECT 6.550 2.010 6.720 2.120 ;
         RECT 7.105 2.010 7.275 2.120 ;
-        RECT 0.335 2.120 0.505 2.215 ;
-        RECT 3.425 2.120 3.595 2.215 ;
-        RECT 4.015 2.120 4.185 2.215 ;
-        RECT 7.105 2.120 7.275 2.215 ;
-        RECT 0.335 2.215 0.870 2.385 ;
-        RECT 3.425 2.215 3.595 2.385 ;
-        RECT 4.015 2.215 4.550 2.385 ;
-        RECT 7.105 2.215 7.275 2.385 ;
-        RECT 3.425 2.385 3.595 2.635 ;
-        RECT 7.105 2.385 7.275 2.635 ;
+        RECT 0.335 2.120 0.505 2.190 ;
+        RECT 3.425 2.120 3.595 2.190 ;
+        RECT 4.015 2.120 4.185 2.190 ;
+        RECT 7.105 2.120 7.275 2.190 ;
+        RECT 0.335 2.190 0.870 2.360 ;
+        RECT 3.425 2.190 3.595 2.360 ;
+        RECT 4.015 2.190 4.550 2.360 ;
+        RECT 7.105 2.190 7.275 2.360 ;
+        RECT 3.425 2.360 3.595 2.635 ;
+        RECT 7.105 2.360 7.275 2.635 ;
         RECT 0.000 2.635 7.360 2.805 ;
       LAYER met1 ;
         RECT 5.145 0.735 5.435 0.780 ;

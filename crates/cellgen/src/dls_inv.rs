@@ -16,8 +16,8 @@ use crate::template::{diagonal_clearance, li1_track_columns, met1_track_below, R
 
 // Keep the footer at exactly 0.66 um. The micro-binned models are binned by width and
 // leave it almost no current at ss outside about 0.60 to 0.70 um (0.55 and 0.75 um miss).
-// Lengths of 0.175 um keep the pull-down and the footer short of the models' 0.18 um bin
-// edge, where ngspice's binning modes choose different bins.
+// The pull-down's 0.175 um length stays short of the models' 0.18 um bin edge, where
+// ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
     header: Device {
         width: 430,
@@ -33,7 +33,7 @@ pub const DEFAULT_SIZES: GateSizes = GateSizes {
     },
     footer: Device {
         width: 660,
-        length: 175,
+        length: 150,
     },
 };
 

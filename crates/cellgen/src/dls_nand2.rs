@@ -6,8 +6,8 @@ use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
-// The pull-downs and the footer are 0.175 um long, not 0.18 um: 0.18 um is a bin edge of
-// the models, where ngspice's binning modes choose different bins.
+// The pull-downs are 0.175 um long, not 0.18 um: 0.18 um is a bin edge of the models,
+// where ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
     header: Device {
         width: 450,
@@ -23,7 +23,7 @@ pub const DEFAULT_SIZES: GateSizes = GateSizes {
     },
     footer: Device {
         width: 660,
-        length: 175,
+        length: 150,
     },
 };
 

@@ -30,7 +30,7 @@ pub const DEFAULT_SIZES: GateSizes = GateSizes {
     },
     footer: Device {
         width: 660,
-        length: 175,
+        length: 150,
     },
 };
 

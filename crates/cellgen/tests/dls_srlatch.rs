@@ -66,7 +66,7 @@ fn twelve_devices_of_two_nand2_halves() {
     assert_eq!(devices(&cell).len(), 12);
     assert_eq!(sizes_of(&cell, Kind::Header), vec![(450, 150); 2]);
     assert_eq!(sizes_of(&cell, Kind::PullUp), vec![(500, 150); 4]);
-    assert_eq!(sizes_of(&cell, Kind::Footer), vec![(660, 175); 2]);
+    assert_eq!(sizes_of(&cell, Kind::Footer), vec![(660, 150); 2]);
     let mut pull_downs = sizes_of(&cell, Kind::PullDown);
     pull_downs.sort();
     assert_eq!(pull_downs, vec![(420, 175), (420, 175), (440, 175), (440, 175)]);

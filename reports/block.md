@@ -8,10 +8,10 @@ block/dls_block.v holds 103 DLS cells: the gate network of the wake-up oscillato
 
 | figure | value |
 | --- | --- |
-| die | 40.62 x 40.62 um |
-| core | 35.88 x 35.36 um, 13 rows of 78 sites |
-| cell area, taps included | 985 um2 |
-| utilisation of the core | 78% |
+| die | 41.42 x 41.42 um |
+| core | 36.80 x 35.36 um, 13 rows of 80 sites |
+| cell area, taps included | 1027 um2 |
+| utilisation of the core | 79% |
 
 ## Cells
 
@@ -21,10 +21,10 @@ block/dls_block.v holds 103 DLS cells: the gate network of the wake-up oscillato
 | dls_nand2_1 | 34 | 34 |
 | dls_nor2_1 | 33 | 33 |
 | dls_srlatch_1 | 2 | 2 |
-| sky130_fd_sc_hd__fill_1 | 0 | 33 |
-| sky130_fd_sc_hd__fill_2 | 0 | 33 |
-| sky130_fd_sc_hd__fill_4 | 0 | 22 |
-| sky130_fd_sc_hd__fill_8 | 0 | 5 |
+| sky130_fd_sc_hd__fill_1 | 0 | 41 |
+| sky130_fd_sc_hd__fill_2 | 0 | 35 |
+| sky130_fd_sc_hd__fill_4 | 0 | 21 |
+| sky130_fd_sc_hd__fill_8 | 0 | 3 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0 | 15 |
 
 No kit cell is loaded by a DLS output in 6_final, so the flow put no buffer or inverter on a DLS net.
@@ -35,33 +35,34 @@ Wall time of each ORFS step, from its log.
 
 | step | seconds |
 | --- | --- |
-| 2_1_floorplan | 1.1 |
+| 2_1_floorplan | 0.9 |
 | 2_2_floorplan_macro | 0.7 |
-| 2_3_floorplan_tapcell | 0.6 |
-| 2_4_floorplan_pdn | 0.9 |
+| 2_3_floorplan_tapcell | 0.7 |
+| 2_4_floorplan_pdn | 0.8 |
 | 3_1_place_gp_skip_io | 0.7 |
-| 3_2_place_iop | 0.9 |
-| 3_3_place_gp | 0.9 |
-| 3_4_place_resized | 1.1 |
-| 3_5_place_dp | 0.9 |
-| 4_1_cts | 5.4 |
-| 5_1_grt | 2.5 |
-| 5_2_route | 4.3 |
-| 5_3_fillcell | 1.0 |
-| 6_1_merge | 2.5 |
-| 6_report | 1.7 |
-| all steps | 25.3 |
+| 3_2_place_iop | 0.7 |
+| 3_3_place_gp | 1.0 |
+| 3_4_place_resized | 0.9 |
+| 3_5_place_dp | 1.0 |
+| 4_1_cts | 3.4 |
+| 5_1_grt | 2.2 |
+| 5_2_route | 3.9 |
+| 5_3_fillcell | 0.7 |
+| 6_1_merge | 2.8 |
+| 6_report | 2.1 |
+| all steps | 22.6 |
 
-The slowest step is 4_1_cts (5.4 s). `make block` took 49 s from start to copy, the rest being make and the flow's own scripts between steps. The plan gives the routed block 10 minutes on 2 cores, so this run took 8% of it and stayed 551 s inside.
+The slowest step is 5_2_route (3.9 s). `make block` took 46 s from start to copy, the rest being make and the flow's own scripts between steps. The plan gives the routed block 10 minutes on 2 cores, so this run took 8% of it and stayed 554 s inside.
 
 ## Detailed routing
 
 | iteration | DRC violations |
 | --- | --- |
-| 0 | 7 |
-| 1 | 0 |
+| 0 | 16 |
+| 1 | 1 |
+| 2 | 0 |
 
-Detailed routing ended with 0 violations after 2 iterations.
+Detailed routing ended with 0 violations after 3 iterations.
 
 ## Pin access
 
@@ -70,29 +71,22 @@ Valid access points that OpenROAD's pin_access finds for each signal pin in both
 | cell | pin | R0 | MX |
 | --- | --- | --- | --- |
 | dls_inv_1 | A | 4 | 4 |
-| dls_inv_1 | Y | 6 | 6 |
-| dls_nand2_1 | A | 5 | 5 |
-| dls_nand2_1 | B | 5 | 5 |
-| dls_nand2_1 | Y | 7 | 7 |
-| dls_nor2_1 | A | 7 | 7 |
+| dls_inv_1 | Y | 5 | 5 |
+| dls_nand2_1 | A | 3 | 3 |
+| dls_nand2_1 | B | 3 | 3 |
+| dls_nand2_1 | Y | 6 | 6 |
+| dls_nor2_1 | A | 5 | 5 |
 | dls_nor2_1 | B | 5 | 5 |
-| dls_nor2_1 | Y | 9 | 9 |
-| dls_srlatch_1 | Q | 4 | 4 |
-| dls_srlatch_1 | Q_N | 4 | 4 |
-| dls_srlatch_1 | RESET_B | 5 | 5 |
-| dls_srlatch_1 | SET_B | 5 | 5 |
+| dls_nor2_1 | Y | 7 | 7 |
+| dls_srlatch_1 | Q | 3 | 3 |
+| dls_srlatch_1 | Q_N | 3 | 3 |
+| dls_srlatch_1 | RESET_B | 3 | 3 |
+| dls_srlatch_1 | SET_B | 3 | 3 |
 | sky130_fd_sc_hd__inv_1 | A | 16 | 16 |
 | sky130_fd_sc_hd__inv_1 | Y | 6 | 6 |
 
-The fewest for any DLS pin are 4 (dls_inv_1 A, dls_srlatch_1 Q, dls_srlatch_1 Q_N). Every pin of ours has access in both orientations.
+The fewest for any DLS pin are 3 (dls_nand2_1 A, dls_nand2_1 B, dls_srlatch_1 Q, dls_srlatch_1 Q_N, dls_srlatch_1 RESET_B, dls_srlatch_1 SET_B). Every pin of ours has access in both orientations.
 
 ## Antenna repair
 
 The flow runs repair_antennas after global and after detailed routing. Our LEF carries each pin's ANTENNAGATEAREA or ANTENNADIFFAREA, and in the run above repair_antennas found 0 violations in 5_1_grt and 0 violations in 5_2_route, so it inserted nothing.
-
-Copies of our LEF with other antenna areas were run through the same configuration in scratch folders. repair_antennas does not skip a dont_touch net: where a DLS net needs a diode it stops with ODB-0373, and the flow fails in that step.
-
-| LEF copy | step | violations | repair_antennas |
-| --- | --- | --- | --- |
-| stressed (0.0005 um2 of gate on every pin, no diffusion area) | 5_1_grt | 67 | [ERROR ODB-0373] Attempt to connect iterm to dont_touch net INV_OUT |
-| stressed, repaired after detailed routing only (SKIP_ANTENNA_REPAIR=1) | 5_2_route | 103 | [ERROR ODB-0373] Attempt to connect iterm to dont_touch net CAP_A |

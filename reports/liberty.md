@@ -11,13 +11,13 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 8.76 | 1.57 | 66.6 to 867 | 27.0 to 307 | 0.128 to 0.399 | 1.01 | 13.4 to 524 | 1.46 to 30.3 |
-| dls_nand2_1 | 10.0 | 1.55 to 1.60 | 60.5 to 957 | 37.5 to 307 | 0.145 to 0.534 | 1.02 to 1.11 | 13.4 to 524 | 1.46 to 30.3 |
-| dls_nor2_1 | 10.0 | 1.60 to 1.78 | 50.7 to 968 | 29.3 to 349 | 0.126 to 0.547 | 1.05 to 1.15 | 13.4 to 524 | 1.46 to 30.3 |
-| dls_srlatch_1 | 20.0 | 1.47 to 1.51 | 91.2 to 1240 | 44.6 to 320 | 0.938 to 1.16 | 2.09 to 2.17 | 13.4 to 524 | 1.46 to 30.3 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -92.8 to 101 | 1.38 to 45.6 | 1.21 to 74.0 | 0.659 to 8.41 | 13.4 to 524 | 1.46 to 30.3 |
+| dls_inv_1 | 8.76 | 1.56 | 21.8 to 886 | 6.81 to 309 | 0.116 to 0.413 | 1.01 to 1.02 | 3.39 to 530 | 1.46 to 30.3 |
+| dls_nand2_1 | 10.0 | 1.54 to 1.60 | 22.6 to 888 | 10.1 to 308 | 0.135 to 0.562 | 1.02 to 1.12 | 3.39 to 530 | 1.46 to 30.3 |
+| dls_nor2_1 | 10.0 | 1.60 to 1.78 | 16.4 to 1000 | 7.29 to 353 | 0.115 to 0.573 | 1.05 to 1.15 | 3.39 to 530 | 1.46 to 30.3 |
+| dls_srlatch_1 | 20.0 | 1.47 to 1.51 | 81.2 to 941 | 12.9 to 324 | 0.932 to 1.31 | 2.10 to 2.19 | 3.39 to 530 | 1.46 to 30.3 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -93.9 to 102 | 0.482 to 46.1 | 0.190 to 74.8 | 0.659 to 8.41 | 3.39 to 530 | 1.46 to 30.3 |
 
-dls_srlatch_1 takes low pulses of at least 1450 ms on RESET_B and 1500 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 1470 ms on RESET_B and 1540 ms on SET_B.
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -25,12 +25,12 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 8.76 | 1.55 | 891 to 9450 | 404 to 4200 | -0.422 to 0.170 | 0.910 to 0.911 | 191 to 6830 | 1.42 to 30.0 |
-| dls_nand2_1 | 10.0 | 1.49 to 1.56 | 585 to 9570 | 437 to 4550 | -0.917 to 1.30 | 0.837 to 0.997 | 191 to 6830 | 1.42 to 30.0 |
-| dls_nor2_1 | 10.0 | 1.58 to 1.75 | 493 to 10000 | 381 to 4000 | -1.12 to 1.32 | 0.866 to 1.03 | 191 to 6830 | 1.42 to 30.0 |
-| dls_srlatch_1 | 20.0 | 1.43 to 1.46 | 907 to 10100 | 448 to 4030 | 0.679 to 1.36 | 1.75 to 1.85 | 191 to 6830 | 1.42 to 30.0 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -1930 to 2020 | 16.7 to 507 | 1.86 to 90.5 | 0.273 to 2.19 | 191 to 6830 | 1.42 to 30.0 |
+| dls_inv_1 | 8.76 | 1.55 | 411 to 8920 | 154 to 4210 | -0.364 to 0.179 | 0.910 to 0.911 | 76.5 to 6840 | 1.42 to 30.1 |
+| dls_nand2_1 | 10.0 | 1.48 to 1.56 | 357 to 9690 | 204 to 4560 | -0.557 to 1.21 | 0.837 to 0.997 | 76.5 to 6840 | 1.42 to 30.1 |
+| dls_nor2_1 | 10.0 | 1.58 to 1.75 | 299 to 6600 | 156 to 3910 | -1.06 to 0.885 | 0.866 to 1.04 | 76.5 to 6840 | 1.42 to 30.1 |
+| dls_srlatch_1 | 20.0 | 1.43 to 1.46 | 893 to 8720 | 217 to 4040 | 0.697 to 1.48 | 1.76 to 1.87 | 76.5 to 6840 | 1.42 to 30.1 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -1930 to 2020 | 8.32 to 507 | 0.589 to 90.6 | 0.273 to 2.19 | 76.5 to 6840 | 1.42 to 30.1 |
 
-dls_srlatch_1 takes low pulses of at least 14400 ms on RESET_B and 15400 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 14500 ms on RESET_B and 15600 ms on SET_B.
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.

@@ -7,66 +7,71 @@ Every column is one `ngspice -b` run of the cell's DC bench, benches/dc_CELL.sp,
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| inv_1_window | at least 50 | 231.8 | 216.9 | 143.2 | 147.3 |
-| inv_1_vdls_l | at least 20 | 31.24 | 43.06 | 58.75 | 51.2 |
-| inv_1_vdls_h_margin | at least 20 | 137 | 140 | 158.1 | 161.5 |
-| inv_1_nm_low | at least 15 | 31.05 | 42.96 | 57.81 | 29.12 |
-| inv_1_nm_high | at least 50 | 134.9 | 137.8 | 141.4 | 151.1 |
-| inv_1_ioff | at most 50 | 2.575 | 2.626 | 2.514 | 2.595 |
-| inv_1_ion_tt | at least 10 | 31.44 | 37.68 |  |  |
-| inv_1_ion_ss | at least 1 |  |  | 1.732 | 1.1 |
-| voh_pct |  | 99.48 | 99.46 | 95.36 | 97.12 |
-| vol_pct |  | 0.04745 | 0.02321 | 0.2617 | 6.135 |
+| inv_1_window | at least 50 | 226.8 | 216.6 | 119.1 | 159.5 |
+| inv_1_vdls_l | at least 20 | 65.62 | 77.56 | 132.5 | 143.4 |
+| inv_1_vdls_h_margin | at least 20 | 107.6 | 105.9 | 108.4 | 57.16 |
+| inv_1_nm_low | at least 15 | 65.42 | 77.46 | 131.5 | 120.3 |
+| inv_1_nm_high | at least 50 | 105.6 | 104 | 92.88 | 47.2 **miss** |
+| inv_1_ioff | at most 50 | 2.524 | 2.56 | 2.527 | 2.606 |
+| inv_1_ion_tt | at least 10 | 36.96 | 45.44 |  |  |
+| inv_1_ion_ss | at least 1 |  |  | 2.359 | 2.108 |
+| voh_pct |  | 99.52 | 99.54 | 95.68 | 97.23 |
+| vol_pct |  | 0.04935 | 0.02432 | 0.2731 | 6.405 |
 
 ## dls_nand2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nand2_1_window | at least 50 | 230.7 | 216.8 | 123.2 | 134.8 |
-| nand2_1_vdls_l | at least 20 | 32.35 | 43.55 | 72.43 | 80.98 |
-| nand2_1_vdls_h_margin | at least 20 | 132.4 | 133.8 | 145.8 | 116.1 |
-| nand2_1_nm_low | at least 15 | 32.08 | 43.42 | 71.08 | 51.41 |
-| nand2_1_nm_high | at least 50 | 129.8 | 131.1 | 130.7 | 106 |
-| nand2_1_ioff | at most 50 | 2.867 | 2.897 | 2.878 | 2.969 |
-| nand2_1_ion_tt | at least 10 | 31.46 | 37.69 |  |  |
-| nand2_1_ion_ss | at least 1 |  |  | 1.779 | 1.165 |
-| voh_pct |  | 99.35 | 99.33 | 94.46 | 96.45 |
-| vol_pct |  | 0.0677 | 0.03297 | 0.3748 | 8.213 |
+| nand2_1_window | at least 50 | 227.1 | 219.9 | 84.03 | 118.3 |
+| nand2_1_vdls_l | at least 20 | 64.84 | 78.61 | 107.8 | 125.3 |
+| nand2_1_vdls_h_margin | at least 20 | 104.2 | 96.73 | 129.3 | 91.6 |
+| nand2_1_nm_low | at least 15 | 64.64 | 78.5 | 107.1 | 108.8 |
+| nand2_1_nm_high | at least 50 | 101.8 | 94.71 | 116.1 | 82.49 |
+| nand2_1_ioff | at most 50 | 2.785 | 2.82 | 2.786 | 2.913 |
+| nand2_1_ion_tt | at least 10 | 38.03 | 51.53 |  |  |
+| nand2_1_ion_ss | at least 1 |  |  | 2.369 | 1.927 |
+| voh_pct |  | 99.41 | 99.49 | 95.14 | 96.66 |
+| vol_pct |  | 0.05077 | 0.02711 | 0.2178 | 4.584 |
 
 ## dls_nor2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nor2_1_window | at least 50 | 236.4 | 221.9 | 126.7 | 102.7 |
-| nor2_1_vdls_l | at least 20 | 40.1 | 54.52 | 92.19 | 89.76 |
-| nor2_1_vdls_h_margin | at least 20 | 122.7 | 123 | 127.9 | 132.6 |
-| nor2_1_nm_low | at least 15 | 39.84 | 54.38 | 91.12 | 69.68 |
-| nor2_1_nm_high | at least 50 | 119.7 | 120 | 106.2 | 118.5 |
-| nor2_1_ioff | at most 50 | 3.07 | 3.079 | 3.006 | 3.115 |
-| nor2_1_ion_tt | at least 10 | 29.34 | 36.8 |  |  |
-| nor2_1_ion_ss | at least 1 |  |  | 1.972 | 1.366 |
-| voh_pct |  | 99.26 | 99.24 | 93.97 | 96.09 |
-| vol_pct |  | 0.07129 | 0.03539 | 0.3837 | 8.13 |
+| nor2_1_window | at least 50 | 228.9 | 221.1 | 79.34 | 48.81 **miss** |
+| nor2_1_vdls_l | at least 20 | 66.33 | 78.13 | 166.8 | 153.3 |
+| nor2_1_vdls_h_margin | at least 20 | 103.7 | 100.3 | 93.45 | 92.76 |
+| nor2_1_nm_low | at least 15 | 66.09 | 78.01 | 165.8 | 134.7 |
+| nor2_1_nm_high | at least 50 | 101.7 | 98.53 | 82.6 | 84.8 |
+| nor2_1_ioff | at most 50 | 2.861 | 2.888 | 2.861 | 3.012 |
+| nor2_1_ion_tt | at least 10 | 33.6 | 46.21 |  |  |
+| nor2_1_ion_ss | at least 1 |  |  | 2.555 | 1.765 |
+| voh_pct |  | 99.48 | 99.56 | 96.99 | 97.79 |
+| vol_pct |  | 0.06654 | 0.03275 | 0.3669 | 7.647 |
 
 ## dls_srlatch_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| srlatch_1_window | at least 50 | 231 | 216.6 | 124.6 | 131.2 |
-| srlatch_1_vdls_l | at least 20 | 28.12 | 35.77 | 66.66 | 106.3 |
-| srlatch_1_vdls_h_margin | at least 20 | 135.4 | 138.5 | 145.1 | 114.9 |
-| srlatch_1_nm_low | at least 15 | 27.85 | 35.64 | 65.3 | 76.71 |
-| srlatch_1_nm_high | at least 50 | 132.7 | 135.7 | 124.6 | 101.7 |
-| srlatch_1_ioff | at most 50 | 5.752 | 5.778 | 5.641 | 5.915 |
-| srlatch_1_ion_tt | at least 10 | 31.28 | 37.29 |  |  |
-| srlatch_1_ion_ss | at least 1 |  |  | 1.735 | 1.144 |
-| srlatch_1_powerup | at least 80 | 99.29 | 99.3 | 94.09 | 88.11 |
-| voh_pct |  | 99.33 | 99.3 | 94.33 | 96.32 |
-| vol_pct |  | 0.06771 | 0.03298 | 0.3768 | 8.214 |
+| srlatch_1_window | at least 50 | 227.5 | 220.3 | 85.92 | 120.6 |
+| srlatch_1_vdls_l | at least 20 | 49.91 | 66.05 | 107.1 | 129.5 |
+| srlatch_1_vdls_h_margin | at least 20 | 106.3 | 100.2 | 128.4 | 90.11 |
+| srlatch_1_nm_low | at least 15 | 49.7 | 65.94 | 106.3 | 112.8 |
+| srlatch_1_nm_high | at least 50 | 103.9 | 98.08 | 110.5 | 77.87 |
+| srlatch_1_ioff | at most 50 | 5.454 | 5.53 | 5.204 | 5.386 |
+| srlatch_1_ion_tt | at least 10 | 37.76 | 51.21 |  |  |
+| srlatch_1_ion_ss | at least 1 |  |  | 2.345 | 1.811 |
+| srlatch_1_powerup | at least 80 | 99.36 | 99.47 | 94.93 | 92.09 |
+| voh_pct |  | 99.39 | 99.47 | 95.04 | 96.6 |
+| vol_pct |  | 0.05094 | 0.02715 | 0.2229 | 4.66 |
 
 ## Misses on the micro-binned set
 
-Every locked figure holds on the micro-binned set.
+| row | cell | corner | value | bound |
+| --- | --- | --- | --- | --- |
+| inv_1_nm_high | dls_inv_1 | ss_025C_0v36 | 47.2 | at least 50 |
+| nor2_1_window | dls_nor2_1 | ss_025C_0v36 | 48.81 | at least 50 |
+
+Each is a row `library:model_sets:ROW` in signoff/pending.
 
 ## Which device makes the difference in dls_inv_1
 
@@ -76,33 +81,33 @@ Each row takes one device kind of dls_inv_1 from the micro-binned set and the ot
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.04745 | 31.24 | 263 | 31.44 | 278.9 |
-| nfet_01v8 micro-binned | 0.04745 | 31.24 | 262.9 | 31.44 | 278.9 |
-| nfet_01v8_lvt micro-binned | 0.04744 | 31.24 | 263 | 31.44 | 278.9 |
-| pfet_01v8 micro-binned | 0.023 | 29.83 | 245.1 | 31.07 | 445.6 |
-| pfet_01v8_hvt micro-binned | 0.04789 | 44.76 | 280.5 | 38.05 | 278.7 |
-| all micro-binned | 0.02321 | 43.06 | 260 | 37.68 | 445.3 |
+| all continuous | 0.04935 | 65.62 | 292.4 | 36.96 | 221.4 |
+| nfet_01v8 micro-binned | 0.04935 | 65.78 | 292.7 | 36.96 | 221.4 |
+| nfet_01v8_lvt micro-binned | 0.04937 | 66.48 | 293.8 | 38.72 | 221.4 |
+| pfet_01v8 micro-binned | 0.02391 | 64.44 | 276.1 | 36.86 | 353.3 |
+| pfet_01v8_hvt micro-binned | 0.05012 | 78.31 | 311.3 | 43.28 | 221.2 |
+| all micro-binned | 0.02432 | 77.56 | 294.1 | 45.44 | 353 |
 
-- VOL (%): moved most by pfet_01v8, from 0.04745 to 0.023.
-- vdls_l (mV): moved most by pfet_01v8_hvt, from 31.24 to 44.76.
-- vdls_h (mV): moved most by pfet_01v8, from 263 to 245.1.
-- pull-up ON (fA): moved most by pfet_01v8_hvt, from 31.44 to 38.05.
-- pull-down ON (fA): moved most by pfet_01v8, from 278.9 to 445.6.
+- VOL (%): moved most by pfet_01v8, from 0.04935 to 0.02391.
+- vdls_l (mV): moved most by pfet_01v8_hvt, from 65.62 to 78.31.
+- vdls_h (mV): moved most by pfet_01v8_hvt, from 292.4 to 311.3.
+- pull-up ON (fA): moved most by pfet_01v8_hvt, from 36.96 to 43.28.
+- pull-down ON (fA): moved most by pfet_01v8, from 221.4 to 353.3.
 
 ### ss_025C_0v36
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.2617 | 58.75 | 201.9 | 1.732 | 18.92 |
-| nfet_01v8 micro-binned | 0.261 | 22.4 | 180.4 | 1.652 | 28.87 |
-| nfet_01v8_lvt micro-binned | 0.2617 | 67.41 | 216.1 | 2.663 | 18.92 |
-| pfet_01v8 micro-binned | 6.095 | 97.26 | 249.4 | 1.748 | 2.39 |
-| pfet_01v8_hvt micro-binned | 0.267 | 41.2 | 163.4 | 0.7327 | 18.9 |
-| all micro-binned | 6.135 | 51.2 | 198.5 | 1.1 | 3.439 |
+| all continuous | 0.2731 | 132.5 | 251.6 | 2.359 | 8.371 |
+| nfet_01v8 micro-binned | 0.2708 | 83.39 | 226.1 | 2.339 | 17.16 |
+| nfet_01v8_lvt micro-binned | 0.2731 | 138.5 | 261.3 | 3.56 | 8.369 |
+| pfet_01v8 micro-binned | 6.366 | 173.7 | 298.1 | 2.359 | 0.964 |
+| pfet_01v8_hvt micro-binned | 0.2786 | 140.9 | 266.8 | 2.698 | 8.346 |
+| all micro-binned | 6.405 | 143.4 | 302.8 | 4.094 | 2.108 |
 
-- VOL (%): moved most by pfet_01v8, from 0.2617 to 6.095.
-- vdls_l (mV): moved most by pfet_01v8, from 58.75 to 97.26.
-- vdls_h (mV): moved most by pfet_01v8, from 201.9 to 249.4.
-- pull-up ON (fA): moved most by pfet_01v8_hvt, from 1.732 to 0.7327.
-- pull-down ON (fA): moved most by pfet_01v8, from 18.92 to 2.39.
+- VOL (%): moved most by pfet_01v8, from 0.2731 to 6.366.
+- vdls_l (mV): moved most by nfet_01v8, from 132.5 to 83.39.
+- vdls_h (mV): moved most by pfet_01v8, from 251.6 to 298.1.
+- pull-up ON (fA): moved most by nfet_01v8_lvt, from 2.359 to 3.56.
+- pull-down ON (fA): moved most by nfet_01v8, from 8.371 to 17.16.
 
