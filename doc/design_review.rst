@@ -366,9 +366,9 @@ C1 to C4 were found while dlschar was extended to dls_srlatch_1 (M6).
        is misnamed; ``a_preset_arc_without_a_latch_or_with_both_edges_fails``
    * - C2
      - One ``min_pulse_width_low`` must hold for every slew and every load up to max_capacitance.
-       At tt the shortest pulse that flips the latch is 0.21 s on RESET_B and 0.22 s on SET_B at
-       the fastest slew into the least load, and 1.79 and 1.84 s at the slowest slew into 31.5 fF
-       on both outputs, so the Liberty's 2.15 and 2.21 s are ten times what a lightly loaded
+       At tt the shortest pulse that flips the latch is 0.13 s on RESET_B and 0.15 s on SET_B at
+       the fastest slew into the least load, and 1.23 and 1.28 s at the slowest slew into 30.3 fF
+       on both outputs, so the Liberty's 1.47 and 1.54 s are ten times what a lightly loaded
        latch needs.
      - low
      - None. A pulse-width constraint table is indexed by transition only, not by load, and a
@@ -384,8 +384,8 @@ C1 to C4 were found while dlschar was extended to dls_srlatch_1 (M6).
      - dlschar runs its worst pulse-width point again at the Liberty's width and at 70% of it.
        tests/char bisects SET_B's worst point again with a ten times finer step, and compares
        both events' energy with the rising output's own capacitance times VDD².
-     - ``tests/char/test_pulse_width.py`` (1.8432 s against dlschar's 1.8414 s at tt) and
-       ``LatchHandChecks`` in ``tests/char/test_hand_checks.py`` (ratios 0.894 and 0.922), both
+     - ``tests/char/test_pulse_width.py`` (1.2808 s against dlschar's 1.2833 s at tt) and
+       ``LatchHandChecks`` in ``tests/char/test_hand_checks.py`` (ratios 0.908 and 0.952), both
        in ``make char-test``
    * - C4
      - The latch's first Liberty had a ``latch (IQ, IQN)`` group with preset and clear and no
@@ -412,8 +412,9 @@ Device mismatch
      - fix
      - covered by
    * - V1
-     - Under the kit's mismatch models, one gate in five kept its output low after the rising
-       edge.
+     - Under device mismatch one gate in five kept its output low after the edge that should
+       raise it.
      - high
-     - Pull-downs and footers 0.175 um long, larger headers and pull-ups, shared Y drains.
+     - 0.175 um pull-downs, wider headers and pull-ups, shared Y drains; up to 5 of 40 fail at
+       tt.
      - ``*_mismatch_*`` rows

@@ -16,37 +16,35 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | cell | function | sites | state |
 | --- | --- | --- | --- |
 | dls_inv_1 | Y = !A | 7 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
-| dls_nand2_1 | Y = !(A & B) | 8 | the same, but for one energy item of arcs at ss, which stands in `signoff/pending` as a 'tool:' row |
-| dls_nor2_1 | Y = !(A \| B) | 8 | the same as dls_inv_1 |
-| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | the same as dls_inv_1, and it powers up with Q low |
+| dls_nand2_1 | Y = !(A & B) | 8 | the same, but for two energy items of arcs (the one at ss a 'tool:' row) and its mismatch rows at tt, which stand in `signoff/pending` |
+| dls_nor2_1 | Y = !(A \| B) | 8 | the same, but for one energy item of arcs at ss and its mismatch rows at tt, which stand in `signoff/pending` |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | the same, but for its SET_B mismatch row at tt, which stands in `signoff/pending`, and it powers up with Q low |
 
 `dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
 RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
 both-low state on purpose. Each starts from a reset or set edge in a run that begins at zero,
 and the levels and OFF current are taken over every state the two latches pass through, the
-held ones with both inputs high too. Halving the ramp rate moves no threshold by more than
-0.1 mV at tt and 0.55 mV at ss. `signoff sim signoff/dls.toml dc_srlatch_1` on the extracted
-layout gives, each figure the worse input's:
+held ones with both inputs high too. `signoff sim signoff/dls.toml dc_srlatch_1 --corner C` on
+the extracted layout of commit d490023 gives, each figure the worse input's:
 
 | figure | tt_025C_0v40 | ss_025C_0v36 |
 | --- | --- | --- |
-| vdls_h_mv, vdls_l_mv | 264.6, 28.1 | 214.9, 66.7 |
-| window_mv | 231.0 | 124.6 |
-| vdls_h_margin_mv | 135.4 | 145.1 |
-| nm_low_mv, nm_high_mv | 27.9, 132.7 | 65.3, 124.6 |
-| ion_fa, ioff_fa | 31.3, 5.75 | 1.74, 5.64 |
-| powerup_split_pct | 99.29 | 94.09 |
+| vdls_h_mv, vdls_l_mv | 293.7, 49.9 | 231.6, 107.1 |
+| window_mv | 227.5 | 85.9 |
+| vdls_h_margin_mv | 106.3 | 128.4 |
+| nm_low_mv, nm_high_mv | 49.7, 103.9 | 106.3, 110.5 |
+| ion_fa, ioff_fa | 37.8, 5.45 | 2.35, 5.20 |
+| powerup_split_pct | 99.36 | 94.93 |
 
-The latch powers up with Q low at both corners, and the split was the same to 0.001% with a
-maximum step of 0.01 s and of 0.001 s on the bench copy of its schematic. `drive_levels` drives
-and holds the latch from the library's worst levels as well (lowest high 93.96% and highest low
-0.39%, both at ss).
+The latch powers up with Q low at both corners. `drive_levels` drives and holds the latch from
+the library's worst levels as well.
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
-signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure also holds on the
-kit's micro-binned set (libs.tech/ngspice), with thinner margins at ss. reports/model_sets.md
-gives both sets side by side, and reports/model_set_study.md explains the footer width that this
-needs. Sizes and figures are in reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md, and
+signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure but two also holds on
+the kit's micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_inv_1's
+nm_high is 47.2 mV and dls_nor2_1's window 48.8 mV against a bound of 50, and each stands in
+`signoff/pending`. reports/model_sets.md gives both sets side by side, and
+reports/model_set_study.md explains the footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md, and
 reports/inv_1_reference.md sets the three cells beside the kit's sky130_fd_sc_hd__inv_1. Two
 dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both corners and no longer do at
 1.4 V, so the supported supply range is 0.3 to 1.0 V.
@@ -60,10 +58,12 @@ stay positive all along. The output is then freed and the input stepped both way
 be on the right side of VDD/2 a hundred time units after each edge, a unit being dls_inv_1's
 rise delay at the middle of the corner's Liberty table. The latch is swept one output at a time
 with the other held at the level that it has at that point of the edge, and then reset and set.
-The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. The cells as drawn fail
-them in 1 to 12 samples of 40 for each input but the latch's RESET_B, which passes, every failing
-sample with its output held near ground after the edge that should raise it, and each failing row
-stands in `signoff/pending`.
+The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. dls_inv_1 and the latch's
+RESET_B pass them at both corners, and every input passes at ss_025C_0v36. At tt_025C_0v40
+dls_nand2_1 fails 1 sample of 40 on A and 2 on B, the latch's SET_B 3 and dls_nor2_1 5 on each
+input, nearly all with the output held near ground after the edge that should raise it, and
+each of those rows stands in `signoff/pending`. reports/sizing_inv_1.md and
+reports/sizing_nand2_nor2.md give the sizes that this needed and runs with more samples.
 
 dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half
 (output Q) on the left and the RESET_B half (output Q_N) on the right, each with the other's
@@ -71,7 +71,7 @@ output on its B gates. Q runs on met1 along the 1.87 um track from its Y column 
 of the right half's B, and Q_N along the 0.85 um track to the left half's B, so the tracks of
 SET_B and RESET_B stay free. Two identical halves resolve from a supply ramp at ss only by the
 simulator's rounding, so the SET_B half's two pull-downs are 0.44 um wide against 0.42 um
-elsewhere, which splits the latch in 0.6 to 1.0 s. The sizes of both halves are
+elsewhere, which gives the latch the power-up split in the table above. The sizes of both halves are
 `dls_srlatch::DEFAULT_SIZES`. dlschar writes the latch's Verilog model from its Liberty, two
 cross-coupled `nand` primitives with a path delay for each set and reset edge and a `$width` for
 each input, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since both inputs
@@ -243,9 +243,9 @@ arc, each table point takes the slowest.
 
 `make test` runs `dlschar step-check`, which measures dls_inv_1's table corners at ss again with a
 ten times finer step and with a three times longer hold. Every delay, slew and capacitance must
-move by under 1%, and moves by under 0.1%. Internal energy does not meet 1%. Over a window of tens
+move by under 1%, and moves by under 0.2%. Internal energy does not meet 1%. Over a window of tens
 of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
-by about 0.3% with the step, so the energy moves by 0.001 to 0.05 fJ. This miss stands in
+by about 0.3% with the step, so the energy moves by 0.012 to 0.072 fJ. This miss stands in
 `signoff/pending` as `library:energy_step_check`, and the energies in lib/ should be read with that
 spread. signoff's own energy figure at dls_nand2_1's ss point lies below its resolution for the
 same reason, which its 'tool:' row quotes.
@@ -308,18 +308,18 @@ extracted netlist to 0.5%, from half to twice dlschar's figure and with a maximu
 of the pulse, and requires `min_pulse_width_low` to be 1.2 times our threshold within 3%. A pulse
 of the Liberty's width must flip the latch and one of 0.7 times it must not. Every run is its own
 deck, benches/pulse_srlatch_1.sp, in its own folder under build/hand_checks/pulse_width. In the
-`make char-test` run on the `make lib` Liberty, the bisection gave 1.8432 s at 681 ms and 31.5 fF
-against dlschar's 1.8414 s, and the Liberty's 2.2096 s is 0.999 of 1.2 times it.
+`make char-test` run on the `make lib` Liberty of commit d490023, the bisection gave 1.2808 s at
+530 ms and 30.3 fF against dlschar's 1.2833 s, and the Liberty's 1.5400 s is 1.002 of 1.2 times it.
 
-dlschar's thresholds from the `make lib` run, on the extracted netlist and the continuous set,
-with both outputs at the load:
+dlschar's thresholds from the `make lib` run of commit d490023, on the extracted netlist and the
+continuous set, with both outputs at the load:
 
 | corner | input | fastest slew, least load | fastest slew, greatest load | slowest slew, least load | slowest slew, greatest load |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_0v40 | SET_B | 0.222 s | 1.22 s | 1.13 s | 1.84 s |
-| tt_025C_0v40 | RESET_B | 0.211 s | 1.14 s | 1.12 s | 1.79 s |
-| ss_025C_0v36 | SET_B | 1.74 s | 9.38 s | 11.8 s | 17.7 s |
-| ss_025C_0v36 | RESET_B | 1.55 s | 8.45 s | 9.93 s | 16.3 s |
+| tt_025C_0v40 | SET_B | 0.148 s | 0.865 s | 0.811 s | 1.28 s |
+| tt_025C_0v40 | RESET_B | 0.132 s | 0.781 s | 0.767 s | 1.23 s |
+| ss_025C_0v36 | SET_B | 1.46 s | 8.40 s | 7.08 s | 13.0 s |
+| ss_025C_0v36 | RESET_B | 1.24 s | 7.52 s | 5.28 s | 12.1 s |
 
 dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
 axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
@@ -382,7 +382,7 @@ build/block/flow.log, and build/block/6_final.odb and 6_final.gds are what signo
 reads. The netlist goes to the floorplan as written (SYNTH_NETLIST_FILES), and `dls_*` is in
 DONT_USE_CELLS, so yosys and the repair steps never pick our cells. The kit's tap cells come
 from the platform's tapcell step. OpenROAD runs with as many threads as `nproc` gives, or as
-`BLOCK_CORES` sets. The run in reports/block.md took 49 s on 2 cores (`taskset -c 0,1`), against
+`BLOCK_CORES` sets. The run in reports/block.md took 46 s on 2 cores (`taskset -c 0,1`), against
 the plan's 10 minutes.
 
 Our Liberty is at 0.4 V and DLS slews reach seconds, so the flow must leave DLS cells and their
