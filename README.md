@@ -39,15 +39,15 @@ the extracted layout of commit d490023 gives, each figure the worse input's:
 The latch powers up with Q low at both corners. `drive_levels` drives and holds the latch from
 the library's worst levels as well.
 
-The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which
-signoff simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure but two also holds on
-the kit's micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_inv_1's
-nm_high is 47.2 mV and dls_nor2_1's window 48.8 mV against a bound of 50, and each stands in
-`signoff/pending`. reports/model_sets.md gives both sets side by side, and
-reports/model_set_study.md explains the footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md, and
-reports/inv_1_reference.md sets the three cells beside the kit's sky130_fd_sc_hd__inv_1. Two
-dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both corners and no longer do at
-1.4 V, so the supported supply range is 0.3 to 1.0 V.
+The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which signoff
+simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure but two also holds on the kit's
+micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_inv_1's nm_high is
+47.2 mV and dls_nor2_1's window 48.8 mV against a bound of 50, and each stands in `signoff/pending`.
+reports/model_sets.md gives both sets side by side, and reports/model_set_study.md explains the
+footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and
+reports/sizing_nand2_nor2.md, and reports/inv_1_reference.md sets the three cells beside the kit's
+sky130_fd_sc_hd__inv_1. Two dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both
+corners and no longer do at 1.4 V, so the supported supply range is 0.3 to 1.0 V.
 
 Every input is also run under the kit's mismatch models at both corners, 40 samples each, by
 benches/mismatch.py through signoff's `samples`. A sample is one draw of the cell, run on each
@@ -65,17 +65,16 @@ input, nearly all with the output held near ground after the edge that should ra
 each of those rows stands in `signoff/pending`. reports/sizing_inv_1.md and
 reports/sizing_nand2_nor2.md give the sizes that this needed and runs with more samples.
 
-dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half
-(output Q) on the left and the RESET_B half (output Q_N) on the right, each with the other's
-output on its B gates. Q runs on met1 along the 1.87 um track from its Y column to the middle
-of the right half's B, and Q_N along the 0.85 um track to the left half's B, so the tracks of
-SET_B and RESET_B stay free. Two identical halves resolve from a supply ramp at ss only by the
-simulator's rounding, so the SET_B half's two pull-downs are 0.44 um wide against 0.42 um
-elsewhere, which gives the latch the power-up split in the table above. The sizes of both halves are
-`dls_srlatch::DEFAULT_SIZES`. dlschar writes the latch's Verilog model from its Liberty, two
-cross-coupled `nand` primitives with a path delay for each set and reset edge and a `$width` for
-each input, and signoff's logic check runs it with `legal = "SET_B | RESET_B"`, since both inputs
-must never be low together.
+dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half (output Q)
+on the left and the RESET_B half (output Q_N) on the right, each with the other's output on its B
+gates. Q runs on met1 along the 1.87 um track from its Y column to the middle of the right half's
+B, and Q_N along the 0.85 um track to the left half's B, so the tracks of SET_B and RESET_B stay
+free. Two identical halves resolve from a supply ramp at ss only by the simulator's rounding, so
+the SET_B half's two pull-downs are 0.44 um wide against 0.42 um elsewhere, which gives the latch
+the power-up split in the table above. The sizes of both halves are `dls_srlatch::DEFAULT_SIZES`.
+dlschar writes the latch's Verilog model from its Liberty, two cross-coupled `nand` primitives with
+a path delay for each set and reset edge and a `$width` for each input, and signoff's logic check
+runs it with `legal = "SET_B | RESET_B"`, since both inputs must never be low together.
 
 Every other cell of the plan is a row in `signoff/pending`.
 

@@ -39,10 +39,10 @@ at ss (nand2 34.0 mV and nor2 29.2 mV over the bound).
 ## Ramp rate
 
 The benches ramp each input over 1600 s. Halving the rate (`--at ramp=3200` on the same
-commands, commit 2979ddb, with the sizes of that tree) moved the thresholds of each input by at most 0.12 mV at tt and 0.68 mV at ss for
-dls_nand2_1 (vdls_l of input B), and at most 0.13 mV at tt and 0.78 mV at ss for dls_nor2_1
-(vdls_l of input A). The same run moved dls_inv_1's by at most 0.10 and 0.59 mV. All are inside
-the bound that the benches' headers state.
+commands, commit 2979ddb, with the sizes of that tree) moved the thresholds of each input by at
+most 0.12 mV at tt and 0.68 mV at ss for dls_nand2_1 (vdls_l of input B), and at most 0.13 mV at
+tt and 0.78 mV at ss for dls_nor2_1 (vdls_l of input A). The same run moved dls_inv_1's by at
+most 0.10 and 0.59 mV. All are inside the bound that the benches' headers state.
 
 ## How the sizes were chosen
 
@@ -66,6 +66,7 @@ is of samples in which any input fails.
 | dls_nor2_1 | one pull-down (chosen) | header 0.45, pull-ups 0.55, pull-downs 0.42/0.175 | 29 of 600 (extracted: 44 of 600) | 0 of 300 |
 | dls_nor2_1 | one pull-down | the same with pull-ups 0.65 and a 0.66/0.175 footer | 8 of 600 | 1 of 300 |
 | dls_nor2_1 | one pull-down | the chosen sizes with a 0.66/0.175 footer | 7 of 600 | 2 of 300 |
+| dls_nor2_1 | one pull-down | the chosen sizes with two header fingers | 17 of 600 | not run |
 
 dls_nor2_1 stays the weakest cell at tt, because both of its pull-downs leak on the rising edge
 against a header path through two pull-ups in series. A 0.175 um footer cuts its failures at tt
