@@ -15,10 +15,20 @@ pub struct Device {
 }
 
 impl Device {
-    pub const SMALLEST: Device = Device {
-        width: MODEL_MIN_WIDTH,
-        length: 150,
-    };
+    pub const SMALLEST: Device = Device::new(MODEL_MIN_WIDTH, 150);
+
+    /// The nfet pull-down at its lowest leakage and mismatch spread. 0.175 um stays short of the
+    /// models' 0.18 um bin edge, where ngspice's binning modes choose different bins.
+    pub const PULL_DOWN: Device = Device::new(MODEL_MIN_WIDTH, 175);
+
+    /// The footer that holds on both model sets. The micro-binned models are binned by width
+    /// and leave a footer almost no current at ss outside about 0.60 to 0.70 um (0.55 and
+    /// 0.75 um miss), and none at all at 0.175 um long.
+    pub const FOOTER: Device = Device::new(660, 150);
+
+    pub const fn new(width: Coord, length: Coord) -> Device {
+        Device { width, length }
+    }
 }
 
 /// Drawn sizes of the four devices of a DLS gate. Where a cell has two pull-ups or two
@@ -32,15 +42,6 @@ pub struct GateSizes {
 }
 
 impl GateSizes {
-    pub const fn uniform(device: Device) -> GateSizes {
-        GateSizes {
-            header: device,
-            pull_up: device,
-            pull_down: device,
-            footer: device,
-        }
-    }
-
     pub fn named(&self) -> [(&'static str, Device); 4] {
         [
             ("header", self.header),

@@ -14,27 +14,11 @@ use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_below, RowCell};
 
-// Keep the footer at exactly 0.66 um. The micro-binned models are binned by width and
-// leave it almost no current at ss outside about 0.60 to 0.70 um (0.55 and 0.75 um miss).
-// The pull-down's 0.175 um length stays short of the models' 0.18 um bin edge, where
-// ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device {
-        width: 430,
-        length: 150,
-    },
-    pull_up: Device {
-        width: 500,
-        length: 150,
-    },
-    pull_down: Device {
-        width: 420,
-        length: 175,
-    },
-    footer: Device {
-        width: 660,
-        length: 150,
-    },
+    header: Device::new(430, 150),
+    pull_up: Device::new(500, 150),
+    pull_down: Device::PULL_DOWN,
+    footer: Device::FOOTER,
 };
 
 // lower edge of the pull-up island; keeps the A poly contact 0.235 um clear

@@ -6,25 +6,11 @@ use crate::device::{check_drawable, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
-// The pull-downs are 0.175 um long, not 0.18 um: 0.18 um is a bin edge of the models,
-// where ngspice's binning modes choose different bins.
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device {
-        width: 450,
-        length: 150,
-    },
-    pull_up: Device {
-        width: 500,
-        length: 150,
-    },
-    pull_down: Device {
-        width: 420,
-        length: 175,
-    },
-    footer: Device {
-        width: 660,
-        length: 150,
-    },
+    header: Device::new(450, 150),
+    pull_up: Device::new(500, 150),
+    pull_down: Device::PULL_DOWN,
+    footer: Device::FOOTER,
 };
 
 // lower edge of the pull-down island

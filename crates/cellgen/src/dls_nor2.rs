@@ -15,23 +15,10 @@ use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device {
-        width: 450,
-        length: 150,
-    },
-    pull_up: Device {
-        width: 550,
-        length: 150,
-    },
-    // not 180 nm, a bin edge of the models where ngspice's binning modes disagree
-    pull_down: Device {
-        width: 420,
-        length: 175,
-    },
-    footer: Device {
-        width: 660,
-        length: 150,
-    },
+    header: Device::new(450, 150),
+    pull_up: Device::new(550, 150),
+    pull_down: Device::PULL_DOWN,
+    footer: Device::FOOTER,
 };
 
 // design review R5

@@ -19,10 +19,7 @@ pub struct LatchSizes {
 /// power-up state.
 pub const DEFAULT_SIZES: LatchSizes = LatchSizes {
     set: GateSizes {
-        pull_down: Device {
-            width: 440,
-            length: 175,
-        },
+        pull_down: Device::new(440, Device::PULL_DOWN.length),
         ..dls_nand2::DEFAULT_SIZES
     },
     reset: dls_nand2::DEFAULT_SIZES,

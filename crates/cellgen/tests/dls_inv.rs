@@ -4,12 +4,11 @@ mod common;
 use cellgen::device::{Device, GateSizes};
 use cellgen::dls_inv::{self, DEFAULT_SIZES};
 use cellgen::tech::Tech;
-use cellgen::template::layer;
 use cellgen::views;
 use geom::lef::Direction;
-use geom::{Cell, Coord, Region};
+use geom::{Cell, Coord};
 
-use common::{outline, tech};
+use common::{drains_under, generated, outline, tech};
 
 fn inv(tech: &Tech, sizes: &GateSizes) -> Cell {
     dls_inv::generate(tech, "dls_inv_1", sizes).unwrap()
@@ -100,11 +99,7 @@ fn wider_footers_widen_the_cell_by_whole_sites() {
 #[test]
 fn antenna_areas_match_the_hand_count() {
     let tech = tech();
-    let generated = cellgen::library(&tech).unwrap();
-    let inv = generated
-        .iter()
-        .find(|g| g.cell.name == "dls_inv_1")
-        .expect("dls_inv_1 in the library");
+    let inv = generated(&tech, "dls_inv_1");
     let pin = |name: &str| inv.abstract_.pins.iter().find(|p| p.name == name).unwrap();
 
     // A drives the pull-up, 0.5/0.15 um, and the pull-down, 0.42/0.175 um, in
@@ -121,20 +116,6 @@ fn antenna_areas_match_the_hand_count() {
     assert_eq!(pin("Y").diff_area, Some(253_800));
     assert_eq!(pin("Y").gate_area, None);
 
-    // the same two drains as drawn: diffusion pieces between gates with a contact under Y
-    let cell = &inv.cell;
-    let y_li1 = Region::from_rects(&pin("Y").shapes.iter().map(|(_, r)| *r).collect::<Vec<_>>());
-    let contacts = cell.region(layer("licon1")).intersection(&y_li1);
-    let terminals = cell.region(layer("diff")).difference(&cell.region(layer("poly")));
-    let mut drains: Vec<(Coord, Coord)> = terminals
-        .pieces()
-        .iter()
-        .filter(|piece| piece.overlaps(&contacts))
-        .map(|piece| {
-            let bbox = piece.bbox().unwrap();
-            (bbox.height(), bbox.width())
-        })
-        .collect();
-    drains.sort();
-    assert_eq!(drains, [(420, 265), (500, 285)]);
+    // the same two drains as drawn
+    assert_eq!(drains_under(&inv, "Y"), [(false, 420, 265), (true, 500, 285)]);
 }

@@ -4,12 +4,11 @@ mod common;
 use cellgen::device::{Device, GateSizes};
 use cellgen::dls_nand2::{self, DEFAULT_SIZES};
 use cellgen::tech::Tech;
-use cellgen::template::layer;
 use cellgen::views;
 use geom::lef::Direction;
-use geom::{Cell, Coord, Region};
+use geom::{Cell, Coord};
 
-use common::{outline, tech};
+use common::{drains_under, generated, outline, tech};
 
 fn nand2(tech: &Tech, sizes: &GateSizes) -> Cell {
     dls_nand2::generate(tech, "dls_nand2_1", sizes).unwrap()
@@ -129,11 +128,7 @@ fn widest_sizes_pass_the_cell_checks() {
 #[test]
 fn pull_ups_share_one_drain_on_y() {
     let tech = tech();
-    let generated = cellgen::library(&tech).unwrap();
-    let nand2 = generated
-        .iter()
-        .find(|g| g.cell.name == "dls_nand2_1")
-        .expect("dls_nand2_1 in the library");
+    let nand2 = generated(&tech, "dls_nand2_1");
     let pin = |name: &str| nand2.abstract_.pins.iter().find(|p| p.name == name).unwrap();
 
     // each input drives a pull-up of 0.5/0.15 um and a pull-down of 0.42/0.175 um:
@@ -148,20 +143,5 @@ fn pull_ups_share_one_drain_on_y() {
     assert_eq!(pin("Y").diff_area, Some(251_300));
 
     // the same two drains as drawn, only one of them p+
-    let cell = &nand2.cell;
-    let y_li1 = Region::from_rects(&pin("Y").shapes.iter().map(|(_, r)| *r).collect::<Vec<_>>());
-    let contacts = cell.region(layer("licon1")).intersection(&y_li1);
-    let terminals = cell.region(layer("diff")).difference(&cell.region(layer("poly")));
-    let psdm = cell.region(layer("psdm"));
-    let mut drains: Vec<(bool, Coord, Coord)> = terminals
-        .pieces()
-        .iter()
-        .filter(|piece| piece.overlaps(&contacts))
-        .map(|piece| {
-            let bbox = piece.bbox().unwrap();
-            (piece.interacts(&psdm), bbox.height(), bbox.width())
-        })
-        .collect();
-    drains.sort();
-    assert_eq!(drains, [(false, 420, 265), (true, 500, 280)]);
+    assert_eq!(drains_under(&nand2, "Y"), [(false, 420, 265), (true, 500, 280)]);
 }
