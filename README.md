@@ -59,11 +59,12 @@ be on the right side of VDD/2 a hundred time units after each edge, a unit being
 rise delay at the middle of the corner's Liberty table. The latch is swept one output at a time
 with the other held at the level that it has at that point of the edge, and then reset and set.
 The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. dls_inv_1 and the latch's
-RESET_B pass them at both corners, and every input passes at ss_025C_0v36. At tt_025C_0v40
-dls_nand2_1 fails 1 sample of 40 on A and 2 on B, the latch's SET_B 3 and dls_nor2_1 5 on each
-input, nearly all with the output held near ground after the edge that should raise it, and
-each of those rows stands in `signoff/pending`. reports/sizing_inv_1.md and
-reports/sizing_nand2_nor2.md give the sizes that this needed and runs with more samples.
+RESET_B pass them at both corners, and every input passes at ss_025C_0v36. At tt_025C_0v40 the
+other inputs fail in 1 to 5 samples of 40, nearly all with the output held near ground after the
+edge that should raise it, and each of those rows stands in `signoff/pending` with its count. Runs
+of 600 and 1000 samples fail every input at tt in 1.5% to 7.3% of them, which
+`library:mismatch_tail` lists. reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md give the
+sizes that this needed and runs with more samples.
 
 dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half (output Q)
 on the left and the RESET_B half (output Q_N) on the right, each with the other's output on its B

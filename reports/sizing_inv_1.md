@@ -97,10 +97,10 @@ times the bench's, which catches a swapped edge or a factor of 2. On the tree of
 | vdls_l_mv | 65.62 | 65.75 | 132.5 | 134.8 |
 | ioff_fa | 2.524 | 2.541 | 2.527 | 2.534 |
 
-The bench's figures under plain ngspice equal those of the signoff run. ioff_fa has not yet
-been compared with signoff's own leakage figure, which signoff computes only in its arcs check
-against a Liberty file. That comparison comes with the characterisation and stands in
-`signoff/pending`.
+The bench's figures under plain ngspice equal those of the signoff run. tests/char compares
+the Liberty's leakage with A low against ioff_fa (2.557 against 2.524 fA at tt in `make
+char-test` on d490023), and signoff's arcs check compares the Liberty's leakage with its own
+simulation of each state.
 
 The 0 C stretch point converges more slowly: halving the ramp there moves the ss thresholds by
 2.5 and 3.8 mV on the extracted netlist (same commands with `--at ramp=3200`, commit 2979ddb), so
