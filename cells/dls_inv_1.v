@@ -11,9 +11,9 @@ module dls_inv_1 (Y, A, VPWR, VGND, VPB, VNB);
 
   assign Y = ~A;
 
-  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 33000000 ns and load 8.02 fF
   specify
-    (A => Y) = (172005000.000, 55992500.000);
+    (A => Y) = (200209000.000, 85918800.000);
   endspecify
 endmodule
 `endcelldefine

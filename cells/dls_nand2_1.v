@@ -12,10 +12,10 @@ module dls_nand2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A & B);
 
-  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 33000000 ns and load 8.02 fF
   specify
-    (A => Y) = (154761000.000, 68010900.000);
-    (B => Y) = (163721000.000, 78444500.000);
+    (A => Y) = (130966000.000, 101678000.000);
+    (B => Y) = (144987000.000, 127003000.000);
   endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ module dls_nor2_1 (Y, A, B, VPWR, VGND, VPB, VNB);
 
   assign Y = ~(A | B);
 
-  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 33000000 ns and load 8.02 fF
   specify
-    (A => Y) = (189627000.000, 52207100.000);
-    (B => Y) = (217891000.000, 53889600.000);
+    (A => Y) = (211238000.000, 80234200.000);
+    (B => Y) = (242465000.000, 82594500.000);
   endspecify
 endmodule
 `endcelldefine

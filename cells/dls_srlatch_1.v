@@ -14,14 +14,14 @@ module dls_srlatch_1 (Q, Q_N, SET_B, RESET_B, VPWR, VGND, VPB, VNB);
   nand (Q, SET_B, Q_N);
   nand (Q_N, RESET_B, Q);
 
-  // tt_025C_0v40 tables at input slew 25600000 ns and load 6.66 fF
+  // tt_025C_0v40 tables at input slew 33000000 ns and load 8.02 fF
   specify
-    (negedge RESET_B => (Q +: RESET_B)) = (198741000.000);
-    (negedge SET_B => (Q -: SET_B)) = (195208000.000);
-    (negedge RESET_B => (Q_N -: RESET_B)) = (185870000.000);
-    (negedge SET_B => (Q_N +: SET_B)) = (227674000.000);
-    $width(negedge RESET_B, 1474990000.000);
-    $width(negedge SET_B, 1539960000.000);
+    (negedge RESET_B => (Q +: RESET_B)) = (222974000.000);
+    (negedge SET_B => (Q -: SET_B)) = (160729000.000);
+    (negedge RESET_B => (Q_N -: RESET_B)) = (157851000.000);
+    (negedge SET_B => (Q_N +: SET_B)) = (264224000.000);
+    $width(negedge RESET_B, 1281590000.000);
+    $width(negedge SET_B, 1304930000.000);
   endspecify
 endmodule
 `endcelldefine

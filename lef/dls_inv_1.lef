@@ -14,10 +14,10 @@ MACRO dls_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.148500 ;
+    ANTENNAGATEAREA 0.222000 ;
     PORT
       LAYER li1 ;
-        RECT 1.560 0.765 1.890 1.275 ;
+        RECT 1.945 0.765 2.275 1.275 ;
     END
   END A
   PIN VGND
@@ -60,11 +60,10 @@ MACRO dls_inv_1
     ANTENNADIFFAREA 0.253800 ;
     PORT
       LAYER li1 ;
-        RECT 1.220 0.415 1.390 0.425 ;
-        RECT 1.220 0.425 1.870 0.595 ;
-        RECT 1.220 0.595 1.390 1.445 ;
-        RECT 1.220 1.445 1.855 1.615 ;
-        RECT 1.525 1.615 1.855 2.125 ;
+        RECT 1.605 0.415 1.775 0.425 ;
+        RECT 1.605 0.425 2.255 0.595 ;
+        RECT 1.605 0.595 1.775 1.445 ;
+        RECT 1.525 1.445 1.855 2.125 ;
         RECT 1.065 2.125 1.855 2.465 ;
     END
   END Y

@@ -8,13 +8,13 @@ MACRO dls_nand2_1
   CLASS CORE ;
   FOREIGN dls_nand2_1 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.720 ;
+  SIZE 5.060 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.148500 ;
+    ANTENNAGATEAREA 0.229500 ;
     PORT
       LAYER li1 ;
         RECT 2.010 1.105 2.895 1.280 ;
@@ -23,7 +23,7 @@ MACRO dls_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.148500 ;
+    ANTENNAGATEAREA 0.229500 ;
     PORT
       LAYER li1 ;
         RECT 1.330 1.105 1.500 1.615 ;
@@ -35,7 +35,7 @@ MACRO dls_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
     END
   END VGND
   PIN VNB
@@ -51,7 +51,7 @@ MACRO dls_nand2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.870 2.910 ;
+        RECT -0.190 1.305 5.250 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -60,18 +60,20 @@ MACRO dls_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.680 2.960 ;
+        RECT 0.000 2.480 5.060 2.960 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.251300 ;
+    ANTENNADIFFAREA 0.265300 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.415 2.000 0.470 ;
-        RECT 1.525 0.470 2.480 0.640 ;
-        RECT 1.525 0.640 2.000 0.745 ;
+        RECT 1.525 0.415 1.840 0.470 ;
+        RECT 2.600 0.415 2.770 0.470 ;
+        RECT 1.525 0.470 3.250 0.640 ;
+        RECT 1.525 0.640 1.840 0.745 ;
+        RECT 2.600 0.640 2.770 0.745 ;
         RECT 1.525 0.745 1.840 0.935 ;
         RECT 1.670 0.935 1.840 1.785 ;
         RECT 1.525 1.785 1.840 1.790 ;
@@ -82,39 +84,39 @@ MACRO dls_nand2_1
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.815 0.085 ;
+        RECT 0.000 -0.085 3.780 0.085 ;
         RECT 0.335 0.085 0.505 0.255 ;
         RECT 0.335 0.255 0.505 0.415 ;
-        RECT 2.985 0.255 3.595 0.415 ;
+        RECT 3.950 0.255 4.975 0.415 ;
         RECT 0.335 0.415 0.505 0.425 ;
         RECT 0.990 0.415 1.160 0.425 ;
-        RECT 2.985 0.415 3.595 0.425 ;
+        RECT 3.950 0.415 4.975 0.425 ;
         RECT 0.335 0.425 0.505 0.605 ;
         RECT 0.990 0.425 1.160 0.605 ;
-        RECT 3.425 0.425 3.595 0.605 ;
+        RECT 4.805 0.425 4.975 0.605 ;
         RECT 0.335 0.605 0.505 1.450 ;
         RECT 0.990 0.605 1.160 1.450 ;
-        RECT 3.065 0.605 3.235 1.450 ;
-        RECT 3.425 0.605 3.595 1.450 ;
+        RECT 4.030 0.605 4.200 1.450 ;
+        RECT 4.805 0.605 4.975 1.450 ;
         RECT 0.335 1.450 0.505 1.620 ;
         RECT 0.990 1.450 1.160 1.620 ;
-        RECT 2.010 1.450 3.235 1.620 ;
-        RECT 3.425 1.450 3.595 1.620 ;
+        RECT 2.010 1.450 4.200 1.620 ;
+        RECT 4.805 1.450 4.975 1.620 ;
         RECT 0.335 1.620 0.505 2.010 ;
         RECT 0.990 1.620 1.160 2.010 ;
         RECT 2.010 1.620 2.180 2.010 ;
         RECT 2.870 1.620 3.040 2.010 ;
-        RECT 3.425 1.620 3.595 2.010 ;
+        RECT 4.805 1.620 4.975 2.010 ;
         RECT 0.335 2.010 0.505 2.120 ;
         RECT 2.010 2.010 2.180 2.120 ;
         RECT 2.870 2.010 3.040 2.120 ;
-        RECT 3.425 2.010 3.595 2.120 ;
+        RECT 4.805 2.010 4.975 2.120 ;
         RECT 0.335 2.120 0.505 2.190 ;
-        RECT 3.425 2.120 3.595 2.190 ;
+        RECT 4.805 2.120 4.975 2.190 ;
         RECT 0.335 2.190 0.870 2.360 ;
-        RECT 3.425 2.190 3.595 2.360 ;
-        RECT 3.425 2.360 3.595 2.635 ;
-        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 4.805 2.190 4.975 2.360 ;
+        RECT 4.805 2.360 4.975 2.635 ;
+        RECT 0.000 2.635 5.060 2.805 ;
   END
 END dls_nand2_1
 END LIBRARY

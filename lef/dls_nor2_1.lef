@@ -8,26 +8,25 @@ MACRO dls_nor2_1
   CLASS CORE ;
   FOREIGN dls_nor2_1 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.720 ;
+  SIZE 4.600 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.156000 ;
+    ANTENNAGATEAREA 0.222000 ;
     PORT
       LAYER li1 ;
-        RECT 2.255 1.330 2.425 2.125 ;
-        RECT 2.255 2.125 2.615 2.295 ;
+        RECT 2.980 1.330 3.150 2.295 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.156000 ;
+    ANTENNAGATEAREA 0.222000 ;
     PORT
       LAYER li1 ;
-        RECT 2.735 1.105 2.905 1.660 ;
+        RECT 3.460 1.105 3.630 1.660 ;
     END
   END B
   PIN VGND
@@ -36,7 +35,7 @@ MACRO dls_nor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
     END
   END VGND
   PIN VNB
@@ -52,7 +51,7 @@ MACRO dls_nor2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.870 2.910 ;
+        RECT -0.190 1.305 4.790 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -61,68 +60,68 @@ MACRO dls_nor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.680 2.960 ;
+        RECT 0.000 2.480 4.600 2.960 ;
     END
   END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.274350 ;
+    ANTENNADIFFAREA 0.260100 ;
     PORT
       LAYER li1 ;
-        RECT 2.495 0.390 2.665 0.425 ;
-        RECT 1.915 0.425 2.085 0.470 ;
-        RECT 2.495 0.425 2.665 0.470 ;
-        RECT 1.915 0.470 2.665 0.600 ;
-        RECT 1.075 0.600 1.245 0.640 ;
-        RECT 1.915 0.600 2.665 0.640 ;
-        RECT 1.075 0.640 1.245 0.720 ;
-        RECT 1.915 0.640 2.085 0.720 ;
-        RECT 2.495 0.640 2.665 0.720 ;
-        RECT 1.075 0.720 1.245 0.930 ;
-        RECT 1.915 0.720 2.085 0.930 ;
-        RECT 1.065 0.930 2.085 1.275 ;
-        RECT 1.915 1.275 2.085 2.125 ;
-        RECT 1.065 2.125 2.085 2.465 ;
+        RECT 3.020 0.390 3.190 0.425 ;
+        RECT 2.640 0.425 2.810 0.470 ;
+        RECT 3.020 0.425 3.190 0.470 ;
+        RECT 2.640 0.470 3.190 0.600 ;
+        RECT 1.460 0.600 1.630 0.640 ;
+        RECT 2.640 0.600 3.190 0.640 ;
+        RECT 1.460 0.640 1.630 0.720 ;
+        RECT 2.640 0.640 2.810 0.720 ;
+        RECT 3.020 0.640 3.190 0.720 ;
+        RECT 1.460 0.720 1.630 0.930 ;
+        RECT 2.640 0.720 2.810 0.930 ;
+        RECT 1.065 0.930 2.810 1.275 ;
+        RECT 2.640 1.275 2.810 2.125 ;
+        RECT 1.065 2.125 2.810 2.465 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 2.825 0.085 ;
+        RECT 0.000 -0.085 3.365 0.085 ;
         RECT 0.085 0.085 0.255 0.255 ;
         RECT 0.085 0.255 0.255 0.425 ;
-        RECT 0.620 0.255 1.700 0.425 ;
-        RECT 2.995 0.255 3.595 0.425 ;
+        RECT 0.620 0.255 2.470 0.425 ;
+        RECT 3.720 0.255 4.515 0.425 ;
         RECT 0.085 0.425 0.255 0.605 ;
         RECT 0.620 0.425 0.790 0.605 ;
-        RECT 1.530 0.425 1.700 0.605 ;
-        RECT 3.425 0.425 3.595 0.605 ;
+        RECT 2.300 0.425 2.470 0.605 ;
+        RECT 4.345 0.425 4.515 0.605 ;
         RECT 0.085 0.605 0.255 0.760 ;
         RECT 0.620 0.605 0.790 0.760 ;
-        RECT 1.530 0.605 1.700 0.760 ;
-        RECT 3.075 0.605 3.245 0.760 ;
-        RECT 3.425 0.605 3.595 0.760 ;
+        RECT 2.300 0.605 2.470 0.760 ;
+        RECT 3.800 0.605 3.970 0.760 ;
+        RECT 4.345 0.605 4.515 0.760 ;
         RECT 0.085 0.760 0.255 1.595 ;
         RECT 0.620 0.760 0.790 1.595 ;
-        RECT 3.075 0.760 3.245 1.595 ;
-        RECT 3.425 0.760 3.595 1.595 ;
+        RECT 3.800 0.760 3.970 1.595 ;
+        RECT 4.345 0.760 4.515 1.595 ;
         RECT 0.085 1.595 0.255 1.765 ;
         RECT 0.540 1.595 0.870 1.765 ;
-        RECT 3.075 1.595 3.245 1.765 ;
-        RECT 3.425 1.595 3.595 1.765 ;
-        RECT 0.085 1.765 0.255 2.005 ;
-        RECT 3.075 1.765 3.245 2.005 ;
-        RECT 3.425 1.765 3.595 2.005 ;
-        RECT 0.085 2.005 0.255 2.025 ;
-        RECT 2.810 2.005 3.245 2.025 ;
-        RECT 3.425 2.005 3.595 2.025 ;
-        RECT 0.085 2.025 0.870 2.175 ;
-        RECT 2.810 2.025 3.245 2.175 ;
-        RECT 3.425 2.025 3.595 2.175 ;
-        RECT 0.085 2.175 0.870 2.195 ;
-        RECT 3.425 2.175 3.595 2.195 ;
-        RECT 3.425 2.195 3.595 2.635 ;
-        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 3.800 1.595 3.970 1.765 ;
+        RECT 4.345 1.595 4.515 1.765 ;
+        RECT 0.085 1.765 0.255 1.980 ;
+        RECT 3.800 1.765 3.970 1.980 ;
+        RECT 4.345 1.765 4.515 1.980 ;
+        RECT 0.085 1.980 0.255 2.025 ;
+        RECT 3.535 1.980 3.970 2.025 ;
+        RECT 4.345 1.980 4.515 2.025 ;
+        RECT 0.085 2.025 0.870 2.150 ;
+        RECT 3.535 2.025 3.970 2.150 ;
+        RECT 4.345 2.025 4.515 2.150 ;
+        RECT 0.085 2.150 0.870 2.195 ;
+        RECT 4.345 2.150 4.515 2.195 ;
+        RECT 4.345 2.195 4.515 2.635 ;
+        RECT 0.000 2.635 4.600 2.805 ;
   END
 END dls_nor2_1
 END LIBRARY

@@ -18,7 +18,8 @@ impl Device {
     pub const SMALLEST: Device = Device::new(MODEL_MIN_WIDTH, 150);
 
     /// The nfet pull-down at its lowest leakage and mismatch spread. 0.175 um stays short of the
-    /// models' 0.18 um bin edge, where ngspice's binning modes choose different bins.
+    /// models' 0.18 um bin edge, where ngspice's binning modes choose different bins. Each
+    /// pull-down is drawn as PULL_DOWN_STACK such gates in series (see `stack_span`).
     pub const PULL_DOWN: Device = Device::new(MODEL_MIN_WIDTH, 175);
 
     /// The footer that holds on both model sets. The micro-binned models are binned by width
@@ -29,6 +30,24 @@ impl Device {
     pub const fn new(width: Coord, length: Coord) -> Device {
         Device { width, length }
     }
+}
+
+/// Gates in series that make one pull-down. An off stack of two leaks far less, and with a far
+/// narrower spread under mismatch, than one gate of either length: a single gate longer than
+/// 0.175 um loses the short-channel rise of the nfet's threshold and leaks more.
+pub const PULL_DOWN_STACK: Coord = 2;
+
+/// Length along the row of one pull-down stack, from the first gate's edge to the last's: the
+/// gates are poly.2 apart over an uncontacted diffusion node.
+pub fn stack_span(device: Device, tech: &Tech) -> Coord {
+    PULL_DOWN_STACK * device.length + (PULL_DOWN_STACK - 1) * tech.rule("poly.2")
+}
+
+/// Left edges of the gates of one pull-down stack whose first gate starts at x0.
+pub fn stack_gates(device: Device, tech: &Tech, x0: Coord) -> Vec<Coord> {
+    (0..PULL_DOWN_STACK)
+        .map(|i| x0 + i * (device.length + tech.rule("poly.2")))
+        .collect()
 }
 
 /// Drawn sizes of the four devices of a DLS gate. Where a cell has two pull-ups or two

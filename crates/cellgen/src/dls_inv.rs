@@ -10,7 +10,7 @@
 
 use geom::{Cell, Coord, Rect, Region};
 
-use crate::device::{check_drawable, Device, GateSizes, SizeError};
+use crate::device::{check_drawable, stack_gates, stack_span, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_below, RowCell};
 
@@ -104,7 +104,7 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     let upper_y_column = (footer_x1 + tech.rule("difftap.3") + end_cover)
         .max(footer_x1 + tech.rule("licon.9") + half - top_contact_offset);
     let header_column = upper_y_column + pitch(sizes.pull_up);
-    let lower_y_column = footer_column + pitch(sizes.pull_down);
+    let lower_y_column = footer_column + 2 * to_gate + stack_span(sizes.pull_down, tech);
     let inner_cover = half + tech.rule("licon.5a");
 
     // width: the header's lvtn keeps half its spacing from the right edge, with the Y
@@ -256,7 +256,6 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     row.label("A", a_contact_x, A_TRACK_Y);
     row.add("npc", a_contact.sized(npc_cover, npc_cover));
     let pull_down_gate_x0 = footer_column + to_gate;
-    let pull_down_gate_x1 = pull_down_gate_x0 + sizes.pull_down.length;
     let bar = Rect::new(
         pull_down_gate_x0,
         a_contact.y0 - pad_end,
@@ -264,10 +263,12 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         a_contact.y1 + pad_end,
     );
     row.add("poly", bar);
-    row.add(
-        "poly",
-        Rect::new(pull_down_gate_x0, PULL_DOWN_Y - endcap, pull_down_gate_x1, bar.y1),
-    );
+    for x0 in stack_gates(sizes.pull_down, tech, pull_down_gate_x0) {
+        row.add(
+            "poly",
+            Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, bar.y1),
+        );
+    }
     row.add(
         "poly",
         Rect::new(pull_up_gate_x0, bar.y0, pull_up_gate_x1, pull_up_y1 + endcap),

@@ -2,13 +2,13 @@
 
 use geom::{Cell, Coord, Rect, Region};
 
-use crate::device::{check_drawable, Device, GateSizes, SizeError};
+use crate::device::{check_drawable, stack_gates, stack_span, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device::new(450, 150),
-    pull_up: Device::new(500, 150),
+    header: Device::new(900, 150),
+    pull_up: Device::new(550, 150),
     pull_down: Device::PULL_DOWN,
     footer: Device::FOOTER,
 };
@@ -25,7 +25,7 @@ const Y_LABEL_Y: Coord = 850;
 const MAX_PULL_UP_WIDTH: Coord = 550;
 const MAX_PULL_DOWN_WIDTH: Coord = 480;
 const MAX_FOOTER_WIDTH: Coord = 750;
-const MAX_HEADER_WIDTH: Coord = 450;
+const MAX_HEADER_WIDTH: Coord = 900;
 const MAX_LENGTH: Coord = 180;
 const MAX_FOOTER_LENGTH: Coord = 175;
 
@@ -70,7 +70,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
 
 /// Draws the cell, short of what `RowCell::finish` writes. The footer and the pull-up
 /// island (n_hdr | B | Y | A | n_hdr) sit in the n-well half, the pull-down island
-/// (p_ftr | B | n_mid | A | Y) and the header in the p-well half. The pull-ups lie right of
+/// (p_ftr | B | b_mid | B | n_mid | A | a_mid | A | Y, each pull-down two gates in series)
+/// and the header in the p-well half. The pull-ups lie right of
 /// the pull-downs, so the A and B gates step across in two poly bars.
 /// The pull-ups share Y, so only one p+ drain sits on Y, which keeps the junction leakage
 /// on Y under the pull-down's at ss. Y leaves its contact upwards, runs left along the top
@@ -148,9 +149,9 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     let vgnd_contact_x = footer_x0 + end_cover;
     let footer_column = footer_x1 - end_cover;
     let b_down_x0 = footer_column + to_gate;
-    let b_down_x1 = b_down_x0 + sizes.pull_down.length;
+    let b_down_x1 = b_down_x0 + stack_span(sizes.pull_down, tech);
     let a_down_x0 = b_down_x1 + poly_space;
-    let a_down_x1 = a_down_x0 + sizes.pull_down.length;
+    let a_down_x1 = a_down_x0 + stack_span(sizes.pull_down, tech);
     let lower_y_column = a_down_x1 + to_gate;
 
     // offsets from the pull-up's first n_hdr contact
@@ -320,7 +321,9 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     row.label("Y", y_line, Y_LABEL_Y);
 
     // B: lower gate up to the upper bar, over to the upper gate
-    row.add("poly", Rect::new(b_down_x0, PULL_DOWN_Y - endcap, b_down_x1, b_bar_y1));
+    for x0 in stack_gates(sizes.pull_down, tech, b_down_x0) {
+        row.add("poly", Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, b_bar_y1));
+    }
     row.add("poly", Rect::new(b_down_x0, b_pad_y0, b_up_x1, b_bar_y1));
     row.add("poly", Rect::new(b_up_x0, b_pad_y0, b_up_x1, up_y1 + endcap));
     row.poly_contact(tech, b_licon_x0 + half, b_licon_y0 + half, pad_side, pad_end);
@@ -359,7 +362,9 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     );
 
     // A: lower gate up to the lower bar, over into the contact's pad, upper gate down to it
-    row.add("poly", Rect::new(a_down_x0, PULL_DOWN_Y - endcap, a_down_x1, a_bar_y1));
+    for x0 in stack_gates(sizes.pull_down, tech, a_down_x0) {
+        row.add("poly", Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, a_bar_y1));
+    }
     row.add("poly", Rect::new(a_down_x0, a_bar_y0, a_bar_x1, a_bar_y1));
     row.add("poly", Rect::new(a_up_x0, a_pad_y0, a_up_x1, up_y1 + endcap));
     row.poly_contact(tech, a_licon_x0 + half, a_licon_y0 + half, pad_end, pad_side);

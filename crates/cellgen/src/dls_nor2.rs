@@ -1,6 +1,7 @@
-//! dls_nor2_1: the DLS two-input NOR on eight sites.
+//! dls_nor2_1: the DLS two-input NOR.
 //!
-//! The footer sits over the left end of the pull-down island (p_ftr | A | Y | B | p_ftr)
+//! The footer sits over the left end of the pull-down island
+//! (p_ftr | A | a_mid | A | Y | B | b_mid | B | p_ftr, each pull-down two gates in series)
 //! with its gate lying along the row, and the series pull-ups sit over the header. Both A
 //! and B run from the pull-downs to the pull-ups as poly steps. The two pull-downs share
 //! their Y drain, which keeps the n+ junction on Y small, so that the pull-up still wins a
@@ -10,19 +11,19 @@
 
 use geom::{Cell, Coord, Rect, Region};
 
-use crate::device::{check_drawable, Device, GateSizes, SizeError};
+use crate::device::{check_drawable, stack_gates, stack_span, Device, GateSizes, SizeError};
 use crate::tech::Tech;
 use crate::template::{diagonal_clearance, li1_track_columns, met1_track_above, met1_track_below, RowCell};
 
 pub const DEFAULT_SIZES: GateSizes = GateSizes {
-    header: Device::new(450, 150),
-    pull_up: Device::new(550, 150),
+    header: Device::new(650, 150),
+    pull_up: Device::new(500, 150),
     pull_down: Device::PULL_DOWN,
     footer: Device::FOOTER,
 };
 
 // design review R5
-const MAX_HEADER_WIDTH: Coord = 450;
+const MAX_HEADER_WIDTH: Coord = 900;
 
 fn check(sizes: &GateSizes, tech: &Tech) -> Result<(), SizeError> {
     for (name, device) in sizes.named() {
@@ -126,10 +127,10 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     // p_ftr rises from the pull-downs straight into the footer, under its VGND contact
     let left_p_column = vgnd_contact_x;
     let down_a_x0 = left_p_column + to_gate;
-    let down_a_x1 = down_a_x0 + pull_down.length;
+    let down_a_x1 = down_a_x0 + stack_span(pull_down, tech);
     let y_column = down_a_x1 + to_gate;
     let down_b_x0 = y_column + to_gate;
-    let down_b_x1 = down_b_x0 + pull_down.length;
+    let down_b_x1 = down_b_x0 + stack_span(pull_down, tech);
     let right_p_column = down_b_x1 + to_gate;
 
     // Y contact of the footer gate right of the island, as high as the VPWR li1 rail
@@ -188,7 +189,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         "its lvtn comes within lvtn.9 of hvtp",
     )?;
 
-    // pull-down island, p_ftr | A | Y | B | p_ftr, with the p_ftr ends joined under it
+    // pull-down island, p_ftr | A | a_mid | A | Y | B | b_mid | B | p_ftr, with the p_ftr
+    // ends joined under it
     row.add(
         "diff",
         Rect::new(left_p_column - end_cover, down_y0, right_p_column + end_cover, down_y1),
@@ -262,10 +264,14 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     );
     let down_gate_y0 = down_y0 - endcap;
     let up_gate_y1 = up_y1 + endcap;
-    row.add("poly", Rect::new(down_a_x0, down_gate_y0, down_a_x1, a_step_y1));
+    for x0 in stack_gates(pull_down, tech, down_a_x0) {
+        row.add("poly", Rect::new(x0, down_gate_y0, x0 + pull_down.length, a_step_y1));
+    }
     row.add("poly", Rect::new(down_a_x0, a_step_y0, up_a_x1, a_step_y1));
     row.add("poly", Rect::new(up_a_x0, a_step_y0, up_a_x1, up_gate_y1));
-    row.add("poly", Rect::new(down_b_x0, down_gate_y0, down_b_x1, b_step_y1));
+    for x0 in stack_gates(pull_down, tech, down_b_x0) {
+        row.add("poly", Rect::new(x0, down_gate_y0, x0 + pull_down.length, b_step_y1));
+    }
     row.add("poly", Rect::new(down_b_x0, b_step_y0, up_b_x1, b_step_y1));
     row.add("poly", Rect::new(up_b_x0, b_step_y0, up_b_x1, up_gate_y1));
 

@@ -77,20 +77,20 @@ fn longer_devices_widen_the_cell_by_whole_sites() {
         sizes.pull_down.length = length;
         sizes
     };
-    assert_eq!(sites(&longer(150)), 6);
+    assert_eq!(sites(&longer(150)), 7);
     assert_eq!(sites(&DEFAULT_SIZES), 7);
-    assert_eq!(sites(&longer(500)), 7);
+    assert_eq!(sites(&longer(500)), 9);
 }
 
 #[test]
-fn wider_footers_widen_the_cell_by_whole_sites() {
+fn footers_up_to_the_widest_keep_seven_sites() {
     let tech = tech();
     let sites = |width: Coord, pull_down: Coord| {
         let mut sizes = with_footer(width, 180);
         sizes.pull_down.length = pull_down;
         outline(&inv(&tech, &sizes)).width() / tech.site_width
     };
-    assert_eq!(sites(420, 150), 6);
+    assert_eq!(sites(420, 150), 7);
     assert_eq!(sites(820, 150), 7);
     assert_eq!(sites(420, 175), 7);
     assert_eq!(sites(820, 175), 7);
@@ -102,10 +102,10 @@ fn antenna_areas_match_the_hand_count() {
     let inv = generated(&tech, "dls_inv_1");
     let pin = |name: &str| inv.abstract_.pins.iter().find(|p| p.name == name).unwrap();
 
-    // A drives the pull-up, 0.5/0.15 um, and the pull-down, 0.42/0.175 um, in
-    // cells/dls_inv_1.spice: 0.5 x 0.15 + 0.42 x 0.175 = 0.1485 um2
-    assert_eq!(pin("A").gate_area, Some(500 * 150 + 420 * 175));
-    assert_eq!(pin("A").gate_area, Some(148_500));
+    // A drives the pull-up, 0.5/0.15 um, and the two gates of the pull-down, 0.42/0.175 um
+    // each, in cells/dls_inv_1.spice: 0.5 x 0.15 + 2 x 0.42 x 0.175 = 0.222 um2
+    assert_eq!(pin("A").gate_area, Some(500 * 150 + 2 * 420 * 175));
+    assert_eq!(pin("A").gate_area, Some(222_000));
     assert_eq!(pin("A").diff_area, None);
 
     // Y's drains: the pull-up's, 0.5 um wide, runs 0.285 um from the gate to the island's

@@ -17,7 +17,7 @@ fn nand2(tech: &Tech, sizes: &GateSizes) -> Cell {
 fn widest() -> GateSizes {
     GateSizes {
         header: Device {
-            width: 450,
+            width: 900,
             length: 150,
         },
         pull_up: Device {
@@ -44,8 +44,8 @@ fn width_is_whole_sites() {
         assert_eq!(frame.height(), tech.row_height);
         frame.width() / tech.site_width
     };
-    assert_eq!(sites(&DEFAULT_SIZES), 8);
-    assert_eq!(sites(&widest()), 9);
+    assert_eq!(sites(&DEFAULT_SIZES), 11);
+    assert_eq!(sites(&widest()), 11);
 }
 
 #[test]
@@ -68,7 +68,7 @@ fn sizes_past_the_layout_limits_are_refused() {
         (pull_up, 550, 10),
         (pull_down, 480, 10),
         (footer, 750, 10),
-        (header, 450, 10),
+        (header, 900, 10),
         (pull_up_length, 180, 5),
         (pull_down_length, 180, 5),
         (footer_length, 175, 5),
@@ -131,17 +131,17 @@ fn pull_ups_share_one_drain_on_y() {
     let nand2 = generated(&tech, "dls_nand2_1");
     let pin = |name: &str| nand2.abstract_.pins.iter().find(|p| p.name == name).unwrap();
 
-    // each input drives a pull-up of 0.5/0.15 um and a pull-down of 0.42/0.175 um:
-    // 0.5 x 0.15 + 0.42 x 0.175 = 0.1485 um2
-    assert_eq!(pin("A").gate_area, Some(500 * 150 + 420 * 175));
-    assert_eq!(pin("B").gate_area, Some(148_500));
+    // each input drives a pull-up of 0.55/0.15 um and a pull-down of two 0.42/0.175 um gates
+    // in series: 0.55 x 0.15 + 2 x 0.42 x 0.175 = 0.2295 um2
+    assert_eq!(pin("A").gate_area, Some(550 * 150 + 2 * 420 * 175));
+    assert_eq!(pin("B").gate_area, Some(229_500));
 
-    // Y's drains: the 0.28 um between the pull-up gates, 0.5 um wide, and the pull-down's
+    // Y's drains: the 0.28 um between the pull-up gates, 0.55 um wide, and the pull-down's
     // 0.265 um to the inner contact's edge, 0.42 um wide, so
-    // 0.5 x 0.28 + 0.42 x 0.265 = 0.2513 um2
-    assert_eq!(pin("Y").diff_area, Some(500 * 280 + 420 * 265));
-    assert_eq!(pin("Y").diff_area, Some(251_300));
+    // 0.55 x 0.28 + 0.42 x 0.265 = 0.2653 um2
+    assert_eq!(pin("Y").diff_area, Some(550 * 280 + 420 * 265));
+    assert_eq!(pin("Y").diff_area, Some(265_300));
 
     // the same two drains as drawn, only one of them p+
-    assert_eq!(drains_under(&nand2, "Y"), [(false, 420, 265), (true, 500, 280)]);
+    assert_eq!(drains_under(&nand2, "Y"), [(false, 420, 265), (true, 550, 280)]);
 }

@@ -6,10 +6,10 @@ use cellgen::dls_nor2::{self, DEFAULT_SIZES};
 use common::{outline, tech};
 
 #[test]
-fn width_is_eight_sites() {
+fn width_is_ten_sites() {
     let tech = tech();
     let cell = dls_nor2::generate(&tech, "dls_nor2_1", &DEFAULT_SIZES).unwrap();
-    assert_eq!(outline(&cell).width() / tech.site_width, 8);
+    assert_eq!(outline(&cell).width() / tech.site_width, 10);
 }
 
 #[test]
@@ -25,10 +25,10 @@ fn longer_devices_widen_the_cell_by_whole_sites() {
         assert_eq!(width % tech.site_width, 0);
         width / tech.site_width
     };
-    assert_eq!(sites(150, 150), 8);
-    assert_eq!(sites(180, 180), 8);
-    assert_eq!(sites(200, 150), 8);
-    assert_eq!(sites(210, 150), 9);
+    assert_eq!(sites(150, 150), 10);
+    assert_eq!(sites(180, 180), 10);
+    assert_eq!(sites(210, 150), 10);
+    assert_eq!(sites(250, 150), 11);
 }
 
 #[test]
@@ -42,12 +42,11 @@ fn footer_widths_of_the_model_study_are_drawn() {
     };
     for length in [150, 160, 170, 180] {
         for width in [420, 550, 600, 660, 700, 750] {
-            assert!(sites(width, length) <= 9, "{width}/{length}");
+            assert_eq!(sites(width, length), 10, "{width}/{length}");
         }
     }
-    assert_eq!(sites(660, 150), 8);
-    assert_eq!(sites(670, 150), 9);
-    assert_eq!(sites(1130, 150), 10);
+    assert_eq!(sites(1300, 150), 10);
+    assert_eq!(sites(1600, 150), 11);
 }
 
 #[test]
@@ -68,7 +67,7 @@ fn sizes_past_the_layout_limits_are_refused() {
         (pull_up, 670),
         (pull_down, 650),
         (footer_length, 340),
-        (header, 450),
+        (header, 900),
         (header_length, 210),
     ] {
         assert!(at(change, limit).is_ok(), "{limit}");

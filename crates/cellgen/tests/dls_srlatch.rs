@@ -60,16 +60,17 @@ fn sizes_of(cell: &Cell, kind: Kind) -> Vec<(Coord, Coord)> {
 }
 
 #[test]
-fn twelve_devices_of_two_nand2_halves() {
+fn sixteen_devices_of_two_nand2_halves() {
     let tech = tech();
     let cell = latch(&tech, &DEFAULT_SIZES);
-    assert_eq!(devices(&cell).len(), 12);
-    assert_eq!(sizes_of(&cell, Kind::Header), vec![(450, 150); 2]);
-    assert_eq!(sizes_of(&cell, Kind::PullUp), vec![(500, 150); 4]);
+    assert_eq!(devices(&cell).len(), 16);
+    assert_eq!(sizes_of(&cell, Kind::Header), vec![(900, 150); 2]);
+    assert_eq!(sizes_of(&cell, Kind::PullUp), vec![(550, 150); 4]);
     assert_eq!(sizes_of(&cell, Kind::Footer), vec![(660, 150); 2]);
     let mut pull_downs = sizes_of(&cell, Kind::PullDown);
     pull_downs.sort();
-    assert_eq!(pull_downs, vec![(420, 175), (420, 175), (440, 175), (440, 175)]);
+    // two gates in series for each input
+    assert_eq!(pull_downs, [vec![(420, 175); 4], vec![(440, 175); 4]].concat());
 }
 
 #[test]
@@ -108,11 +109,11 @@ fn set_half_pull_downs_are_wider() {
 }
 
 #[test]
-fn sixteen_sites() {
+fn twenty_two_sites() {
     let tech = tech();
     let cell = latch(&tech, &DEFAULT_SIZES);
     checks::whole_sites(&tech, &cell);
-    assert_eq!(outline(&cell).width() / tech.site_width, 16);
+    assert_eq!(outline(&cell).width() / tech.site_width, 22);
 }
 
 #[test]

@@ -42,7 +42,7 @@ pub fn header_in_lvtn(tech: &Tech, cell: &Cell) {
     for header in &headers {
         let finger = header.bbox().unwrap();
         assert!(lvtn.contains_rect(&finger.sized(cover, cover)), "{name}");
-        assert!(finger.width().max(finger.height()) <= 450, "{name}: finger {finger:?}");
+        assert!(finger.width().max(finger.height()) <= 900, "{name}: finger {finger:?}");
     }
 
     // half of lvtn.2 from every edge, so mirrored rows and neighbours keep their spacing

@@ -11,13 +11,13 @@ The last row of each table is the kit's sky130_fd_sc_hd__inv_1, which dlschar ch
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 8.76 | 1.56 | 21.8 to 886 | 6.81 to 309 | 0.116 to 0.413 | 1.01 to 1.02 | 3.39 to 530 | 1.46 to 30.3 |
-| dls_nand2_1 | 10.0 | 1.54 to 1.60 | 22.6 to 888 | 10.1 to 308 | 0.135 to 0.562 | 1.02 to 1.12 | 3.39 to 530 | 1.46 to 30.3 |
-| dls_nor2_1 | 10.0 | 1.60 to 1.78 | 16.4 to 1000 | 7.29 to 353 | 0.115 to 0.573 | 1.05 to 1.15 | 3.39 to 530 | 1.46 to 30.3 |
-| dls_srlatch_1 | 20.0 | 1.47 to 1.51 | 81.2 to 941 | 12.9 to 324 | 0.932 to 1.31 | 2.10 to 2.19 | 3.39 to 530 | 1.46 to 30.3 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -93.9 to 102 | 0.482 to 46.1 | 0.190 to 74.8 | 0.659 to 8.41 | 3.39 to 530 | 1.46 to 30.3 |
+| dls_inv_1 | 8.76 | 2.04 | 32.0 to 934 | 10.5 to 347 | 0.113 to 0.381 | 1.01 to 1.07 | 5.25 to 521 | 1.85 to 34.7 |
+| dls_nand2_1 | 13.8 | 1.96 to 2.02 | 28.4 to 747 | 17.6 to 216 | 0.157 to 0.675 | 1.21 to 1.54 | 5.25 to 521 | 1.85 to 34.7 |
+| dls_nor2_1 | 12.5 | 2.09 to 2.34 | 25.3 to 995 | 11.9 to 335 | 0.132 to 0.552 | 1.16 to 1.26 | 5.25 to 521 | 1.85 to 34.7 |
+| dls_srlatch_1 | 27.5 | 1.86 to 1.92 | 72.4 to 841 | 20.8 to 223 | 1.10 to 1.38 | 2.59 to 2.78 | 5.25 to 521 | 1.85 to 34.7 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.76 | -92.2 to 101 | 0.690 to 45.8 | 0.337 to 73.5 | 0.659 to 8.41 | 5.25 to 521 | 1.85 to 34.7 |
 
-dls_srlatch_1 takes low pulses of at least 1470 ms on RESET_B and 1540 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 1280 ms on RESET_B and 1300 ms on SET_B.
 
 From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the continuous model set.
 
@@ -25,12 +25,12 @@ From the `make lib` run of dlschar at tt_025C_0v40 (0.4 V, 25 °C) on the contin
 
 | Cell | Area (um2) | Input capacitance (fF) | Delay (ms) | Slew (ms) | Internal energy (fJ) | Leakage (fW) | Input slew axis (ms) | Load axis (fF) |
 |---|---|---|---|---|---|---|---|---|
-| dls_inv_1 | 8.76 | 1.55 | 411 to 8920 | 154 to 4210 | -0.364 to 0.179 | 0.910 to 0.911 | 76.5 to 6840 | 1.42 to 30.1 |
-| dls_nand2_1 | 10.0 | 1.48 to 1.56 | 357 to 9690 | 204 to 4560 | -0.557 to 1.21 | 0.837 to 0.997 | 76.5 to 6840 | 1.42 to 30.1 |
-| dls_nor2_1 | 10.0 | 1.58 to 1.75 | 299 to 6600 | 156 to 3910 | -1.06 to 0.885 | 0.866 to 1.04 | 76.5 to 6840 | 1.42 to 30.1 |
-| dls_srlatch_1 | 20.0 | 1.43 to 1.46 | 893 to 8720 | 217 to 4040 | 0.697 to 1.48 | 1.76 to 1.87 | 76.5 to 6840 | 1.42 to 30.1 |
-| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -1930 to 2020 | 8.32 to 507 | 0.589 to 90.6 | 0.273 to 2.19 | 76.5 to 6840 | 1.42 to 30.1 |
+| dls_inv_1 | 8.76 | 2.01 | 507 to 9660 | 230 to 4760 | -0.494 to 0.380 | 0.913 to 0.919 | 114 to 7140 | 1.80 to 34.4 |
+| dls_nand2_1 | 13.8 | 1.92 to 1.96 | 388 to 8910 | 248 to 2350 | -0.797 to 1.30 | 1.07 to 1.34 | 114 to 7140 | 1.80 to 34.4 |
+| dls_nor2_1 | 12.5 | 2.05 to 2.30 | 414 to 7440 | 242 to 3490 | -1.07 to 1.08 | 0.967 to 1.13 | 114 to 7140 | 1.80 to 34.4 |
+| dls_srlatch_1 | 27.5 | 1.81 to 1.86 | 688 to 8160 | 285 to 2300 | 0.830 to 1.33 | 2.20 to 2.42 | 114 to 7140 | 1.80 to 34.4 |
+| sky130_fd_sc_hd__inv_1 (kit) | 3.75 | 1.74 | -2010 to 2120 | 11.5 to 533 | 0.952 to 94.6 | 0.273 to 2.19 | 114 to 7140 | 1.80 to 34.4 |
 
-dls_srlatch_1 takes low pulses of at least 14500 ms on RESET_B and 15600 ms on SET_B.
+dls_srlatch_1 takes low pulses of at least 13700 ms on RESET_B and 14200 ms on SET_B.
 
 From the `make lib` run of dlschar at ss_025C_0v36 (0.36 V, 25 °C) on the continuous model set.

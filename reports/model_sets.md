@@ -7,69 +7,69 @@ Every column is one `ngspice -b` run of the cell's DC bench, benches/dc_CELL.sp,
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| inv_1_window | at least 50 | 226.8 | 216.6 | 119.1 | 159.5 |
-| inv_1_vdls_l | at least 20 | 65.62 | 77.56 | 132.5 | 143.4 |
-| inv_1_vdls_h_margin | at least 20 | 107.6 | 105.9 | 108.4 | 57.16 |
-| inv_1_nm_low | at least 15 | 65.42 | 77.46 | 131.5 | 120.3 |
-| inv_1_nm_high | at least 50 | 105.6 | 104 | 92.88 | 47.2 **miss** |
-| inv_1_ioff | at most 50 | 2.524 | 2.56 | 2.527 | 2.606 |
-| inv_1_ion_tt | at least 10 | 36.96 | 45.44 |  |  |
-| inv_1_ion_ss | at least 1 |  |  | 2.359 | 2.108 |
-| voh_pct |  | 99.52 | 99.54 | 95.68 | 97.23 |
-| vol_pct |  | 0.04935 | 0.02432 | 0.2731 | 6.405 |
+| inv_1_window | at least 50 | 223.6 | 216.6 | 97.36 | 140.6 |
+| inv_1_vdls_l | at least 20 | 81.38 | 93.56 | 139.8 | 136.6 |
+| inv_1_vdls_h_margin | at least 20 | 95.02 | 89.84 | 122.8 | 82.78 |
+| inv_1_nm_low | at least 15 | 81.19 | 93.47 | 138.8 | 117 |
+| inv_1_nm_high | at least 50 | 92.83 | 87.77 | 107.2 | 72.61 |
+| inv_1_ioff | at most 50 | 2.66 | 2.674 | 2.53 | 2.63 |
+| inv_1_ion_tt | at least 10 | 37.02 | 45.57 |  |  |
+| inv_1_ion_ss | at least 1 |  |  | 2.359 | 1.781 |
+| voh_pct |  | 99.45 | 99.48 | 95.67 | 97.17 |
+| vol_pct |  | 0.04928 | 0.02432 | 0.274 | 5.433 |
 
 ## dls_nand2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nand2_1_window | at least 50 | 227.1 | 219.9 | 84.03 | 118.3 |
-| nand2_1_vdls_l | at least 20 | 64.84 | 78.61 | 107.8 | 125.3 |
-| nand2_1_vdls_h_margin | at least 20 | 104.2 | 96.73 | 129.3 | 91.6 |
-| nand2_1_nm_low | at least 15 | 64.64 | 78.5 | 107.1 | 108.8 |
-| nand2_1_nm_high | at least 50 | 101.8 | 94.71 | 116.1 | 82.49 |
-| nand2_1_ioff | at most 50 | 2.785 | 2.82 | 2.786 | 2.913 |
-| nand2_1_ion_tt | at least 10 | 38.03 | 51.53 |  |  |
-| nand2_1_ion_ss | at least 1 |  |  | 2.369 | 1.927 |
-| voh_pct |  | 99.41 | 99.49 | 95.14 | 96.66 |
-| vol_pct |  | 0.05077 | 0.02711 | 0.2178 | 4.584 |
+| nand2_1_window | at least 50 | 226.8 | 227.1 | 96.12 | 82.57 |
+| nand2_1_vdls_l | at least 20 | 86.83 | 103.6 | 69.22 | 24.85 |
+| nand2_1_vdls_h_margin | at least 20 | 83.54 | 66.71 | 123.4 | 178.7 |
+| nand2_1_nm_low | at least 15 | 86.66 | 103.5 | 68.47 | 13.51 **miss** |
+| nand2_1_nm_high | at least 50 | 81.55 | 65.27 | 117.3 | 174.5 |
+| nand2_1_ioff | at most 50 | 3.849 | 3.841 | 3.709 | 3.881 |
+| nand2_1_ion_tt | at least 10 | 63.97 | 103.4 |  |  |
+| nand2_1_ion_ss | at least 1 |  |  | 4.9 | 2.03 |
+| voh_pct |  | 99.5 | 99.64 | 97.55 | 98.3 |
+| vol_pct |  | 0.04192 | 0.02205 | 0.21 | 3.15 |
 
 ## dls_nor2_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| nor2_1_window | at least 50 | 228.9 | 221.1 | 79.34 | 48.81 **miss** |
-| nor2_1_vdls_l | at least 20 | 66.33 | 78.13 | 166.8 | 153.3 |
-| nor2_1_vdls_h_margin | at least 20 | 103.7 | 100.3 | 93.45 | 92.76 |
-| nor2_1_nm_low | at least 15 | 66.09 | 78.01 | 165.8 | 134.7 |
-| nor2_1_nm_high | at least 50 | 101.7 | 98.53 | 82.6 | 84.8 |
-| nor2_1_ioff | at most 50 | 2.861 | 2.888 | 2.861 | 3.012 |
-| nor2_1_ion_tt | at least 10 | 33.6 | 46.21 |  |  |
-| nor2_1_ion_ss | at least 1 |  |  | 2.555 | 1.765 |
-| voh_pct |  | 99.48 | 99.56 | 96.99 | 97.79 |
-| vol_pct |  | 0.06654 | 0.03275 | 0.3669 | 7.647 |
+| nor2_1_window | at least 50 | 223.5 | 220.6 | 69.09 | 100.2 |
+| nor2_1_vdls_l | at least 20 | 84.5 | 108.5 | 172 | 161 |
+| nor2_1_vdls_h_margin | at least 20 | 90.6 | 70.11 | 100.7 | 75.69 |
+| nor2_1_nm_low | at least 15 | 84.29 | 108.4 | 171 | 145.1 |
+| nor2_1_nm_high | at least 50 | 88.66 | 69.2 | 93.27 | 70.8 |
+| nor2_1_ioff | at most 50 | 3.137 | 3.149 | 3.157 | 3.27 |
+| nor2_1_ion_tt | at least 10 | 40.62 | 96.64 |  |  |
+| nor2_1_ion_ss | at least 1 |  |  | 3.498 | 1.648 |
+| voh_pct |  | 99.52 | 99.77 | 97.93 | 98.64 |
+| vol_pct |  | 0.06499 | 0.03212 | 0.3634 | 6.399 |
 
 ## dls_srlatch_1
 
 | figure | bound | continuous tt_025C_0v40 | micro-binned tt_025C_0v40 | continuous ss_025C_0v36 | micro-binned ss_025C_0v36 |
 | --- | --- | --- | --- | --- | --- |
-| srlatch_1_window | at least 50 | 227.5 | 220.3 | 85.92 | 120.6 |
-| srlatch_1_vdls_l | at least 20 | 49.91 | 66.05 | 107.1 | 129.5 |
-| srlatch_1_vdls_h_margin | at least 20 | 106.3 | 100.2 | 128.4 | 90.11 |
-| srlatch_1_nm_low | at least 15 | 49.7 | 65.94 | 106.3 | 112.8 |
-| srlatch_1_nm_high | at least 50 | 103.9 | 98.08 | 110.5 | 77.87 |
-| srlatch_1_ioff | at most 50 | 5.454 | 5.53 | 5.204 | 5.386 |
-| srlatch_1_ion_tt | at least 10 | 37.76 | 51.21 |  |  |
-| srlatch_1_ion_ss | at least 1 |  |  | 2.345 | 1.811 |
-| srlatch_1_powerup | at least 80 | 99.36 | 99.47 | 94.93 | 92.09 |
-| voh_pct |  | 99.39 | 99.47 | 95.04 | 96.6 |
-| vol_pct |  | 0.05094 | 0.02715 | 0.2229 | 4.66 |
+| srlatch_1_window | at least 50 | 227 | 227.6 | 98.14 | 84.48 |
+| srlatch_1_vdls_l | at least 20 | 74 | 92.5 | 112 | 83.12 |
+| srlatch_1_vdls_h_margin | at least 20 | 83.53 | 67.23 | 122.6 | 177.9 |
+| srlatch_1_nm_low | at least 15 | 73.83 | 92.41 | 111.2 | 71.77 |
+| srlatch_1_nm_high | at least 50 | 81.44 | 65.74 | 113.6 | 171.6 |
+| srlatch_1_ioff | at most 50 | 6.901 | 6.956 | 6.692 | 6.935 |
+| srlatch_1_ion_tt | at least 10 | 63.78 | 103.2 |  |  |
+| srlatch_1_ion_ss | at least 1 |  |  | 4.67 | 1.996 |
+| srlatch_1_powerup | at least 80 | 99.46 | 99.62 | 97.35 | 7.653 **miss** |
+| voh_pct |  | 99.48 | 99.63 | 97.5 | 98.23 |
+| vol_pct |  | 0.04199 | 0.02207 | 0.2117 | 3.151 |
 
 ## Misses on the micro-binned set
 
 | row | cell | corner | value | bound |
 | --- | --- | --- | --- | --- |
-| inv_1_nm_high | dls_inv_1 | ss_025C_0v36 | 47.2 | at least 50 |
-| nor2_1_window | dls_nor2_1 | ss_025C_0v36 | 48.81 | at least 50 |
+| nand2_1_nm_low | dls_nand2_1 | ss_025C_0v36 | 13.51 | at least 15 |
+| srlatch_1_powerup | dls_srlatch_1 | ss_025C_0v36 | 7.653 | at least 80 |
 
 Each is a row `library:model_sets:ROW` in signoff/pending.
 
@@ -81,33 +81,33 @@ Each row takes one device kind of dls_inv_1 from the micro-binned set and the ot
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.04935 | 65.62 | 292.4 | 36.96 | 221.4 |
-| nfet_01v8 micro-binned | 0.04935 | 65.78 | 292.7 | 36.96 | 221.4 |
-| nfet_01v8_lvt micro-binned | 0.04937 | 66.48 | 293.8 | 38.72 | 221.4 |
-| pfet_01v8 micro-binned | 0.02391 | 64.44 | 276.1 | 36.86 | 353.3 |
-| pfet_01v8_hvt micro-binned | 0.05012 | 78.31 | 311.3 | 43.28 | 221.2 |
-| all micro-binned | 0.02432 | 77.56 | 294.1 | 45.44 | 353 |
+| all continuous | 0.04928 | 81.38 | 305 | 37.02 | 161.7 |
+| nfet_01v8 micro-binned | 0.04929 | 81.38 | 305 | 37.02 | 161.7 |
+| nfet_01v8_lvt micro-binned | 0.04931 | 82.23 | 306 | 38.78 | 161.7 |
+| pfet_01v8 micro-binned | 0.02391 | 80.61 | 290.1 | 36.99 | 254.2 |
+| pfet_01v8_hvt micro-binned | 0.05005 | 94.03 | 325.6 | 43.35 | 161.4 |
+| all micro-binned | 0.02432 | 93.56 | 310.2 | 45.57 | 253.9 |
 
-- VOL (%): moved most by pfet_01v8, from 0.04935 to 0.02391.
-- vdls_l (mV): moved most by pfet_01v8_hvt, from 65.62 to 78.31.
-- vdls_h (mV): moved most by pfet_01v8_hvt, from 292.4 to 311.3.
-- pull-up ON (fA): moved most by pfet_01v8_hvt, from 36.96 to 43.28.
-- pull-down ON (fA): moved most by pfet_01v8, from 221.4 to 353.3.
+- VOL (%): moved most by pfet_01v8, from 0.04928 to 0.02391.
+- vdls_l (mV): moved most by pfet_01v8_hvt, from 81.38 to 94.03.
+- vdls_h (mV): moved most by pfet_01v8_hvt, from 305 to 325.6.
+- pull-up ON (fA): moved most by pfet_01v8_hvt, from 37.02 to 43.35.
+- pull-down ON (fA): moved most by pfet_01v8, from 161.7 to 254.2.
 
 ### ss_025C_0v36
 
 | models | VOL (%) | vdls_l (mV) | vdls_h (mV) | pull-up ON (fA) | pull-down ON (fA) |
 | --- | --- | --- | --- | --- | --- |
-| all continuous | 0.2731 | 132.5 | 251.6 | 2.359 | 8.371 |
-| nfet_01v8 micro-binned | 0.2708 | 83.39 | 226.1 | 2.339 | 17.16 |
-| nfet_01v8_lvt micro-binned | 0.2731 | 138.5 | 261.3 | 3.56 | 8.369 |
-| pfet_01v8 micro-binned | 6.366 | 173.7 | 298.1 | 2.359 | 0.964 |
-| pfet_01v8_hvt micro-binned | 0.2786 | 140.9 | 266.8 | 2.698 | 8.346 |
-| all micro-binned | 6.405 | 143.4 | 302.8 | 4.094 | 2.108 |
+| all continuous | 0.274 | 139.8 | 237.2 | 2.359 | 6.013 |
+| nfet_01v8 micro-binned | 0.2694 | 93.13 | 215.7 | 2.329 | 12.46 |
+| nfet_01v8_lvt micro-binned | 0.2739 | 147.2 | 250.1 | 3.56 | 6.011 |
+| pfet_01v8 micro-binned | 5.476 | 153.7 | 252.4 | 2.358 | 0.8707 |
+| pfet_01v8_hvt micro-binned | 0.2796 | 150.6 | 255.1 | 2.697 | 5.988 |
+| all micro-binned | 5.433 | 136.6 | 277.2 | 4.079 | 1.781 |
 
-- VOL (%): moved most by pfet_01v8, from 0.2731 to 6.366.
-- vdls_l (mV): moved most by nfet_01v8, from 132.5 to 83.39.
-- vdls_h (mV): moved most by pfet_01v8, from 251.6 to 298.1.
+- VOL (%): moved most by pfet_01v8, from 0.274 to 5.476.
+- vdls_l (mV): moved most by nfet_01v8, from 139.8 to 93.13.
+- vdls_h (mV): moved most by nfet_01v8, from 237.2 to 215.7.
 - pull-up ON (fA): moved most by nfet_01v8_lvt, from 2.359 to 3.56.
-- pull-down ON (fA): moved most by nfet_01v8, from 8.371 to 17.16.
+- pull-down ON (fA): moved most by nfet_01v8, from 6.013 to 12.46.
 
