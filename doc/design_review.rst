@@ -107,8 +107,8 @@ First review
      - high
      - The latch is sized to resolve from power-up, and a locked row requires it.
      - ``srlatch_1_powerup``, which ``dc_srlatch_1`` prints in the signoff run from a 1 s
-       supply ramp with both inputs high. The extracted latch powers up with Q low (split 99.3%
-       at tt, 94.1% at ss), and the SET_B half's 0.44 um pull-downs decide it, not the time step
+       supply ramp with both inputs high. The extracted latch powers up with Q low (split 99.5%
+       at tt, 97.3% at ss), and the SET_B half's 0.44 um pull-downs decide it, not the time step
    * - R11
      - Above about 1.4 V at tt a DLS inverter's low output is 0.55 V and the next gate cannot
        switch, while a threshold row still read met.
@@ -415,6 +415,6 @@ Device mismatch
      - Under device mismatch one gate in five kept its output low after the edge that should
        raise it.
      - high
-     - 0.175 um pull-downs, wider headers and pull-ups, shared Y drains; up to 5 of 40 fail at
-       tt.
+     - Each pull-down is two 0.175 um gates in series; NAND2 and NOR2 headers widened. The
+       tail is ``library:mismatch_tail``.
      - ``*_mismatch_*`` rows

@@ -16,33 +16,34 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | cell | function | sites | state |
 | --- | --- | --- | --- |
 | dls_inv_1 | Y = !A | 7 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
-| dls_nand2_1 | Y = !(A & B) | 8 | the same, but for two energy items of arcs (the one at ss a 'tool:' row) and its mismatch rows at tt, which stand in `signoff/pending` |
-| dls_nor2_1 | Y = !(A \| B) | 8 | the same, but for one energy item of arcs at ss and its mismatch rows at tt, which stand in `signoff/pending` |
-| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 16 | the same, but for its SET_B mismatch row at tt, which stands in `signoff/pending`, and it powers up with Q low |
+| dls_nand2_1 | Y = !(A & B) | 11 | the same, but for one energy item of arcs at ss, a 'tool:' row in `signoff/pending` |
+| dls_nor2_1 | Y = !(A \| B) | 10 | the same |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 22 | the same, and it powers up with Q low |
 
 `dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
 RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
 both-low state on purpose. Each starts from a reset or set edge in a run that begins at zero,
 and the levels and OFF current are taken over every state the two latches pass through, the
 held ones with both inputs high too. `signoff sim signoff/dls.toml dc_srlatch_1 --corner C` on
-the extracted layout of commit d490023 gives, each figure the worse input's:
+the extracted layout of commit 8c601cb gives, each figure the worse input's:
 
 | figure | tt_025C_0v40 | ss_025C_0v36 |
 | --- | --- | --- |
-| vdls_h_mv, vdls_l_mv | 293.7, 49.9 | 231.6, 107.1 |
-| window_mv | 227.5 | 85.9 |
-| vdls_h_margin_mv | 106.3 | 128.4 |
-| nm_low_mv, nm_high_mv | 49.7, 103.9 | 106.3, 110.5 |
-| ion_fa, ioff_fa | 37.8, 5.45 | 2.35, 5.20 |
-| powerup_split_pct | 99.36 | 94.93 |
+| vdls_h_mv, vdls_l_mv | 316.7, 74.0 | 237.2, 112.0 |
+| window_mv | 227.3 | 97.9 |
+| vdls_h_margin_mv | 83.3 | 122.8 |
+| nm_low_mv, nm_high_mv | 73.8, 81.2 | 111.2, 113.8 |
+| ion_fa, ioff_fa | 63.8, 6.92 | 4.67, 6.72 |
+| powerup_split_pct | 99.46 | 97.35 |
 
 The latch powers up with Q low at both corners. `drive_levels` drives and holds the latch from
 the library's worst levels as well.
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which signoff
 simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure but two also holds on the kit's
-micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_inv_1's nm_high is
-47.2 mV and dls_nor2_1's window 48.8 mV against a bound of 50, and each stands in `signoff/pending`.
+micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_nand2_1's nm_low is
+13.5 mV against a bound of 15, and dls_srlatch_1 ends its power-up ramp with both outputs near
+ground (split 7.7% against at least 80%); each stands in `signoff/pending`.
 reports/model_sets.md gives both sets side by side, and reports/model_set_study.md explains the
 footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and
 reports/sizing_nand2_nor2.md, and reports/inv_1_reference.md sets the three cells beside the kit's
@@ -58,20 +59,20 @@ stay positive all along. The output is then freed and the input stepped both way
 be on the right side of VDD/2 a hundred time units after each edge, a unit being dls_inv_1's
 rise delay at the middle of the corner's Liberty table. The latch is swept one output at a time
 with the other held at the level that it has at that point of the edge, and then reset and set.
-The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample. dls_inv_1 and the latch's
-RESET_B pass them at both corners, and every input passes at ss_025C_0v36. At tt_025C_0v40 the
-other inputs fail in 1 to 5 samples of 40, nearly all with the output held near ground after the
-edge that should raise it, and each of those rows stands in `signoff/pending` with its count. Runs
-of 600 and 1000 samples fail every input at tt in 1.5% to 7.3% of them, which
-`library:mismatch_tail` lists. reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md give the
-sizes that this needed and runs with more samples.
+The rows `*_mismatch_*` in signoff/dls.toml allow no failing sample, and every input passes
+them at both corners. Each pull-down is two 0.175 um gates in series, which in the sizing runs
+leaks less than one gate, with a narrower spread under mismatch. Runs of 1000 samples at tt and
+300 at ss on the extracted netlists fail three sample-edges in all, which
+`library:mismatch_tail` lists.
+reports/sizing_inv_1.md and reports/sizing_nand2_nor2.md give the sizes that this needed and
+the runs behind them.
 
 dls_srlatch_1 is two DLS NAND2 drawn by the NAND2 generator side by side, the SET_B half (output Q)
 on the left and the RESET_B half (output Q_N) on the right, each with the other's output on its B
 gates. Q runs on met1 along the 1.87 um track from its Y column to the middle of the right half's
 B, and Q_N along the 0.85 um track to the left half's B, so the tracks of SET_B and RESET_B stay
 free. Two identical halves resolve from a supply ramp at ss only by the simulator's rounding, so
-the SET_B half's two pull-downs are 0.44 um wide against 0.42 um elsewhere, which gives the latch
+the SET_B half's pull-down gates are 0.44 um wide against 0.42 um elsewhere, which gives the latch
 the power-up split in the table above. The sizes of both halves are `dls_srlatch::DEFAULT_SIZES`.
 dlschar writes the latch's Verilog model from its Liberty, two cross-coupled `nand` primitives with
 a path delay for each set and reset edge and a `$width` for each input, and signoff's logic check
@@ -158,18 +159,18 @@ bench`, which is not a test, does the same for the whole kit and prints the rati
 tools' times and rowqa's peak memory.
 
 In that run the kit's inv_1 has 16 valid access points on A and 6 on Y in both orientations.
-The outputs of dls_nand2_1 and dls_nor2_1 reach at least the 6, dls_inv_1's Y reaches 5, and
-every input falls short of the 16. The latch's outputs reach 3, because its cross-coupling runs on met1 along the 0.85 and 1.87 um
-tracks over its Y columns. Each shortfall stands in `signoff/pending` as
+The outputs of dls_inv_1, dls_nand2_1 and dls_nor2_1 reach at least the 6, and every input
+falls short of the 16. The latch's outputs reach 3, because its cross-coupling runs on met1 along
+the 0.85 and 1.87 um tracks over its Y columns. Each shortfall stands in `signoff/pending` as
 `rowqa:access:CELL/PIN`, and `make openroad-access` fails on a pin that falls short of the kit's
 pin of its direction in either orientation without such a row, or that has such a row but no
 longer falls short.
 
 | pin | OpenROAD R0 and MX | kit's inv_1, same role |
 | --- | --- | --- |
-| dls_inv_1 A, Y | 4, 5 | 16, 6 |
+| dls_inv_1 A, Y | 8, 8 | 16, 6 |
 | dls_nand2_1 A, B, Y | 3, 3, 6 | 16, 16, 6 |
-| dls_nor2_1 A, B, Y | 5, 5, 7 | 16, 16, 6 |
+| dls_nor2_1 A, B, Y | 3, 3, 9 | 16, 16, 6 |
 | dls_srlatch_1 SET_B, RESET_B, Q, Q_N | 3, 3, 3, 3 | 16, 16, 6, 6 |
 
 OpenROAD stops at the first cost tier that brings a pin to three points, so the count says how far it
@@ -180,14 +181,16 @@ clears other nets' li1 by li.3. The kit's 16 on inv_1 A come from a later tier, 
 OpenROAD's search more than open space.
 
 The generators therefore widen every Y onto an on-track column and pad it on the met1 track below
-its top contact. dls_inv_1's Y lands at x = 1.61 um on the 0.51, 1.53, 1.87 and 2.21 um tracks and
-at 1.15 um on the 2.21 um track. Its pad stops short of the 2.07 um column, because the contact of
-the 0.5 um pull-up's n_hdr end comes within li.3 of it. Its A contact sits 10 nm lower than before,
-so that the Y jog keeps an mcon on the 1.53 um track, and this limits the pull-down to 0.54 um. dls_nand2_1's Y
-takes the 1.61 um column below and above B and the 2.53 um column over the shared pull-up drain.
-dls_nor2_1's Y takes the 1.15 and 1.61 um columns on the 1.19 um track, where the stub from its
-pull-down drain meets the Y line, and its A reaches the 2.53 um column on the track above B. The
-cells take 7, 8 and 8 sites.
+its top contact. dls_inv_1's Y lands at x = 1.61 um on every track from 0.51 to 2.21 um, at
+1.15 um on the 2.21 um track and at 2.07 um on the 0.51 um track. Its pad stops short of the
+2.07 um column on the upper tracks, because the contact of the 0.5 um pull-up's n_hdr end comes
+within li.3 of it. Its A contact sits 10 nm lower than before, so that the Y jog keeps an mcon on
+the 1.53 um track, and this limits the pull-down to 0.54 um. dls_nand2_1's Y takes the 1.61 um
+column below and above B, the 2.53 um column over the shared pull-up drain, and the 0.51 um
+track from 2.07 to 2.99 um along the line from its pull-down drain to the header's gate.
+dls_nor2_1's Y takes the 1.15, 1.61, 2.07 and 2.53 um columns on the 1.19 and 2.21 um tracks,
+where the stub from its pull-down drain meets the Y line, and its A strip lies on the 2.99 um
+column. The cells take 7, 11 and 10 sites.
 
 `make fault-score SEED=1 FAULTS=30` gives rowqa a score, not a pass or fail. benches/fault_score.py
 draws random faults of the planted cases' kinds from Python's `random.Random(SEED)`, with random
@@ -244,11 +247,11 @@ arc, each table point takes the slowest.
 `make test` runs `dlschar step-check`, which measures dls_inv_1's table corners at ss again with a
 ten times finer step and with a three times longer hold. Every delay, slew and capacitance must
 move by under 1%, and moves by under 0.2%. Internal energy does not meet 1%. Over a window of tens
-of seconds the leakage is tens of fJ, the energy is a tenth of a fJ, and the leakage integral moves
-by about 0.3% with the step, so the energy moves by 0.012 to 0.072 fJ. This miss stands in
-`signoff/pending` as `library:energy_step_check`, and the energies in lib/ should be read with that
-spread. signoff's own energy figure at dls_nand2_1's ss point lies below its resolution for the
-same reason, which its 'tool:' row quotes.
+of seconds the leakage is tens of fJ and the energy a tenth of a fJ, so a small relative error in
+the leakage integral is of the energy's size, and the energy moves by 0.006 to 0.045 fJ. This
+miss stands in `signoff/pending` as `library:energy_step_check`, and the energies in lib/ should
+be read with that spread. signoff's own energy figure at dls_nand2_1's ss point lies below its
+resolution for the same reason, which its 'tool:' row quotes.
 
 ### The latch
 
@@ -308,18 +311,18 @@ extracted netlist to 0.5%, from half to twice dlschar's figure and with a maximu
 of the pulse, and requires `min_pulse_width_low` to be 1.2 times our threshold within 3%. A pulse
 of the Liberty's width must flip the latch and one of 0.7 times it must not. Every run is its own
 deck, benches/pulse_srlatch_1.sp, in its own folder under build/hand_checks/pulse_width. In the
-`make char-test` run on the `make lib` Liberty of commit d490023, the bisection gave 1.2808 s at
-530 ms and 30.3 fF against dlschar's 1.2833 s, and the Liberty's 1.5400 s is 1.002 of 1.2 times it.
+`make char-test` run on the `make lib` Liberty of commit 8c601cb, the bisection gave 1.0853 s at
+521 ms and 34.7 fF against dlschar's 1.0874 s, and the Liberty's 1.3049 s is 1.002 of 1.2 times it.
 
-dlschar's thresholds from the `make lib` run of commit d490023, on the extracted netlist and the
+dlschar's thresholds from the `make lib` run of commit 8c601cb, on the extracted netlist and the
 continuous set, with both outputs at the load:
 
 | corner | input | fastest slew, least load | fastest slew, greatest load | slowest slew, least load | slowest slew, greatest load |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_0v40 | SET_B | 0.148 s | 0.865 s | 0.811 s | 1.28 s |
-| tt_025C_0v40 | RESET_B | 0.132 s | 0.781 s | 0.767 s | 1.23 s |
-| ss_025C_0v36 | SET_B | 1.46 s | 8.40 s | 7.08 s | 13.0 s |
-| ss_025C_0v36 | RESET_B | 1.24 s | 7.52 s | 5.28 s | 12.1 s |
+| tt_025C_0v40 | SET_B | 0.151 s | 0.684 s | 0.713 s | 1.09 s |
+| tt_025C_0v40 | RESET_B | 0.126 s | 0.606 s | 0.674 s | 1.07 s |
+| ss_025C_0v36 | SET_B | 1.11 s | 5.19 s | 7.05 s | 11.8 s |
+| ss_025C_0v36 | RESET_B | 0.878 s | 4.71 s | 5.90 s | 11.4 s |
 
 dlschar also characterises the kit's sky130_fd_sc_hd__inv_1 on its extracted netlist, on the same
 axes, into build/lib/reference, which never enters our Liberty. `make lib` rewrites lib/, the
@@ -447,13 +450,13 @@ from the pin's li1 through licon and mcon, and counts diffusion without the gate
 
 | cell | inputs (um²) | Y (um²) |
 | --- | --- | --- |
-| dls_inv_1 | A 0.1485 | 0.2538 |
-| dls_nand2_1 | A 0.1485, B 0.1485 | 0.2513 |
-| dls_nor2_1 | A 0.156, B 0.156 | 0.2744 |
-| dls_srlatch_1 | SET_B 0.152, RESET_B 0.1485 | Q 0.2566, Q_N 0.2513 |
+| dls_inv_1 | A 0.222 | 0.2538 |
+| dls_nand2_1 | A 0.2295, B 0.2295 | 0.2653 |
+| dls_nor2_1 | A 0.222, B 0.222 | 0.2601 |
+| dls_srlatch_1 | SET_B 0.2365, RESET_B 0.2295 | Q 0.2706, Q_N 0.2653 |
 
-dls_inv_1's A is its 0.5/0.15 um pull-up gate and its 0.42/0.175 um pull-down gate, and its Y the
-pull-up drain (0.5 by 0.285 um) and the pull-down drain (0.42 by 0.265 um), which
+dls_inv_1's A is its 0.5/0.15 um pull-up gate and the two 0.42/0.175 um gates of its pull-down,
+and its Y the pull-up drain (0.5 by 0.285 um) and the pull-down drain (0.42 by 0.265 um), which
 crates/cellgen/tests/dls_inv.rs checks by hand.
 
 ## Layout

@@ -71,9 +71,11 @@ footer, and dls_inv_1 stayed on 6.
 
 The signed-off figures are the continuous set's. A design simulated on the micro-binned set will
 see the same cells switch at both corners with the margins in reports/model_sets.md, which are
-thinner at ss for most figures: the ON current there is 1.8 to 2.1 fA against 2.3 to 2.6 fA on
-the continuous set, dls_inv_1's nm_high is 47.2 mV and dls_nor2_1's window 48.8 mV, both under
-their bound of 50 mV and listed in `signoff/pending`. The footer is held at 0.66/0.15 um for this
-reason, and a later change of it must be judged on both sets. 0.55 and 0.75 um fail on the
-micro-binned set, and so does a 0.175 um length, tried against the kit's mismatch
-(reports/sizing_inv_1.md): with it dls_inv_1 and dls_nor2_1 no longer switch at ss on that set.
+thinner at ss for most figures: the ON current there is 1.6 to 2.0 fA against 2.4 to 4.9 fA on
+the continuous set, dls_nand2_1's nm_low is 13.5 mV against its bound of 15 mV, and
+dls_srlatch_1 ends its power-up ramp in the third state of design review R10, both outputs near
+ground (split 7.7% against at least 80%). Both are listed in `signoff/pending`. The footer is
+held at 0.66/0.15 um for this set, and a later change of it must be judged on both sets. 0.55
+and 0.75 um fail on the micro-binned set, and so does a 0.175 um length, tried in an earlier
+sizing against the kit's mismatch: with it dls_inv_1 and dls_nor2_1 no longer switched at ss on
+that set.

@@ -1,40 +1,43 @@
 # Sizing of dls_nand2_1 and dls_nor2_1
 
-Both gates are drawn on 8 sites (3.68 um). Their sizes were chosen against the kit's device
-mismatch, as dls_inv_1's were (reports/sizing_inv_1.md), with every locked row kept at both
-corners on the continuous model set. In both the footer is 0.66/0.15 um with its gate along
-the row, which the micro-binned model set needs at ss (reports/model_set_study.md), and the two
-devices that meet Y on the same side share one Y drain: the parallel pull-ups of dls_nand2_1
-(n_hdr | B | Y | A | n_hdr) and the parallel pull-downs of dls_nor2_1 (p_ftr | A | Y | B | p_ftr).
+dls_nand2_1 is drawn on 11 sites (5.06 um) and dls_nor2_1 on 10 (4.60 um). Their sizes were
+chosen against the kit's device mismatch, as dls_inv_1's were (reports/sizing_inv_1.md), with
+every locked row kept at both corners on the continuous model set. In both the footer is
+0.66/0.15 um with its gate along the row, which the micro-binned model set needs at ss
+(reports/model_set_study.md). Each pull-down is two 0.42/0.175 um gates in series, as in
+dls_inv_1, and the two devices that meet Y on the same side share one Y drain: the parallel
+pull-ups of dls_nand2_1 (n_hdr | B | Y | A | n_hdr) and the parallel pull-down stacks of
+dls_nor2_1 (p_ftr | A | a_mid | A | Y | B | b_mid | B | p_ftr). dls_nand2_1's four pull-down
+gates run Y | A | a_mid | A | n_mid | B | b_mid | B | p_ftr.
 
 | device | dls_nand2_1 W/L (um) | dls_nor2_1 W/L (um) |
 | --- | --- | --- |
-| MN header, nfet_01v8_lvt | 0.45/0.15 | 0.45/0.15 |
-| MPA, MPB pull-ups, pfet_01v8_hvt | 0.50/0.15, parallel | 0.55/0.15, series |
-| MNA, MNB pull-downs, nfet_01v8 | 0.42/0.175, series | 0.42/0.175, parallel |
+| MN header, nfet_01v8_lvt | 0.90/0.15 | 0.65/0.15 |
+| MPA, MPB pull-ups, pfet_01v8_hvt | 0.55/0.15, parallel | 0.50/0.15, series |
+| MNA1, MNA2, MNB1, MNB2 pull-downs, nfet_01v8 | 0.42/0.175, all four in series | 0.42/0.175, two stacks of two in parallel |
 | MP footer, pfet_01v8 | 0.66/0.15 | 0.66/0.15 |
 
 ## Figures of the chosen sizes
 
 From `signoff sim signoff/dls.toml dc_nand2_1 --corner C` and `dc_nor2_1` on the extracted
-netlists, tree of commit d490023, on the continuous model set. Each figure is that of the worse
+netlists, tree of commit 8c601cb, on the continuous model set. Each figure is that of the worse
 input.
 
 | figure | nand2 tt | nand2 ss | nor2 tt | nor2 ss | locked limit |
 | --- | --- | --- | --- | --- | --- |
-| vdls_h_mv | 295.85 | 230.69 | 296.26 | 266.49 |  |
-| vdls_l_mv | 64.841 | 107.84 | 66.329 | 166.77 | at least 20 |
-| window_mv | 227.07 | 84.029 | 228.97 | 79.169 | at least 50 |
-| vdls_h_margin_mv | 104.15 | 129.31 | 103.74 | 93.507 | at least 20 |
-| voh_pct | 99.41 | 95.144 | 99.484 | 96.986 |  |
-| vol_pct | 0.05077 | 0.21779 | 0.066536 | 0.36693 |  |
-| nm_low_mv | 64.638 | 107.05 | 66.097 | 165.77 | at least 15 |
-| nm_high_mv | 101.79 | 116.08 | 101.67 | 82.658 | at least 50 |
-| ion_fa | 38.032 | 2.3685 | 33.598 | 2.5444 | at least 10 (tt), 1 (ss) |
-| ioff_fa | 2.7855 | 2.7865 | 2.8614 | 2.8712 | at most 50 |
+| vdls_h_mv | 316.45 | 236.38 | 309.40 | 259.26 |  |
+| vdls_l_mv | 86.832 | 69.208 | 84.497 | 171.96 | at least 20 |
+| window_mv | 226.81 | 95.886 | 223.48 | 69.090 | at least 50 |
+| vdls_h_margin_mv | 83.545 | 123.62 | 90.596 | 100.74 | at least 20 |
+| voh_pct | 99.497 | 97.554 | 99.517 | 97.926 |  |
+| vol_pct | 0.041919 | 0.21007 | 0.064994 | 0.36335 |  |
+| nm_low_mv | 86.664 | 68.451 | 84.289 | 170.99 | at least 15 |
+| nm_high_mv | 81.559 | 117.47 | 88.664 | 93.269 | at least 50 |
+| ion_fa | 63.974 | 4.8999 | 40.622 | 3.4980 | at least 10 (tt), 1 (ss) |
+| ioff_fa | 3.8355 | 3.6967 | 3.1375 | 3.1567 | at most 50 |
 
-The tightest rows are ion at ss (nand2 1.37 fA and nor2 1.54 fA over the bound) and the window
-at ss (nand2 34.0 mV and nor2 29.2 mV over the bound).
+The tightest rows are dls_nor2_1's window at ss (19.1 mV over the bound) and dls_nand2_1's
+nm_high at tt (31.6 mV over it).
 
 ## Ramp rate
 
@@ -47,27 +50,46 @@ most 0.10 and 0.59 mV. All are inside the bound that the benches' headers state.
 ## How the sizes were chosen
 
 Both gates failed the mismatch rows the way dls_inv_1 did, their output held near ground after
-the edge that should raise it, so they take its pull-down length (0.175 um) and headers and
-pull-ups as wide as their layouts hold with one finger. At ss the edges are decided by junction
-leakage on Y. Two pull-up drains on Y, as dls_nand2_1 was first drawn, lift it enough to hold
-the falling edge in some samples, and two pull-down drains, as dls_nor2_1 was first drawn, hold
-the rising edge down. Sharing one drain between the two devices halves that diffusion.
+the edge that should raise it, so they take its pull-down stack of two 0.42/0.175 um gates for
+each input. The stack adds diffusion nodes, and at ss their junction leakage decides some
+edges. In dls_nand2_1, when B falls with A high, the on A stack joins a_mid and n_mid to Y, and
+their n+ junctions draw current from Y against the rising edge; when A falls, the off A stack
+keeps them off Y. Making those two nodes' junctions negligible in the schematic mended the B
+edge at ss (the junction row below), which shows the cause. Interleaving the gates (A B A B or
+A B B A from Y) leaves one node on Y in either case and also mends it, but A and B would then
+cross in poly, which this layout cannot draw, so dls_nand2_1 takes a 0.90 um header and
+0.55 um pull-ups instead. dls_nor2_1's weakest edge at ss is B rising with A low, where the
+off B pull-up leaks against the footer path; a wider header raises n_hdr and with it that
+leakage, and narrower pull-ups lower it, so its header stops at 0.65 um and its pull-ups at
+0.50 um. The on A pull-up also joins n_mid's p+ junction to Y in that state, which may weaken
+the edge as a_mid and n_mid weaken dls_nand2_1's; no run has isolated it.
 
-The candidates below were run with benches/mismatch.py outside signoff, on edited copies of the
-schematics (dls_nor2_1's chosen sizes also on the extracted netlist), with signoff's corner
-headers and .spiceinit and the seeds 1 to N. Those runs are not kept in the project. A count
-is of samples in which any input fails.
+The candidates below were run with `signoff sim signoff/dls.toml mismatch_CELL --schematic
+--samples N --corner C` on edited copies of the schematics, seeds 1 to N, and the last rows of
+each cell on the extracted netlist without `--schematic`. Those runs are not kept in the
+project. A count is of samples in which any input fails; the drive is the least current
+towards the new rail of any sample.
 
-| cell | Y drains | sizes | failing samples at tt | at ss |
-| --- | --- | --- | --- | --- |
-| dls_nand2_1 | two pull-up | header 0.45, pull-ups 0.42, pull-downs 0.42/0.175 | 3 of 100 | 7 of 100 |
-| dls_nand2_1 | one pull-up (chosen) | header 0.45, pull-ups 0.50, pull-downs 0.42/0.175 | 6 of 300 | 0 of 300 |
-| dls_nor2_1 | two pull-down | header 0.45, pull-ups 0.70, pull-downs 0.42/0.175 | 4 of 100 | 2 of 100 |
-| dls_nor2_1 | one pull-down (chosen) | header 0.45, pull-ups 0.55, pull-downs 0.42/0.175 | 29 of 600 (extracted: 44 of 600) | 0 of 300 |
-| dls_nor2_1 | one pull-down | the same with pull-ups 0.65 and a 0.66/0.175 footer | 8 of 600 | 1 of 300 |
-| dls_nor2_1 | one pull-down | the chosen sizes with a 0.66/0.175 footer | 7 of 600 | 2 of 300 |
-| dls_nor2_1 | one pull-down | the chosen sizes with two header fingers | 17 of 600 | not run |
+| cell | sizes | netlist | failing samples at tt | at ss | weakest edge |
+| --- | --- | --- | --- | --- | --- |
+| dls_nand2_1 | stacks, header 0.45, pull-ups 0.50 | schematic | 0 of 600 | 13 of 300 | B rising at ss, -0.171 fA |
+| dls_nand2_1 | the same, a_mid, n_mid and b_mid with 0.001 um2 junctions | schematic | | 0 of 300 | B rising at ss, 0.326 fA |
+| dls_nand2_1 | the same, gates A B A B or A B B A from Y | schematic | | 0 of 300 | B rising at ss, 0.097 fA |
+| dls_nand2_1 | stacks, header 0.90, pull-ups 0.50 | schematic | 0 of 600 | 3 of 300 | B rising at ss |
+| dls_nand2_1 | stacks, header 0.45, pull-ups 0.55 | schematic | | 5 of 300 | B rising at ss |
+| dls_nand2_1 | stacks, header 0.90, pull-ups 0.55 | schematic | | 1 of 300 | B rising at ss, -0.021 fA |
+| dls_nand2_1 | the same (chosen) | extracted | 0 of 1000 | 1 of 300 | B rising at ss, -0.0014 fA |
+| dls_nor2_1 | one gate each, header 0.45, pull-ups 0.55 | schematic | 29 of 600 | | rising at tt, -13.7 fA |
+| dls_nor2_1 | the same with header 0.90 | schematic | 13 of 600 | | rising at tt |
+| dls_nor2_1 | the same with header 0.90, pull-ups 0.75 | schematic | 17 of 600 | | rising at tt |
+| dls_nor2_1 | stacks, header 0.45, pull-ups 0.55 | schematic | 0 of 600 | 0 of 300 | rising at tt, 0.112 fA |
+| dls_nor2_1 | stacks, header 0.90, pull-ups 0.55 | schematic | 0 of 600 | | rising at tt, 1.46 fA |
+| dls_nor2_1 | stacks, header 0.45, pull-ups 0.55 | extracted | 1 of 1000 | 0 of 300 | rising at tt, -0.023 fA |
+| dls_nor2_1 | stacks, header 0.90, pull-ups 0.55 | extracted | 0 of 1000 | 2 of 300 | B falling at ss, -0.058 fA |
+| dls_nor2_1 | stacks, header 0.65, pull-ups 0.55 | extracted | 0 of 1000 | 2 of 300 | B falling at ss, -0.052 fA |
+| dls_nor2_1 | stacks, header 0.65, pull-ups 0.50 (chosen) | extracted | 0 of 1000 | 1 of 300 | B falling at ss, -0.026 fA |
 
-dls_nor2_1 stays the weakest cell at tt, because both of its pull-downs leak on the rising edge
-against a header path through two pull-ups in series. A 0.175 um footer cuts its failures at tt
-about fourfold, and the micro-binned set then fails at ss, as for dls_inv_1.
+With the stacks alone dls_nor2_1's window at ss fell to 53.2 mV on the schematic; the 0.65 um
+header and 0.50 um pull-ups give 69.1 mV on the extracted netlist. The residual samples are
+listed in `signoff/pending` as `library:mismatch_tail`; the 40 samples of every
+`*_mismatch_*` row pass at both corners.
