@@ -3,8 +3,9 @@
 * beyond the gate at an island's outer end, 0.265 um at the pull-down's Y end and on both sides
 * of the header and the footer gates, and the shared output between the pull-ups (0.28 um) and
 * the nodes between the pull-down gates, two in series for each input (0.21 um each), split in
-* half as the extraction counts them. The SET_B half's pull-downs are 0.44 um wide, which sets the
-* power-up state.
+* half as the extraction counts them. The SET_B half's pull-downs are 0.44 um wide, which splits
+* the latch with Q low after a 1 s supply ramp with nominal devices; its state after power-up is
+* not defined.
 .subckt dls_srlatch_1 SET_B RESET_B VGND VNB VPB VPWR Q Q_N
 * SET_B half: header and parallel pull-ups
 XMN1 VPWR Q set_hdr VNB sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 ad=0.2385 as=0.2385 pd=2.33 ps=2.33

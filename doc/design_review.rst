@@ -107,8 +107,10 @@ First review
      - high
      - The latch is sized to resolve from power-up, and a locked row requires it.
      - ``srlatch_1_powerup``, which ``dc_srlatch_1`` prints in the signoff run from a 1 s
-       supply ramp with both inputs high. The extracted latch powers up with Q low (split 99.5%
-       at tt, 97.3% at ss), and the SET_B half's 0.44 um pull-downs decide it, not the time step
+       supply ramp with both inputs high. With a 1 s supply ramp and nominal devices the
+       extracted latch powers up with Q low (split 99.5% at tt, 97.3% at ss), which the SET_B
+       half's 0.44 um pull-downs decide. A faster ramp or device mismatch can leave Q high, so a
+       block sets or resets the latch before it relies on its state.
    * - R11
      - Above about 1.4 V at tt a DLS inverter's low output is 0.55 V and the next gate cannot
        switch, while a threshold row still read met.
@@ -418,3 +420,9 @@ Device mismatch
      - Each pull-down is two 0.175 um gates in series; NAND2 and NOR2 headers widened. The
        tail is ``library:mismatch_tail``.
      - ``*_mismatch_*`` rows
+   * - V2
+     - Documents promised Q low at power-up, 0.3 to 1.0 V at any corner, any temperature,
+       and STA's SET_B to Q_N.
+     - medium
+     - Narrowed to what holds; sf, 100 C and the other output's load named as failing.
+     - README

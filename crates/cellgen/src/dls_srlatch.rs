@@ -15,8 +15,9 @@ pub struct LatchSizes {
 }
 
 /// Identical halves resolve from a supply ramp at ss only by the simulator's rounding, so
-/// the SET_B half's pull-downs are drawn 20 nm wider, which gives the latch a defined
-/// power-up state.
+/// the SET_B half's pull-downs are drawn 20 nm wider, which splits the latch with Q low
+/// after a 1 s supply ramp with nominal devices. A faster ramp or mismatch can leave Q high, so
+/// its state after power-up is not defined.
 pub const DEFAULT_SIZES: LatchSizes = LatchSizes {
     set: GateSizes {
         pull_down: Device::new(440, Device::PULL_DOWN.length),

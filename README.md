@@ -18,7 +18,7 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | dls_inv_1 | Y = !A | 7 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
 | dls_nand2_1 | Y = !(A & B) | 11 | the same, but for one energy item of arcs at ss, a 'tool:' row in `signoff/pending` |
 | dls_nor2_1 | Y = !(A \| B) | 10 | the same |
-| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 22 | the same, and it powers up with Q low |
+| dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 22 | the same; its state after power-up is not defined |
 
 `dc_srlatch_1` ramps SET_B with RESET_B low, where Q_N is held high and Q follows !SET_B, and
 RESET_B with SET_B low, where Q is held high and Q_N follows !RESET_B. Both sweeps cross the
@@ -36,19 +36,34 @@ the extracted layout of commit 8c601cb gives, each figure the worse input's:
 | ion_fa, ioff_fa | 63.8, 6.92 | 4.67, 6.72 |
 | powerup_split_pct | 99.46 | 97.35 |
 
-The latch powers up with Q low at both corners. `drive_levels` drives and holds the latch from
-the library's worst levels as well.
+With a 1 s supply ramp and nominal devices it powers up with Q low at both corners. A faster ramp
+or device mismatch can leave Q high: `signoff sim signoff/dls.toml dc_srlatch_1 --corner
+tt_025C_0v40 --at pu_ramp=1e-6` on commit 8c601cb ends the 1 us ramp with Q at 99.5% of VDD, and
+with `--at pu_ramp=10 --samples 20`, stopped after its first eight samples of the kit's
+mismatch models, four of those eight end with Q high. The latch splits in every one of these runs, so the row srlatch_1_powerup holds,
+but its state after power-up is not defined, and a block sets or resets the latch before it
+relies on its state. `drive_levels` drives and holds the latch from the library's worst levels
+as well.
 
 The spec rows are signed off on the kit's continuous model set (libs.tech/combined), which signoff
-simulates, at tt_025C_0v40 and ss_025C_0v36. Every locked figure but two also holds on the kit's
-micro-binned set (libs.tech/ngspice), with thinner margins at ss. There dls_nand2_1's nm_low is
-13.5 mV against a bound of 15, and dls_srlatch_1 ends its power-up ramp with both outputs near
-ground (split 7.7% against at least 80%); each stands in `signoff/pending`.
+simulates, at tt_025C_0v40 and ss_025C_0v36. Every figure is at 25 C, the only temperature signed
+off, but for dls_inv_1's window at 0 and 40 C (inv_1_window_temperature). At ss and 100 C DLS
+gates failed to switch each other in a run on the cells of commit cd2f773, where a chain's high
+noise margin was -40 mV at 0.4 V; the cells as drawn now have not been run at 100 C. Every
+locked figure but two also holds on the kit's micro-binned set (libs.tech/ngspice), with thinner
+margins at ss. There dls_nand2_1's nm_low is 13.5 mV against a bound of 15, and dls_srlatch_1
+ends its power-up ramp with both outputs near ground (split 7.7% against at least 80%); each
+stands in `signoff/pending`.
 reports/model_sets.md gives both sets side by side, and reports/model_set_study.md explains the
 footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and
 reports/sizing_nand2_nor2.md, and reports/inv_1_reference.md sets the three cells beside the kit's
 sky130_fd_sc_hd__inv_1. Two dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both
-corners and no longer do at 1.4 V, so the supported supply range is 0.3 to 1.0 V.
+corners and no longer do at 1.4 V, so the supported supply range is 0.3 to 1.0 V at tt and ss.
+The cells are signed off at tt and ss only. At the sf corner (slow NMOS, fast PMOS), 25 C and
+1.0 V, DLS gates driven by DLS inverters with slow edges failed to follow their inputs in a run
+on the cells of commit cd2f773: dls_inv_1 in 2, dls_nand2_1 in 7 and dls_nor2_1 in 5 of the
+checked states, and dls_srlatch_1 in all 12, while at sf and 0.3 or 0.4 V they followed. The
+cells as drawn now have not been run at sf.
 
 Every input is also run under the kit's mismatch models at both corners, 40 samples each, by
 benches/mismatch.py through signoff's `samples`. A sample is one draw of the cell, run on each
@@ -273,6 +288,13 @@ point in which the other input is low, ramps that input up, holds for three time
 settling of any latch edge at that load, and then ramps the measured input down. Each arc's
 output carries the table's load, and the other output the least load of the axis, which lies
 inside the range that signoff's arcs check allows (the other output at 0 or at the least load).
+Q_N falls only after Q has risen, and Q only after Q_N, so SET_B to Q_N and RESET_B to Q grow
+with the load on the other output, which no Liberty arc can carry, and STA on this Liberty
+understates them. In one transient run of the extracted latch of commit 8c601cb at
+tt_025C_0v40, not kept as a bench, SET_B fell with a 33 ms slew and Q_N carried 1.85 fF: SET_B
+to Q_N took 0.204 s with Q at 1.85 fF (the Liberty's 0.204 s), 0.287 s at 8.02 fF and 0.658 s at
+34.7 fF, 3.2 times the Liberty, while SET_B to Q matched the Liberty at each load (0.094, 0.161
+and 0.457 s).
 The energy of a whole set or reset event goes on the output that the input drives directly, Q
 from SET_B and Q_N from RESET_B, and the other two arcs carry none, so that a tool that sums the
 outputs counts it once. It is taken with the other output at the least load, so it leaves out
