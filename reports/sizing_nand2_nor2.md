@@ -54,10 +54,10 @@ the edge that should raise it, so they take its pull-down stack of two 0.42/0.17
 each input. The stack adds diffusion nodes, and at ss their junction leakage decides some
 edges. In dls_nand2_1, when B falls with A high, the on A stack joins a_mid and n_mid to Y, and
 their n+ junctions draw current from Y against the rising edge; when A falls, the off A stack
-keeps them off Y. Making those two nodes' junctions negligible in the schematic mended the B
+keeps them off Y. Making the inner nodes' junctions negligible in the schematic mended the B
 edge at ss (the junction row below), which shows the cause. Interleaving the gates (A B A B or
 A B B A from Y) leaves one node on Y in either case and also mends it, but A and B would then
-cross in poly, which this layout cannot draw, so dls_nand2_1 takes a 0.90 um header and
+cross in poly, and the layout was not redrawn for that, so dls_nand2_1 takes a 0.90 um header and
 0.55 um pull-ups instead. dls_nor2_1's weakest edge at ss is B rising with A low, where the
 off B pull-up leaks against the footer path; a wider header raises n_hdr and with it that
 leakage, and narrower pull-ups lower it, so its header stops at 0.65 um and its pull-ups at
