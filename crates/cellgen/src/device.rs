@@ -1,6 +1,6 @@
 //! Device sizes shared by the generators.
 
-use geom::Coord;
+use geom::{Coord, Rect};
 
 use crate::tech::Tech;
 
@@ -32,9 +32,9 @@ impl Device {
     }
 }
 
-/// Gates in series that make one pull-down. An off stack of two leaks far less, and with a far
-/// narrower spread under mismatch, than one gate of either length: a single gate longer than
-/// 0.175 um loses the short-channel rise of the nfet's threshold and leaks more.
+/// Gates in series that make one pull-down. In the sizing runs an off stack of two leaks less,
+/// with a narrower spread under mismatch, than one gate; a single gate longer than 0.175 um
+/// loses the short-channel rise of the nfet's threshold and leaks more.
 pub const PULL_DOWN_STACK: Coord = 2;
 
 /// Length along the row of one pull-down stack, from the first gate's edge to the last's: the
@@ -43,10 +43,12 @@ pub fn stack_span(device: Device, tech: &Tech) -> Coord {
     PULL_DOWN_STACK * device.length + (PULL_DOWN_STACK - 1) * tech.rule("poly.2")
 }
 
-/// Left edges of the gates of one pull-down stack whose first gate starts at x0.
-pub fn stack_gates(device: Device, tech: &Tech, x0: Coord) -> Vec<Coord> {
+/// Poly of the gates of one pull-down stack whose first gate starts at x0, each running from
+/// y0 to y1.
+pub fn stack_gates(device: Device, tech: &Tech, x0: Coord, y0: Coord, y1: Coord) -> Vec<Rect> {
+    let pitch = device.length + tech.rule("poly.2");
     (0..PULL_DOWN_STACK)
-        .map(|i| x0 + i * (device.length + tech.rule("poly.2")))
+        .map(|i| Rect::new(x0 + i * pitch, y0, x0 + i * pitch + device.length, y1))
         .collect()
 }
 

@@ -263,11 +263,8 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
         a_contact.y1 + pad_end,
     );
     row.add("poly", bar);
-    for x0 in stack_gates(sizes.pull_down, tech, pull_down_gate_x0) {
-        row.add(
-            "poly",
-            Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, bar.y1),
-        );
+    for gate in stack_gates(sizes.pull_down, tech, pull_down_gate_x0, PULL_DOWN_Y - endcap, bar.y1) {
+        row.add("poly", gate);
     }
     row.add(
         "poly",

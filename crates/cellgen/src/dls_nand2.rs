@@ -321,8 +321,8 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     row.label("Y", y_line, Y_LABEL_Y);
 
     // B: lower gate up to the upper bar, over to the upper gate
-    for x0 in stack_gates(sizes.pull_down, tech, b_down_x0) {
-        row.add("poly", Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, b_bar_y1));
+    for gate in stack_gates(sizes.pull_down, tech, b_down_x0, PULL_DOWN_Y - endcap, b_bar_y1) {
+        row.add("poly", gate);
     }
     row.add("poly", Rect::new(b_down_x0, b_pad_y0, b_up_x1, b_bar_y1));
     row.add("poly", Rect::new(b_up_x0, b_pad_y0, b_up_x1, up_y1 + endcap));
@@ -362,8 +362,8 @@ pub fn draw(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<(RowCell, Port
     );
 
     // A: lower gate up to the lower bar, over into the contact's pad, upper gate down to it
-    for x0 in stack_gates(sizes.pull_down, tech, a_down_x0) {
-        row.add("poly", Rect::new(x0, PULL_DOWN_Y - endcap, x0 + sizes.pull_down.length, a_bar_y1));
+    for gate in stack_gates(sizes.pull_down, tech, a_down_x0, PULL_DOWN_Y - endcap, a_bar_y1) {
+        row.add("poly", gate);
     }
     row.add("poly", Rect::new(a_down_x0, a_bar_y0, a_bar_x1, a_bar_y1));
     row.add("poly", Rect::new(a_up_x0, a_pad_y0, a_up_x1, up_y1 + endcap));

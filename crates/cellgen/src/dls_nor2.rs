@@ -264,13 +264,13 @@ pub fn generate(tech: &Tech, name: &str, sizes: &GateSizes) -> Result<Cell, Size
     );
     let down_gate_y0 = down_y0 - endcap;
     let up_gate_y1 = up_y1 + endcap;
-    for x0 in stack_gates(pull_down, tech, down_a_x0) {
-        row.add("poly", Rect::new(x0, down_gate_y0, x0 + pull_down.length, a_step_y1));
+    for gate in stack_gates(pull_down, tech, down_a_x0, down_gate_y0, a_step_y1) {
+        row.add("poly", gate);
     }
     row.add("poly", Rect::new(down_a_x0, a_step_y0, up_a_x1, a_step_y1));
     row.add("poly", Rect::new(up_a_x0, a_step_y0, up_a_x1, up_gate_y1));
-    for x0 in stack_gates(pull_down, tech, down_b_x0) {
-        row.add("poly", Rect::new(x0, down_gate_y0, x0 + pull_down.length, b_step_y1));
+    for gate in stack_gates(pull_down, tech, down_b_x0, down_gate_y0, b_step_y1) {
+        row.add("poly", gate);
     }
     row.add("poly", Rect::new(down_b_x0, b_step_y0, up_b_x1, b_step_y1));
     row.add("poly", Rect::new(up_b_x0, b_step_y0, up_b_x1, up_gate_y1));

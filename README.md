@@ -49,7 +49,8 @@ The spec rows are signed off on the kit's continuous model set (libs.tech/combin
 simulates, at tt_025C_0v40 and ss_025C_0v36. Every figure is at 25 C, the only temperature signed
 off, but for dls_inv_1's window at 0 and 40 C (inv_1_window_temperature). At ss and 100 C DLS
 gates failed to switch each other in a run on the cells of commit cd2f773, where a chain's high
-noise margin was -40 mV at 0.4 V; the cells as drawn now have not been run at 100 C. Every
+noise margin was -40 mV at 0.4 V; the cells as drawn now have not been run at 100 C
+(`library:temperature_100c` in `signoff/pending`). Every
 locked figure but two also holds on the kit's micro-binned set (libs.tech/ngspice), with thinner
 margins at ss. There dls_nand2_1's nm_low is 13.5 mV against a bound of 15, and dls_srlatch_1
 ends its power-up ramp with both outputs near ground (split 7.7% against at least 80%); each
@@ -63,7 +64,7 @@ The cells are signed off at tt and ss only. At the sf corner (slow NMOS, fast PM
 1.0 V, DLS gates driven by DLS inverters with slow edges failed to follow their inputs in a run
 on the cells of commit cd2f773: dls_inv_1 in 2, dls_nand2_1 in 7 and dls_nor2_1 in 5 of the
 checked states, and dls_srlatch_1 in all 12, while at sf and 0.3 or 0.4 V they followed. The
-cells as drawn now have not been run at sf.
+cells as drawn now have not been run at sf; `library:corner_sf` lists it in `signoff/pending`.
 
 Every input is also run under the kit's mismatch models at both corners, 40 samples each, by
 benches/mismatch.py through signoff's `samples`. A sample is one draw of the cell, run on each
@@ -294,7 +295,7 @@ understates them. In one transient run of the extracted latch of commit 8c601cb 
 tt_025C_0v40, not kept as a bench, SET_B fell with a 33 ms slew and Q_N carried 1.85 fF: SET_B
 to Q_N took 0.204 s with Q at 1.85 fF (the Liberty's 0.204 s), 0.287 s at 8.02 fF and 0.658 s at
 34.7 fF, 3.2 times the Liberty, while SET_B to Q matched the Liberty at each load (0.094, 0.161
-and 0.457 s).
+and 0.457 s). `library:latch_other_output_load` lists it in `signoff/pending`.
 The energy of a whole set or reset event goes on the output that the input drives directly, Q
 from SET_B and Q_N from RESET_B, and the other two arcs carry none, so that a tool that sums the
 outputs counts it once. It is taken with the other output at the least load, so it leaves out
