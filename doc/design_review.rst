@@ -426,3 +426,8 @@ Device mismatch
      - medium
      - Narrowed to what holds; sf, 100 C and the other output's load named as failing.
      - README
+   * - V3
+     - dls_nand2_1 at ss leaves Y low after B falls with A high, 0.8 to 1.0 V.
+     - high
+     - None yet: one A gate failed nand2_1_mismatch_a at tt; README range narrowed.
+     - ``nand2_1_supply_states``, ``nand2_1_supply_drive``

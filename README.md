@@ -16,7 +16,7 @@ Currents are femtoamps near 0.4 V, so delays are seconds and every bench works i
 | cell | function | sites | state |
 | --- | --- | --- | --- |
 | dls_inv_1 | Y = !A | 7 | drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs and its spec rows pass at both corners |
-| dls_nand2_1 | Y = !(A & B) | 11 | the same, but for one energy item of arcs at ss, a 'tool:' row in `signoff/pending` |
+| dls_nand2_1 | Y = !(A & B) | 11 | the same, but for one energy item of arcs at ss, a 'tool:' row in `signoff/pending`, and its supply-range rows at ss from 0.8 V up |
 | dls_nor2_1 | Y = !(A \| B) | 10 | the same |
 | dls_srlatch_1 | Q = !(SET_B & Q_N), Q_N = !(RESET_B & Q) | 22 | the same; its state after power-up is not defined |
 
@@ -59,7 +59,14 @@ reports/model_sets.md gives both sets side by side, and reports/model_set_study.
 footer width that this needs. Sizes and figures are in reports/sizing_inv_1.md and
 reports/sizing_nand2_nor2.md, and reports/inv_1_reference.md sets the three cells beside the kit's
 sky130_fd_sc_hd__inv_1. Two dls_inv_1 in a chain switch each other from 0.3 to 1.0 V at both
-corners and no longer do at 1.4 V, so the supported supply range is 0.3 to 1.0 V at tt and ss.
+corners and no longer do at 1.4 V, so the supported supply range is 0.3 to 1.0 V at tt and ss,
+except that dls_nand2_1 at ss fails to raise Y when B falls with A high from 0.8 to 1.0 V (Y at
+4.45% of VDD at 0.8 V and 2.57% at 1.0 V). `supply_nand2_1` drives dls_nand2_1 from two
+dls_inv_1, with fast edges and with 25 fF on each driver, loads it with a third, and takes it
+through every ordered pair of input states from 0.3 to 1.0 V at both corners; the rows
+nand2_1_supply_states and nand2_1_supply_drive judge it and stand in `signoff/pending` at ss from
+0.8 V up (`signoff sim signoff/dls.toml supply_nand2_1 --corner ss_025C_0v36 --at vdd=0.8,1.0` on
+the cells of commit aa1ba67).
 The cells are signed off at tt and ss only. At the sf corner (slow NMOS, fast PMOS), 25 C and
 1.0 V, DLS gates driven by DLS inverters with slow edges failed to follow their inputs in a run
 on the cells of commit cd2f773: dls_inv_1 in 2, dls_nand2_1 in 7 and dls_nor2_1 in 5 of the

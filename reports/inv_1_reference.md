@@ -62,10 +62,12 @@ prints the worst settled low and high output of either stage. At 0.3, 0.6 and 1.
 stages switch at both corners (low output at most 2.0% of the supply, high output at least
 94.3%). At 1.4 V the worse low output is 13% of the supply at tt and 21% at ss, and the
 second stage no longer switches (its high output stays at 0.7% and 2.5%). The supported supply
-range is therefore 0.3 to 1.0 V at tt and ss. Points between 1.0 and 1.4 V were not run. The
-cells are signed off at tt and ss only: at the sf corner (slow NMOS, fast PMOS), 25 C and 1.0 V,
-DLS gates driven by DLS inverters failed to follow their inputs in a run on the cells of commit
-cd2f773, and the cells as drawn now have not been run at sf.
+range is therefore 0.3 to 1.0 V at tt and ss, except that dls_nand2_1 at ss fails to raise Y when
+B falls with A high from 0.8 to 1.0 V (Y at 4.45% of VDD at 0.8 V and 2.57% at 1.0 V, `signoff
+sim signoff/dls.toml supply_nand2_1` on the cells of commit aa1ba67). Points between 1.0 and
+1.4 V were not run. The cells are signed off at tt and ss only: at the sf corner (slow NMOS, fast
+PMOS), 25 C and 1.0 V, DLS gates driven by DLS inverters failed to follow their inputs in a run
+on the cells of commit cd2f773, and the cells as drawn now have not been run at sf.
 
 ## Not measured here
 
