@@ -13,9 +13,17 @@ ROOT = Path(__file__).resolve().parents[2]
 THRESHOLD_FIGURES = ("vdls_h_mv", "vdls_l_mv", "window_mv", "vdls_h_margin_mv", "nm_low_mv", "nm_high_mv")
 
 
+def config():
+    return tomllib.loads((ROOT / "signoff" / "dls.toml").read_text())
+
+
 def options():
-    config = tomllib.loads((ROOT / "signoff" / "dls.toml").read_text())
-    return config["spice"]["options"]
+    return config()["spice"]["options"]
+
+
+def bound(row, key):
+    """A spec row's limit in signoff/dls.toml."""
+    return next(spec[key] for spec in config()["spec"] if spec["name"] == row)
 
 
 def run(deck, stand_in, vdd=0.4):

@@ -1,9 +1,8 @@
 """Runs benches/drive_levels.sp on behavioural stand-ins for the four cells."""
 
-import tomllib
 import unittest
 
-from standin import ROOT, run as run_deck
+from standin import bound, run as run_deck
 
 # Each stand-in pulls Y to a share of VPWR chosen by its input state. An input counts as
 # high above its rise threshold while Y is high and above its fall threshold while Y is
@@ -56,11 +55,6 @@ def run(**values):
         settings[f"{name}_fall"] = 0.4
     settings.update(values)
     return run_deck("drive_levels.sp", STAND_INS % settings, VDD)
-
-
-def bound(row, key):
-    config = tomllib.loads((ROOT / "signoff" / "dls.toml").read_text())
-    return next(spec[key] for spec in config["spec"] if spec["name"] == row)
 
 
 def cell(state):

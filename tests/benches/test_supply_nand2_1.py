@@ -1,9 +1,8 @@
 """Runs benches/supply_nand2_1.sp on behavioural stand-ins for dls_inv_1 and dls_nand2_1."""
 
-import tomllib
 import unittest
 
-from standin import ROOT, run as run_deck
+from standin import bound, run as run_deck
 
 VDD = 1.0
 
@@ -38,11 +37,6 @@ LOW_STATES = 3
 def run(low=0.01, high=0.99, stuck=0, pull=PULL, cells=None):
     nand2 = NAND2 % {"low": low, "high": high, "stuck": stuck, "pull": pull, "usual": PULL}
     return run_deck("supply_nand2_1.sp", cells if cells is not None else INVERTER + nand2, VDD)
-
-
-def bound(row, key):
-    config = tomllib.loads((ROOT / "signoff" / "dls.toml").read_text())
-    return next(spec[key] for spec in config["spec"] if spec["name"] == row)
 
 
 class States(unittest.TestCase):
